@@ -1,0 +1,1 @@
+"""thresh-capture: Schmitt-input cells for IHP SG13G2."""

@@ -1,0 +1,14 @@
+# Cell sizes
+
+# Schmitt core shared by every cell, widths in um
+CORE = {
+    "Mn1": 1.0, "Mn2": 1.0, "Mn0": 0.5,
+    "Mp1": 1.5, "Mp2": 1.5, "Mp0": 0.75,
+}
+
+# inverter stage sized as sg13g2_inv_1
+INV_1 = {"n": 0.74, "p": 1.12}
+
+GATE_LENGTH = 0.13
+
+CELLS = ["tc_schinv_1"]
