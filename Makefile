@@ -1,0 +1,47 @@
+# thresh-capture build
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/thresh.toml
+CELLS := tc_schinv_1
+
+# Print how long a stage took
+stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all venv gds lef extract views update-views test signoff check clean
+
+all: gds lef extract
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet -e '.[test]'
+	touch $@
+
+gds: venv
+	@$(call stage,gds,$(PYTHON) -m thresh.cells --out build/gds $(CELLS))
+
+lef: gds
+	@$(call stage,lef,$(PYTHON) -m thresh.views.lef --gds build/gds --out build/lef $(CELLS))
+
+extract: gds
+	@$(call stage,extract,signoff extract $(CONFIG) $(CELLS))
+
+# Copy rebuilt views over the committed ones
+update-views: lef
+	cp build/lef/*.lef lef/
+
+test: venv
+	@$(call stage,unit tests,$(PYTHON) -m pytest -q)
+
+signoff:
+	@$(call stage,signoff,signoff run $(CONFIG))
+
+check: all
+	@$(MAKE) --no-print-directory test
+	@$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

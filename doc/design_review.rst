@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan of the library and the capture block was reviewed before any design
+work by reviewers who had only the requirements and the plan. Each finding below
+is a failing case that they worked out. A second reading of the plan added the
+case C1. The last column names the test or run that covers the finding, and a
+finding whose covering part belongs to a later cell or to the block keeps a row
+in ``signoff/pending`` until that part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A power-grid via stack with a 2.2 by 0.44 um Metal2 pad lands on every
+       rail under a TopMetal1 stripe, including the middle VDD rail of a row
+       pair, so in-cell Metal2 across that rail shorts to VDD where a stripe
+       falls.
+     - high
+     - Cells contain no Metal2 or Via1. Signals cross between the two halves
+       only in GatPoly, through gaps in the VDD tap strip.
+     - ``tests/test_no_metal2.py`` (every generated cell), the LEF writer's
+       refusal of Metal2 and Via1, and later signoff's ``routed`` check on the
+       block (pending until the block exists).
+   * - R2
+     - Ten cells with 4 x 4 constraint tables and bisection need 10,000 to
+       11,000 transients a corner, 48 to 94 minutes on 2 cores.
+     - high
+     - Constraint tables 2 x 2, secant searches of at most 6 runs from the
+       neighbouring point, one transient for both data edges, a maximum step
+       of 10 ps, at most 2,500 transients a corner.
+     - The characteriser's benchmark and the stage times that ``.ci/run``
+       prints. The characteriser comes with the flip-flops and is pending.
+   * - R3
+     - One ``.dc`` sweep over ten cores reported the same thresholds for every
+       cell, because ngspice re-solves the operating point when the first
+       cell flips.
+     - high
+     - The bench ``hysteresis`` is a transient ramp from 25 % to 75 % of VDD
+       and back at no more than 2 mV a step. A threshold outside the ramp is
+       a missing crossing and fails.
+     - ``tests/test_threshold_cross.py`` compares the bench with a single-cell
+       sweep of the same netlist (a second simulation), and the specification
+       rows run on the bench.
+   * - R4
+     - 200 samples of the ten-cell bench took about 27 minutes on 2 cores.
+     - high
+     - 100 samples judged sample by sample and by mean less three sigma, a
+       ramp over 25 % to 75 % of VDD only, and a mismatch study that reads
+       signoff's ``spec/values.csv``.
+     - The signoff stage time printed by ``.ci/run``. The mismatch study is
+       pending.
+   * - R5
+     - With RESET_B low, D high and CLK low, n3 fights the master's reset
+       pull-up (82 uA at tt).
+     - medium
+     - Reset and set gate the master input as the kit's input NAND does.
+     - The bench ``static`` and the row ``static_current``, pending until
+       tc_schdfrbp_1 exists.
+   * - R6
+     - The planned core (Wp = 3 um) does not fit 1.25 times the area of
+       sg13g2_dfrbp_1.
+     - medium
+     - Only the p side is halved (Wn 1, Wn0 0.5, Wp 1.5, Wp0 0.75 um), which
+       every cell now uses, and the area goals are 1.35 times the kit cells.
+     - The goals ``dfrbp_area_ratio`` and ``sdfrbp_area_ratio`` and the sizing
+       sweep, pending until the flip-flops exist.
+   * - R7
+     - A ramp that starts at 0 V makes tc_schdfsbp_1 report two edges.
+     - medium
+     - Each flip-flop is released from its async reset or set at its idle
+       level, and edges are counted after two stable clocks.
+     - The bench ``noisy_edge``, pending until the flip-flops exist.
+   * - R8
+     - A bounce inside a capture flop's setup and hold window turns a channel
+       to X under a notifier, or is never reached without timing checks.
+     - medium
+     - A violation resolves to 0 or 1 from a fixed seed, and directed edges in
+       the window check both outcomes.
+     - The block testbench, pending until the block exists.
+   * - R9
+     - Metal2 tracks lie at 0.42 um and sites at 0.48 um, so a cell sits in
+       one of 7 track phases, and a pin reached in one phase may not be in
+       another.
+     - low
+     - Every signal pin must be reached by two Metal2 tracks in all 7 phases.
+     - ``tests/test_lef_access.py`` on every committed LEF, and later the
+       routed block.
+   * - R10
+     - A fault whose build is the full ``make`` would characterise ten cells
+       and run the block flow again inside the sign-off stage.
+     - low
+     - A fault's build regenerates only the GDS and the extraction.
+     - The signoff stage time. The first fault comes with tc_schdfrbp_1 and is
+       pending.
+   * - C1
+     - OpenROAD-flow-scripts buffers input ports by default
+       (``DONT_BUFFER_PORTS`` is 0 in this installation), so each ``pin[i]``
+       and ``rst_n`` would reach the Schmitt input through an ordinary buffer,
+       which turns a noisy ramp into full-swing pulses. DRC, LVS and every
+       cell bench would still pass.
+     - high
+     - The block sets ``DONT_BUFFER_PORTS = 1``, marks the ``pin`` and
+       ``rst_n`` nets dont_touch, and a check on the final netlist requires
+       each of these ports to drive only a tc_ Schmitt input.
+     - Not built yet. The block and that netlist check are pending.

@@ -1,0 +1,64 @@
+# thresh-capture
+
+thresh-capture is a small cell library for IHP SG13G2 whose cells take slow,
+noisy edges from off-chip sensors and switches. Every cell starts with the same
+CMOS Schmitt trigger, the cascode form of "Full-swing Low Voltage BiCMOS/CMOS
+Schmitt Trigger" (Dokić, Pešić-Brđanin, Pajkanović), and is drawn double
+height (7.56 um) on its own site `tc_DoubleSite`, so it sits in a pair of the
+kit's 3.78 um rows beside sg13g2 cells.
+
+| cell | function | state |
+| --- | --- | --- |
+| tc_schinv_1 | Y = !A, Schmitt input | drawn |
+
+The flip-flops, the buffer, the larger drives and the 16-input capture block
+are not drawn yet. `signoff/pending` lists every part that is still open.
+
+## Commands
+
+You need two commands, run from the top of a clone:
+
+| command | what it does |
+| --- | --- |
+| `make` | sets up a Python environment in `build/venv`, draws every cell into `build/gds/`, writes LEF into `build/lef/` and extracts each cell into `build/extracted/` |
+| `make check` | runs `make`, the unit tests and then `signoff run signoff/thresh.toml` |
+
+`make update-views` copies the rebuilt LEF over the committed files in `lef/`.
+Commit them with the change that moved them, because sign-off compares the two.
+
+## Sign-off
+
+The library is judged by `signoff`, a sign-off command installed on the
+machine (`signoff help` describes it). The project configures it in
+`signoff/thresh.toml`, which includes the specification
+`signoff/thresh.limits.toml`, and runs it whole. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending`, which CI prints on every run.
+
+## Tools
+
+The build uses the tools already installed on the machine, where `make check`
+finds them on the path:
+
+| tool | used for |
+| --- | --- |
+| Python 3.11 with the `klayout` module (`$PYTHON_EXE`) | the layout generators and LEF writer |
+| KLayout and the kit's DRC deck | DRC, run by `signoff` |
+| Magic and Netgen | extraction and LVS, run by `signoff` |
+| ngspice 45 with the kit's models | benches and characterisation |
+| `signoff` | sign-off |
+| pytest (installed from PyPI into `build/venv`) | unit tests |
+
+The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
+
+## Layout
+
+| path | contents |
+| --- | --- |
+| `thresh/` | the Python package: `tech.py`, `library.py`, `pcells/`, `cells/`, `views/`, `study/` |
+| `cells/CELL/` | SPICE schematic of each cell, written apart from the layout |
+| `lef/`, `verilog/` | committed views |
+| `benches/` | ngspice benches that `signoff` runs |
+| `signoff/` | `thresh.toml`, the locked `thresh.limits.toml`, and `pending` |
+| `tests/` | unit tests, with `cases/`, `fixtures/` and `faults/` |
+| `doc/` | the user guide, the design review and the reports |
