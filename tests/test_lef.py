@@ -1,0 +1,464 @@
+"""LEF writer tests"""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from thresh import tech
+from thresh.views import access, lef
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_TECH_LEF = Path("/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+
+WIDTH = 2880
+HEIGHT = 7560
+
+
+def base_cell():
+    """Return a six-site test cell in the double-height template as shapes and labels."""
+    shapes = {
+        tech.PRBOUNDARY: [(0, 0, WIDTH, HEIGHT)],
+        tech.METAL1: [
+            # rails
+            (0, -220, WIDTH, 220),
+            (0, 7340, WIDTH, 7780),
+            (0, 3560, WIDTH, 4000),
+            # VSS stub
+            (400, 220, 560, 900),
+            # A, an L of two overlapping boxes
+            (300, 1200, 1500, 1700),
+            (300, 1600, 600, 2300),
+            # Y
+            (1600, 4500, 2800, 5200),
+            # n3
+            (1800, 1200, 2500, 1500),
+            # unlabelled
+            (300, 5600, 1000, 6000),
+        ],
+        tech.METAL1_PIN: [
+            (0, -220, WIDTH, 220),
+            (0, 7340, WIDTH, 7780),
+            (0, 3560, WIDTH, 4000),
+            (700, 1300, 1100, 1600),
+            (1600, 4500, 2800, 5200),
+        ],
+    }
+    labels = [
+        ("VSS", 1440, 0),
+        ("VSS", 1440, 7560),
+        ("VDD", 1440, 3780),
+        ("A", 900, 1450),
+        ("Y", 2200, 4850),
+        ("n3", 2000, 1350),
+    ]
+    return shapes, labels
+
+
+def draw(path, shapes, labels, name="tc_schinv_1", reverse=False):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell(name)
+    for layer, boxes in sorted(shapes.items()):
+        index = layout.layer(*layer)
+        for box in reversed(boxes) if reverse else boxes:
+            cell.shapes(index).insert(db.Box(*box))
+    text_layer = layout.layer(*tech.METAL1_TEXT)
+    for text, x, y in reversed(labels) if reverse else labels:
+        cell.shapes(text_layer).insert(db.Text(text, db.Trans(db.Point(x, y))))
+    layout.write(str(path))
+    return path
+
+
+def region(rects):
+    result = db.Region()
+    for rect in rects:
+        result.insert(db.Box(*rect))
+    return result.merged()
+
+
+def same_area(rects, boxes):
+    return (region(rects) ^ region(boxes)).is_empty()
+
+
+@pytest.fixture
+def gds_dir(tmp_path):
+    folder = tmp_path / "gds"
+    folder.mkdir()
+    return folder
+
+
+def write_one(gds_dir, tmp_path, shapes, labels, name="tc_schinv_1", **options):
+    draw(gds_dir / f"{name}.gds", shapes, labels, name=name)
+    return lef.write_views(gds_dir, tmp_path / "lef", [name], **options)
+
+
+def test_microns_format():
+    print("formatting dbu values")
+    assert lef.microns(0) == "0.000"
+    assert lef.microns(480) == "0.480"
+    assert lef.microns(-220) == "-0.220"
+    assert lef.microns(7780) == "7.780"
+
+
+def test_rectangles_cover_region():
+    print("cutting an L and a ring into rectangles")
+    shape = db.Region(db.Box(0, 0, 1000, 200)) + db.Region(db.Box(0, 0, 200, 1000))
+    rects = lef.rectangles(shape)
+    assert (db.Region([box for box in rects]).merged() ^ shape.merged()).is_empty()
+    assert len(rects) == 2
+
+    ring = db.Region(db.Box(0, 0, 900, 900)) - db.Region(db.Box(300, 300, 600, 600))
+    rects = lef.rectangles(ring)
+    assert (db.Region(rects).merged() ^ ring).is_empty()
+    assert sum(box.area() for box in rects) == ring.area()
+
+
+def test_rectangles_reject_diagonal_metal():
+    print("rejecting a triangle of Metal1")
+    triangle = db.Region(db.Polygon([db.Point(0, 0), db.Point(500, 0), db.Point(0, 500)]))
+    with pytest.raises(lef.LefError, match="not Manhattan"):
+        lef.rectangles(triangle)
+
+
+def test_synthetic_cell_round_trip(gds_dir, tmp_path):
+    print("writing the synthetic cell and reading it back")
+    shapes, labels = base_cell()
+    written = write_one(gds_dir, tmp_path, shapes, labels)
+    assert [path.name for path in written] == ["tc_schinv_1.lef", "tc_sites.lef"]
+
+    text = written[0].read_text()
+    assert text.startswith("# Written by thresh.views.lef from tc_schinv_1.gds\n")
+    for line in (
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "  DATABASE MICRONS 1000 ;",
+        "MACRO tc_schinv_1",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        "  FOREIGN tc_schinv_1 0 0 ;",
+        "  SIZE 2.880 BY 7.560 ;",
+        "  SYMMETRY X Y ;",
+        "  SITE tc_DoubleSite ;",
+        "END LIBRARY",
+    ):
+        assert line in text.splitlines(), line
+    assert "Metal2" not in text and "Via1" not in text
+
+    macro = access.read_lef(written[0])["tc_schinv_1"]
+    assert macro.size == (WIDTH, HEIGHT)
+    assert macro.site == "tc_DoubleSite"
+    assert macro.symmetry == ("X", "Y")
+    assert sorted(macro.pins) == ["A", "VDD", "VSS", "Y"]
+
+    # Signal pins
+    pin_a = macro.pins["A"]
+    assert (pin_a.direction, pin_a.use) == ("INPUT", "SIGNAL")
+    assert len(pin_a.ports) == 1
+    assert same_area(pin_a.rects(), [(300, 1200, 1500, 1700), (300, 1600, 600, 2300)])
+    pin_y = macro.pins["Y"]
+    assert (pin_y.direction, pin_y.use) == ("OUTPUT", "SIGNAL")
+    assert same_area(pin_y.rects(), [(1600, 4500, 2800, 5200)])
+
+    # Power pins
+    vss = macro.pins["VSS"]
+    assert (vss.direction, vss.use) == ("INOUT", "GROUND")
+    assert len(vss.ports) == 2
+    lower = [rect for _, rect in vss.ports[0]]
+    upper = [rect for _, rect in vss.ports[1]]
+    assert same_area(lower, [(0, -220, WIDTH, 220), (400, 220, 560, 900)])
+    assert same_area(upper, [(0, 7340, WIDTH, 7780)])
+    vdd = macro.pins["VDD"]
+    assert (vdd.direction, vdd.use) == ("INOUT", "POWER")
+    assert same_area(vdd.rects(), [(0, 3560, WIDTH, 4000)])
+    assert text.count("SHAPE ABUTMENT ;") == 2
+
+    # Obstructions hold n3 and the unlabelled metal
+    assert {layer for layer, _ in macro.obstructions} == {"Metal1"}
+    assert same_area([rect for _, rect in macro.obstructions], [(1800, 1200, 2500, 1500), (300, 5600, 1000, 6000)])
+
+    # All metal is under a pin or OBS exactly once
+    every = [rect for pin in macro.pins.values() for rect in pin.rects()] + [r for _, r in macro.obstructions]
+    assert sum((rect[2] - rect[0]) * (rect[3] - rect[1]) for rect in every) == region(shapes[tech.METAL1]).area()
+
+
+def test_site_lef(gds_dir, tmp_path):
+    print("checking the site LEF")
+    shapes, labels = base_cell()
+    write_one(gds_dir, tmp_path, shapes, labels)
+    text = (tmp_path / "lef" / "tc_sites.lef").read_text()
+    assert text.startswith("# Written by thresh.views.lef\n")
+    assert "SITE tc_DoubleSite\n  CLASS CORE ;\n  SYMMETRY X Y ;\n  SIZE 0.480 BY 7.560 ;\nEND tc_DoubleSite\n" in text
+    assert text == lef.format_sites()
+
+
+def test_committed_site_lef_is_current():
+    print("comparing lef/tc_sites.lef with the writer")
+    assert (ROOT / "lef" / "tc_sites.lef").read_text() == lef.format_sites()
+
+
+def test_synthetic_cell_pins_are_reachable(gds_dir, tmp_path):
+    print("counting Metal2 tracks on the synthetic cell")
+    shapes, labels = base_cell()
+    written = write_one(gds_dir, tmp_path, shapes, labels)
+    accesses = access.file_access(written[0])
+    assert [item.pin for item in accesses] == ["A", "Y"]
+    assert access.failures(accesses) == []
+
+
+def test_output_is_deterministic(gds_dir, tmp_path):
+    print("writing twice and from shapes in reverse order")
+    shapes, labels = base_cell()
+    draw(gds_dir / "tc_schinv_1.gds", shapes, labels)
+    lef.write_views(gds_dir, tmp_path / "first", ["tc_schinv_1"])
+    lef.write_views(gds_dir, tmp_path / "second", ["tc_schinv_1"])
+
+    reversed_dir = tmp_path / "reversed_gds"
+    reversed_dir.mkdir()
+    draw(reversed_dir / "tc_schinv_1.gds", shapes, labels, reverse=True)
+    lef.write_views(reversed_dir, tmp_path / "third", ["tc_schinv_1"])
+
+    for name in ("tc_schinv_1.lef", "tc_sites.lef"):
+        first = (tmp_path / "first" / name).read_bytes()
+        assert first == (tmp_path / "second" / name).read_bytes()
+        assert first == (tmp_path / "third" / name).read_bytes()
+
+
+def test_directions_by_argument(gds_dir, tmp_path):
+    print("taking directions from an argument for a cell outside the table")
+    shapes, labels = base_cell()
+    written = write_one(
+        gds_dir, tmp_path, shapes, labels, name="tc_probe_1", directions={"tc_probe_1": {"A": "INPUT", "Y": "INOUT"}}
+    )
+    macro = access.read_lef(written[0])["tc_probe_1"]
+    assert macro.pins["Y"].direction == "INOUT"
+
+
+def test_duplicate_label_on_one_piece_is_one_port(gds_dir, tmp_path):
+    print("accepting a second A label on the same metal")
+    shapes, labels = base_cell()
+    shapes[tech.METAL1_PIN].append((350, 1900, 550, 2200))
+    labels.append(("A", 450, 2000))
+    written = write_one(gds_dir, tmp_path, shapes, labels)
+    assert len(access.read_lef(written[0])["tc_schinv_1"].pins["A"].ports) == 1
+
+
+# Error cases
+
+def expect_error(gds_dir, tmp_path, shapes, labels, error, pattern, name="tc_schinv_1", **options):
+    with pytest.raises(error, match=pattern) as caught:
+        write_one(gds_dir, tmp_path, shapes, labels, name=name, **options)
+    print(f"  {error.__name__}: {caught.value}")
+    assert not (tmp_path / "lef").exists()
+
+
+def test_missing_gds(tmp_path):
+    print("missing GDS")
+    with pytest.raises(lef.LayoutReadError, match="no such GDS file"):
+        lef.write_views(tmp_path, tmp_path / "lef", ["tc_schinv_1"])
+    assert not (tmp_path / "lef").exists()
+
+
+def test_garbled_gds(gds_dir, tmp_path):
+    print("text file in place of GDS, and a truncated stream")
+    (gds_dir / "tc_schinv_1.gds").write_text("this is not a stream\n")
+    with pytest.raises(lef.LayoutReadError, match="not a readable GDS stream"):
+        lef.write_views(gds_dir, tmp_path / "lef", ["tc_schinv_1"])
+
+    shapes, labels = base_cell()
+    whole = draw(tmp_path / "whole.gds", shapes, labels).read_bytes()
+    (gds_dir / "tc_schinv_1.gds").write_bytes(whole[: len(whole) // 2])
+    with pytest.raises(lef.LayoutReadError, match="not a readable GDS stream"):
+        lef.write_views(gds_dir, tmp_path / "lef", ["tc_schinv_1"])
+    assert not (tmp_path / "lef").exists()
+
+
+def test_missing_top_cell(gds_dir, tmp_path):
+    print("GDS without the named cell")
+    shapes, labels = base_cell()
+    draw(gds_dir / "tc_schinv_1.gds", shapes, labels, name="tc_other_1")
+    with pytest.raises(lef.LayoutReadError, match="no cell named tc_schinv_1"):
+        lef.write_views(gds_dir, tmp_path / "lef", ["tc_schinv_1"])
+
+
+def test_no_boundary(gds_dir, tmp_path):
+    print("no prBoundary")
+    shapes, labels = base_cell()
+    del shapes[tech.PRBOUNDARY]
+    expect_error(gds_dir, tmp_path, shapes, labels, lef.OutlineError, "no prBoundary")
+
+
+@pytest.mark.parametrize("width", [WIDTH - 5, WIDTH + 5, WIDTH - 240])
+def test_width_off_site_grid(gds_dir, tmp_path, width):
+    print(f"width {width} dbu")
+    shapes, labels = base_cell()
+    shapes[tech.PRBOUNDARY] = [(0, 0, width, HEIGHT)]
+    expect_error(gds_dir, tmp_path, shapes, labels, lef.OutlineError, "not a whole number of 0.480 um sites")
+
+
+@pytest.mark.parametrize("height", [HEIGHT - 5, HEIGHT + 5, 3780])
+def test_wrong_height(gds_dir, tmp_path, height):
+    print(f"height {height} dbu")
+    shapes, labels = base_cell()
+    shapes[tech.PRBOUNDARY] = [(0, 0, WIDTH, height)]
+    expect_error(gds_dir, tmp_path, shapes, labels, lef.OutlineError, "expected 7.560 um")
+
+
+def test_boundary_off_origin(gds_dir, tmp_path):
+    print("prBoundary moved off the origin")
+    shapes, labels = base_cell()
+    shapes[tech.PRBOUNDARY] = [(480, 0, WIDTH + 480, HEIGHT)]
+    expect_error(gds_dir, tmp_path, shapes, labels, lef.OutlineError, "not at the origin")
+
+
+def test_label_not_over_pin_shape(gds_dir, tmp_path):
+    print("label A beside its pin shape")
+    shapes, labels = base_cell()
+    labels = [label if label[0] != "A" else ("A", 400, 1450) for label in labels]
+    expect_error(gds_dir, tmp_path, shapes, labels, lef.PinError, "label A at \\(0.400, 1.450\\) is not over")
+
+
+def test_pin_shape_without_metal(gds_dir, tmp_path):
+    print("pin shape and label of A away from any Metal1")
+    shapes, labels = base_cell()
+    shapes[tech.METAL1_PIN].append((1200, 2500, 1400, 2800))
+    labels = [label if label[0] != "A" else ("A", 1300, 2600) for label in labels]
+    expect_error(gds_dir, tmp_path, shapes, labels, lef.PinError, "has no Metal1 under it")
+
+
+def test_duplicate_signal_label(gds_dir, tmp_path):
+    print("label A on two separate pieces of metal")
+    shapes, labels = base_cell()
+    shapes[tech.METAL1_PIN].append((300, 5600, 1000, 6000))
+    labels.append(("A", 600, 5800))
+    expect_error(gds_dir, tmp_path, shapes, labels, lef.PinError, "signal pin A is labelled on separate Metal1 pieces")
+
+
+def test_two_labels_on_one_piece(gds_dir, tmp_path):
+    print("labels A and Y on one piece of metal")
+    shapes, labels = base_cell()
+    labels.append(("Y", 1000, 1400))
+    expect_error(gds_dir, tmp_path, shapes, labels, lef.PinError, "carries labels A and Y")
+
+
+@pytest.mark.parametrize("power", ["VDD", "VSS"])
+def test_missing_power_pin(gds_dir, tmp_path, power):
+    print(f"no {power} label")
+    shapes, labels = base_cell()
+    labels = [label for label in labels if label[0] != power]
+    expect_error(gds_dir, tmp_path, shapes, labels, lef.PinError, f"required pin {power} has no label")
+
+
+@pytest.mark.parametrize("rail_y", [0, 7560])
+def test_vss_on_one_rail_only(gds_dir, tmp_path, rail_y):
+    print(f"VSS label left off the rail at y = {rail_y}")
+    shapes, labels = base_cell()
+    labels = [label for label in labels if label != ("VSS", 1440, rail_y)]
+    expect_error(gds_dir, tmp_path, shapes, labels, lef.PinError, f"VSS does not cover its rail at y = {rail_y / 1000:.3f}")
+
+
+def test_missing_signal_pin(gds_dir, tmp_path):
+    print("no Y label")
+    shapes, labels = base_cell()
+    labels = [label for label in labels if label[0] != "Y"]
+    expect_error(gds_dir, tmp_path, shapes, labels, lef.PinError, "pin Y has no label")
+
+
+def test_unknown_pin_name(gds_dir, tmp_path):
+    print("pin label B that the direction table does not know")
+    shapes, labels = base_cell()
+    shapes[tech.METAL1_PIN].append((300, 5600, 1000, 6000))
+    labels.append(("B", 600, 5800))
+    expect_error(gds_dir, tmp_path, shapes, labels, lef.PinError, "pin label B .* has no direction")
+
+
+def test_unknown_cell(gds_dir, tmp_path):
+    print("cell outside the direction table")
+    shapes, labels = base_cell()
+    expect_error(gds_dir, tmp_path, shapes, labels, lef.PinError, "no pin directions known", name="tc_probe_1")
+
+
+@pytest.mark.parametrize("layer", [tech.METAL2, tech.VIA1, (10, 2)])
+def test_metal2_or_via1_rejected(gds_dir, tmp_path, layer):
+    print(f"shape on {layer[0]}/{layer[1]}")
+    shapes, labels = base_cell()
+    shapes[layer] = [(300, 1300, 500, 1500)]
+    expect_error(gds_dir, tmp_path, shapes, labels, lef.ForbiddenLayerError, "cells must contain no Metal2 or Via1")
+
+
+def test_failed_cell_writes_nothing(gds_dir, tmp_path):
+    print("one good and one bad cell in one run")
+    shapes, labels = base_cell()
+    draw(gds_dir / "tc_schinv_1.gds", shapes, labels)
+    del shapes[tech.PRBOUNDARY]
+    draw(gds_dir / "tc_schinv_4.gds", shapes, labels, name="tc_schinv_4")
+    with pytest.raises(lef.OutlineError):
+        lef.write_views(gds_dir, tmp_path / "lef", ["tc_schinv_1", "tc_schinv_4"])
+    assert not (tmp_path / "lef").exists()
+
+
+# Command line
+
+def run_cli(*arguments):
+    return subprocess.run(
+        [sys.executable, "-m", "thresh.views.lef", *arguments], cwd=ROOT, capture_output=True, text=True, timeout=120
+    )
+
+
+def test_cli_writes_and_reports(gds_dir, tmp_path):
+    print("running the command line on the synthetic cell")
+    shapes, labels = base_cell()
+    draw(gds_dir / "tc_schinv_1.gds", shapes, labels)
+    result = run_cli("--gds", str(gds_dir), "--out", str(tmp_path / "lef"), "tc_schinv_1")
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert f"wrote {tmp_path / 'lef' / 'tc_schinv_1.lef'}" in result.stdout
+    assert f"wrote {tmp_path / 'lef' / 'tc_sites.lef'}" in result.stdout
+    assert sorted(path.name for path in (tmp_path / "lef").iterdir()) == ["tc_schinv_1.lef", "tc_sites.lef"]
+
+
+def test_cli_error_is_one_line(gds_dir, tmp_path):
+    print("running the command line on a garbled GDS")
+    (gds_dir / "tc_schinv_1.gds").write_bytes(b"\x00\x01garbage")
+    result = run_cli("--gds", str(gds_dir), "--out", str(tmp_path / "lef"), "tc_schinv_1")
+    print(result.stderr)
+    assert result.returncode == 1
+    assert result.stderr.startswith("lef: error: ")
+    assert "Traceback" not in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert not (tmp_path / "lef").exists()
+
+
+# OpenROAD reader
+
+@pytest.mark.skipif(shutil.which("openroad") is None or not KIT_TECH_LEF.is_file(), reason="OpenROAD or the kit is not installed")
+def test_openroad_reads_lef(gds_dir, tmp_path):
+    print("reading the kit tech LEF, the site LEF and the cell LEF in OpenROAD")
+    shapes, labels = base_cell()
+    written = write_one(gds_dir, tmp_path, shapes, labels)
+    script = tmp_path / "read.tcl"
+    script.write_text(
+        f"read_lef {KIT_TECH_LEF}\n"
+        f"read_lef {tmp_path / 'lef' / 'tc_sites.lef'}\n"
+        f"read_lef {written[0]}\n"
+        "set master [[ord::get_db] findMaster tc_schinv_1]\n"
+        'puts "master [$master getName] [$master getWidth] [$master getHeight] [[$master getSite] getName]"\n'
+        'foreach term [$master getMTerms] { puts "term [$term getName] [$term getIoType] [$term getSigType]" }\n'
+    )
+    result = subprocess.run(
+        ["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+        capture_output=True, text=True, timeout=120, cwd=tmp_path,
+    )
+    print(result.stdout)
+    print(result.stderr)
+    assert result.returncode == 0
+    output = result.stdout + result.stderr
+    assert "[ERROR" not in output
+    assert "[WARNING" not in output
+    assert "master tc_schinv_1 2880 7560 tc_DoubleSite" in output
+    for term in ("term A INPUT SIGNAL", "term Y OUTPUT SIGNAL", "term VDD INOUT POWER", "term VSS INOUT GROUND"):
+        assert term in output
