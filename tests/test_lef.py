@@ -1,5 +1,6 @@
 """LEF writer tests"""
 
+import os
 import shutil
 import subprocess
 import sys
@@ -12,7 +13,7 @@ from thresh import tech
 from thresh.views import access, lef
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT_TECH_LEF = Path("/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+KIT_TECH_LEF = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 
 WIDTH = 2880
 HEIGHT = 7560
