@@ -436,9 +436,10 @@ def test_cli_error_is_one_line(gds_dir, tmp_path):
 
 # OpenROAD reader
 
-@pytest.mark.skipif(shutil.which("openroad") is None or not KIT_TECH_LEF.is_file(), reason="OpenROAD or the kit is not installed")
 def test_openroad_reads_lef(gds_dir, tmp_path):
     print("reading the kit tech LEF, the site LEF and the cell LEF in OpenROAD")
+    assert shutil.which("openroad"), "openroad is not on the path"
+    assert KIT_TECH_LEF.is_file(), f"kit tech LEF missing: {KIT_TECH_LEF}"
     shapes, labels = base_cell()
     written = write_one(gds_dir, tmp_path, shapes, labels)
     script = tmp_path / "read.tcl"
