@@ -1,0 +1,37 @@
+* hysteresis: Schmitt thresholds from a slow transient ramp
+
+* Ramp at 100 V/s, so the 20 us maximum step moves the input by at most 2 mV.
+* Near its threshold the core regenerates slowly at ss, -40 C and 1.08 V, and a
+* 1 V/us ramp read V_TH 3 % of VDD above the static value there.
+.param slope = 100
+.param t_ramp = {0.5*vdd/slope}
+
+* Gear integration and a 1 Tohm shunt on every node, because without them
+* about one run in 600 stopped with a timestep too small at n1 while the core
+* switched. The shunt moves the thresholds by less than one 2 mV step.
+.option method=gear rshunt=1e12
+
+* supplies
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+
+* input, 25 % to 75 % of VDD and back
+vin a 0 pwl(0 {0.25*vdd} {t_ramp} {0.75*vdd} {2*t_ramp} {0.25*vdd})
+
+* cells under test, each output loaded with 2 fF
+xinv y_inv a vdd vss tc_schinv_1
+cinv y_inv 0 2f
+
+.tran 1u {2*t_ramp} 0 20u
+
+* tc_schinv_1 thresholds from n3 at VDD/2
+.meas tran vth_v_inv find v(a) when v(xinv.n3)={vdd/2} fall=1 from=0 to={t_ramp}
+.meas tran vtl_v_inv find v(a) when v(xinv.n3)={vdd/2} rise=1 from={t_ramp} to={2*t_ramp}
+.meas tran vth_pct param='100*vth_v_inv/vdd'
+.meas tran vtl_pct param='100*vtl_v_inv/vdd'
+.meas tran hyst_pct param='100*(vth_v_inv-vtl_v_inv)/vdd'
+
+.control
+set num_threads=1
+.endc
+.end
