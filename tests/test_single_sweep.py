@@ -1,0 +1,99 @@
+"""Single-cell sweep tests."""
+
+from pathlib import Path
+
+import pytest
+
+from thresh.study import single_sweep
+from thresh.study.single_sweep import SweepError, Thresholds
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.2
+
+
+def load(name):
+    print(f"reading {name}")
+    return single_sweep.read_sweep((CASES / name).read_text(), name)
+
+
+def test_thresholds_follow_sweep_direction():
+    result = single_sweep.thresholds_from_sweeps(load("sweep_up.txt"), load("sweep_down.txt"), VDD)
+    assert result.vth_pct == pytest.approx(62.5)
+    assert result.vtl_pct == pytest.approx(37.5)
+    assert result.hyst_pct == pytest.approx(25.0)
+
+
+def test_reversed_pair_is_reported_as_swept():
+    # V_TH comes from the up sweep even when it lies below V_TL
+    result = single_sweep.thresholds_from_sweeps(load("sweep_up_low.txt"), load("sweep_down_high.txt"), VDD)
+    assert result.vth_pct == pytest.approx(37.5)
+    assert result.vtl_pct == pytest.approx(62.5)
+    assert result.hyst_pct == pytest.approx(-25.0)
+
+
+def test_swapped_sweeps_raise():
+    with pytest.raises(SweepError, match="missing crossing"):
+        single_sweep.thresholds_from_sweeps(load("sweep_down.txt"), load("sweep_up.txt"), VDD)
+
+
+def test_missing_crossing_raises():
+    with pytest.raises(SweepError, match="never falls"):
+        single_sweep.thresholds_from_sweeps(load("sweep_up_no_crossing.txt"), load("sweep_down.txt"), VDD)
+
+
+def test_crossing_at_last_point_counts():
+    up = load("sweep_up.txt")
+    print("cutting the up sweep at 0.8 V, then at 0.7 V")
+    assert single_sweep.crossing(up[:9], VDD / 2, "fall") == pytest.approx(0.75)
+    with pytest.raises(SweepError, match="missing crossing"):
+        single_sweep.crossing(up[:8], VDD / 2, "fall")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("sweep_garbled.txt", "not a number"),
+    ("sweep_truncated.txt", "expected 3 columns"),
+    ("sweep_no_header.txt", "unexpected header"),
+])
+def test_garbled_output_raises(name, message):
+    with pytest.raises(SweepError, match=message):
+        load(name)
+
+
+def test_empty_output_raises():
+    with pytest.raises(SweepError, match="empty"):
+        single_sweep.read_sweep("", "empty run")
+
+
+def test_disagreement_just_past_tolerance():
+    reference = Thresholds(vth_pct=60.0, vtl_pct=40.0)
+    assert single_sweep.disagreements(reference, Thresholds(60.49, 39.51)) == []
+    assert len(single_sweep.disagreements(reference, Thresholds(60.51, 40.0))) == 1
+    assert len(single_sweep.disagreements(reference, Thresholds(60.0, 39.49))) == 1
+    assert len(single_sweep.disagreements(Thresholds(60.51, 39.49), reference)) == 2
+
+
+def test_missing_netlist_raises(tmp_path):
+    missing = tmp_path / "build" / "extracted" / "tc_schinv_1.spice"
+    with pytest.raises(FileNotFoundError, match="signoff extract"):
+        single_sweep.sweep(missing)
+
+
+def test_cell_without_input_pin_raises():
+    with pytest.raises(SweepError, match="lacks port"):
+        single_sweep.sweep(CASES / "cell_without_a.spice")
+
+
+def test_unknown_cell_raises():
+    with pytest.raises(SweepError, match="no .subckt line for cell tc_nothing"):
+        single_sweep.sweep(CASES / "cell_without_a.spice", cell="tc_nothing")
+
+
+def test_unknown_process_raises():
+    with pytest.raises(SweepError, match="process 'typical'"):
+        single_sweep.sweep(CASES / "cell_broken.spice", process="typical")
+
+
+def test_ngspice_failure_raises():
+    print("running ngspice on a cell with a broken device line")
+    with pytest.raises(SweepError, match="ngspice"):
+        single_sweep.sweep(CASES / "cell_broken.spice")

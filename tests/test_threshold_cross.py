@@ -1,0 +1,53 @@
+"""Bench against single-cell sweep."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from thresh.study import single_sweep
+from thresh.study.single_sweep import Thresholds
+
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "cells" / "tc_schinv_1" / "tc_schinv_1.spice"
+
+
+def bench_thresholds(output, corner, vdd, temp):
+    """Read tc_schinv_1's figures from the line that signoff sim prints for one point."""
+    pattern = re.compile(r"^hysteresis (\S+) temp=(\S+) vdd=(\S+): (.*)$")
+    for line in output.splitlines():
+        match = pattern.match(line.strip())
+        if not match or match[1] != corner or float(match[2]) != temp or float(match[3]) != vdd:
+            continue
+        figures = {}
+        for item in match[4].split(", "):
+            name, _, value = item.partition("=")
+            figures.setdefault(name, float(value))
+        vth, vtl = figures["vth_pct"], figures["vtl_pct"]
+
+        # tie the first vth_pct and vtl_pct to xinv through its voltages
+        assert abs(100 * figures["vth_v_inv"] / vdd - vth) < 0.01, line
+        assert abs(100 * figures["vtl_v_inv"] / vdd - vtl) < 0.01, line
+        return Thresholds(vth_pct=vth, vtl_pct=vtl)
+    raise AssertionError(f"no hysteresis line at {corner}, {vdd} V, {temp} C in:\n{output}")
+
+
+# The ss point is where a fast ramp misread the thresholds most.
+@pytest.mark.parametrize("corner, vdd, temp", [("tt", 1.2, 25), ("ss", 1.08, -40)])
+def test_bench_agrees_with_single_cell_sweep(tmp_path, corner, vdd, temp):
+    command = [
+        "signoff", "sim", "signoff/thresh.toml", "hysteresis", "--schematic", "--corner", corner,
+        "--samples", "0", "--at", f"temp={temp}", "--at", f"vdd={vdd}", "--out", str(tmp_path / "signoff"),
+    ]
+    print("running", " ".join(command))
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 0, result.stdout + result.stderr
+    bench = bench_thresholds(result.stdout, corner, vdd, temp)
+
+    print(f"sweeping {SCHEMATIC.name} alone at {corner}, {vdd} V, {temp} C")
+    alone = single_sweep.sweep(SCHEMATIC, "tc_schinv_1", corner, vdd, temp)
+    print(f"bench {bench}, single cell {alone}")
+
+    assert single_sweep.disagreements(bench, alone) == []
