@@ -1,11 +1,11 @@
 """tc_schinv_1: the Schmitt core in the lower half, two inverters (sized as sg13g2_inv_1)
 in the upper half, n3 -> n4 -> Y.
 
-Upper half, over the core's right part (x from X0 + 1.32):
-  PMOS (y 4.30..):  Y |n4 Mp4| VDD |n3 Mp3| n4
-  NMOS (y 6.30..):  Y |n4 Mn4| VSS |n3 Mn3| n4
+Upper half, over the core's left part (x from X0):
+  PMOS (y 4.30..):  n4 |n3 Mp3| VDD |n4 Mp4| Y
+  NMOS (y 6.30..):  n4 |n3 Mn3| VSS |n4 Mn4| Y
 The n3 column is Mp0's gate, carried on through the VDD tap. The A column comes up from
-the core at the left to the A pin; the Y pin runs left from the Y drains.
+the core at the right to the A pin; the Y pin runs right from the Y drains.
 """
 import klayout.db as db
 
@@ -15,7 +15,7 @@ from thresh.cells import core as C
 from thresh.pcells import NMOS, PMOS, box, frame, label, mos_row, pin, poly_contact
 
 NAME = "tc_schinv_1"
-SITES = 7
+SITES = 8
 X0 = C.STRAP_LEFT            # core origin in the cell
 
 UP_PMOS_Y = 4.30
@@ -39,34 +39,33 @@ def draw_schinv(cell, sizes=None, inv=None, l=None):
     if X0 + C.WIDTH > width + 1e-9:
         raise ValueError("the core does not fit the cell")
     # --- upper inverters; n3 gate column aligned with the core's n3 column
-    ux = n0 - T.SD_SHARED - l - Y_END
+    ux = n0 - T.SD_END
     wp, wn = inv["p"], inv["n"]
-    pu = mos_row(cell, ux, UP_PMOS_Y, PMOS, [wp, wp], l, sd=[Y_END, T.SD_SHARED, T.SD_END],
-                 ext=[(T.GAT_C, N4_CY - UP_PMOS_Y - wp), (T.GAT_C, T.GAT_C)])
-    nu = mos_row(cell, ux, UP_NMOS_Y, NMOS, [wn, wn], l, sd=[Y_END, T.SD_SHARED, T.SD_END],
-                 ext=[(UP_NMOS_Y - N4_CY, T.GAT_C), (T.GAT_C, T.GAT_C)])
-    assert abs(pu["gates"][1][0] - n0) < 1e-9
+    pu = mos_row(cell, ux, UP_PMOS_Y, PMOS, [wp, wp], l, sd=[T.SD_END, T.SD_SHARED, Y_END],
+                 ext=[(T.GAT_C, T.GAT_C), (T.GAT_C, N4_CY - UP_PMOS_Y - wp)])
+    nu = mos_row(cell, ux, UP_NMOS_Y, NMOS, [wn, wn], l, sd=[T.SD_END, T.SD_SHARED, Y_END],
+                 ext=[(T.GAT_C, T.GAT_C), (UP_NMOS_Y - N4_CY, T.GAT_C)])
     # n3 column from the core's Mp0 up through the VDD tap, Mp3 and Mn3
     box(cell, "GATPOLY", n0, core["top"], n1, UP_NMOS_Y + wn + T.GAT_C)
     # n4: drains joined, to the n4 gate
-    pn4, nn4 = pu["m1"][2], nu["m1"][2]
+    pn4, nn4 = pu["m1"][0], nu["m1"][0]
     box(cell, "METAL1", pn4[0], pn4[1], pn4[2], nn4[3])
-    g4 = pu["gates"][0]
+    g4 = pu["gates"][1]
     m4 = poly_contact(cell, (g4[0] + g4[1]) / 2, N4_CY, metal="v")
-    box(cell, "METAL1", m4[0], N4_CY - T.CNT_A / 2, pn4[2], N4_CY + T.CNT_A / 2)
+    box(cell, "METAL1", pn4[0], N4_CY - T.CNT_A / 2, m4[2], N4_CY + T.CNT_A / 2)
     # power
     pv, nv = pu["m1"][1], nu["m1"][1]
     box(cell, "METAL1", pv[0], T.ROW_HEIGHT, pv[2], pv[3])
     box(cell, "METAL1", nv[0], nv[1], nv[2], T.CELL_HEIGHT)
-    # Y: drains joined, pin running left
-    py, ny = pu["m1"][0], nu["m1"][0]
+    # Y: drains joined, pin running right
+    py, ny = pu["m1"][2], nu["m1"][2]
     box(cell, "METAL1", py[0], py[1], py[2], ny[3])
-    pin(cell, "Y", py[2] - 1.0, Y_PIN_Y[0], py[2], Y_PIN_Y[1])
-    # A: the core's A column up to its contact and the pin
+    pin(cell, "Y", py[0], Y_PIN_Y[0], py[0] + 1.0, Y_PIN_Y[1])
+    # A: the core's last A column up to its contact and the pin
     box(cell, "GATPOLY", a0, C.A_BAR[1], a1, A_CY)
     ac = (a0 + a1) / 2
     poly_contact(cell, ac, A_CY, metal=None)
-    pin(cell, "A", X0 - 0.25, A_PIN_Y[0], X0 + 1.05, A_PIN_Y[1])
+    pin(cell, "A", ac - 0.70, A_PIN_Y[0], ac + 0.60, A_PIN_Y[1])
     # n3 probe label (no pin shape)
     label(cell, "n3", *core["n3_label"])
     return width
