@@ -71,11 +71,11 @@ M1_D = 0.09    # M1.d   min. Metal1 area, um2
 M1_E = 0.22    # M1.e   min. Metal1 space when one line is wider than 0.3 um over a run of more than 1 um
 
 # Derived device pitches, um
-SD_END = CNT_C + CNT_A + CNT_F          # 0.34: contacted end diffusion (Cnt.c + Cnt.a + Cnt.f, above Act.c)
-SD_SHARED = 2 * CNT_F + CNT_A           # 0.38: contacted diffusion between two gates
-W_MIN = CNT_A + 2 * CNT_C               # 0.30: narrowest device with contacts on every source and drain
+SD_END = round(CNT_C + CNT_A + CNT_F, 3)         # 0.34: contacted end diffusion (Cnt.c + Cnt.a + Cnt.f, above Act.c)
+SD_SHARED = round(2 * CNT_F + CNT_A, 3)          # 0.38: contacted diffusion between two gates
+W_MIN = round(CNT_A + 2 * CNT_C, 3)              # 0.30: narrowest device with contacts on every source and drain
 L_MIN = GAT_A                           # 0.13
-POLY_PAD = CNT_A + 2 * CNT_D            # 0.30: GatPoly square around a poly contact
+POLY_PAD = round(CNT_A + 2 * CNT_D, 3)           # 0.30: GatPoly square around a poly contact
 
 # Row template (architecture.md, "Double-height template"), um
 SITE_WIDTH = 0.48
@@ -83,7 +83,7 @@ ROW_HEIGHT = 3.78
 CELL_HEIGHT = 2 * ROW_HEIGHT
 RAIL_HALF = 0.22                        # Metal1 rails are 0.44 um tall, centred on y = 0, 3.78, 7.56
 TAP_HALF = 0.15                         # tap Activ is 0.30 um tall, centred on the rails
-TAP_PSD_HALF = TAP_HALF + PSD_C1        # pSD over a substrate tap: 0.18
+TAP_PSD_HALF = round(TAP_HALF + PSD_C1, 3)       # pSD over a substrate tap: 0.18
 PSD_OVERHANG = 0.07                     # pSD reaches 0.07 um past the cell sides, as in the kit's rows
 NWELL_OVERHANG = 0.24                   # NWell reaches 0.24 um past the cell sides (NW.e)
 NWELL_Y = (1.75, 5.81)                  # one NWell band over the middle VDD rail

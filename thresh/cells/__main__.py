@@ -3,7 +3,9 @@ import argparse
 import pathlib
 import sys
 
-from thresh import library
+import klayout.db as db
+
+from thresh import library, tech
 from thresh.cells import GENERATORS
 
 
@@ -21,12 +23,12 @@ def main(argv=None):
     for name in names:
         layout, cell = GENERATORS[name]()
         path = out / f"{name}.gds"
-        opt = __import__("klayout.db", fromlist=["db"]).SaveLayoutOptions()
+        opt = db.SaveLayoutOptions()
         opt.write_context_info = False
         layout.write(str(path), opt)
-        box = cell.dbbox()
-        print(f"wrote {path}: {name}, {cell.bbox().width() * layout.dbu:.2f} x "
-              f"{7.56:.2f} um outline, bbox {box}")
+        outline = db.Region(cell.shapes(layout.layer(*tech.PRBOUNDARY))).bbox()
+        w, h = outline.width() * layout.dbu, outline.height() * layout.dbu
+        print(f"wrote {path}: {name}, {w:.2f} x {h:.2f} um ({round(w / tech.SITE_WIDTH)} sites)")
     return 0
 
 

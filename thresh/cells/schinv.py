@@ -25,6 +25,9 @@ A_CY = 4.40                  # A contact on the A column
 A_PIN_Y = (4.255, 4.545)
 Y_PIN_Y = (5.70, 5.99)
 Y_END = 0.55                 # Y's end diffusion, longer to keep Y clear of the n4 contact
+# Horizontal signal pins: a Via1 landing (0.21 um) fits at two Metal2 tracks (0.42 um pitch)
+# in each of the 7 phases when the pin is at least 0.21 + 2 * 0.42 = 1.05 um long.
+PIN_LENGTH = 1.05
 
 
 def draw_schinv(cell, sizes=None, inv=None, l=None):
@@ -60,12 +63,12 @@ def draw_schinv(cell, sizes=None, inv=None, l=None):
     # Y: drains joined, pin running right
     py, ny = pu["m1"][2], nu["m1"][2]
     box(cell, "METAL1", py[0], py[1], py[2], ny[3])
-    pin(cell, "Y", py[0], Y_PIN_Y[0], py[0] + 1.0, Y_PIN_Y[1])
+    pin(cell, "Y", py[0], Y_PIN_Y[0], py[0] + PIN_LENGTH, Y_PIN_Y[1])
     # A: the core's last A column up to its contact and the pin
     box(cell, "GATPOLY", a0, C.A_BAR[1], a1, A_CY)
     ac = (a0 + a1) / 2
     poly_contact(cell, ac, A_CY, metal=None)
-    pin(cell, "A", ac - 0.70, A_PIN_Y[0], ac + 0.60, A_PIN_Y[1])
+    pin(cell, "A", ac - 0.70, A_PIN_Y[0], ac - 0.70 + max(PIN_LENGTH, 1.30), A_PIN_Y[1])
     # n3 probe label (no pin shape)
     label(cell, "n3", *core["n3_label"])
     return width

@@ -45,7 +45,7 @@ def pin(cell, text, x0, y0, x1, y1, label_at=None):
 
 
 def _snap(v):
-    return round(v / T.GRID) * T.GRID
+    return round(round(v / T.GRID) * T.GRID, 3)
 
 
 def _check_grid(what, value):
@@ -231,7 +231,7 @@ def tap_strip(cell, x0, x1, yc, kind, gaps=(), half=T.TAP_HALF, metal=True):
         raise ValueError(f"tap height {2 * half} um is under {T.W_MIN} um (Cnt.a + 2 Cnt.c)")
     pieces = [(x0, x1)]
     for ga, gb in sorted(gaps):
-        cut_a, cut_b = ga - T.GAT_D, gb + T.GAT_D
+        cut_a, cut_b = _snap(ga - T.GAT_D), _snap(gb + T.GAT_D)
         nxt = []
         for a, b in pieces:
             if cut_b <= a or cut_a >= b:
