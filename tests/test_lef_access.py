@@ -179,10 +179,6 @@ def test_cli_reports_failure(tmp_path):
 
 # Committed LEFs
 
-NO_CELL_LEF = "lef/ holds no cell LEF until tc_schinv_1 is drawn; drop this mark when lef/tc_schinv_1.lef is committed"
-
-
-@pytest.mark.xfail(raises=access.NoCellLefError, strict=True, reason=NO_CELL_LEF)
 def test_committed_pins_reach_two_tracks_in_every_phase():
     paths = access.cell_lefs(LEF_DIR)
     missed = []
@@ -194,7 +190,6 @@ def test_committed_pins_reach_two_tracks_in_every_phase():
     assert not missed, [f"{item.cell} {item.pin} {item.counts}" for item in missed]
 
 
-@pytest.mark.xfail(raises=access.NoCellLefError, strict=True, reason=NO_CELL_LEF)
 def test_committed_lefs_hold_metal1_only():
     for path in access.cell_lefs(LEF_DIR):
         for macro in access.read_lef(path).values():
@@ -202,3 +197,15 @@ def test_committed_lefs_hold_metal1_only():
             layers |= {layer for layer, _ in macro.obstructions}
             print(f"{path.name}: {sorted(layers)}")
             assert layers == {"Metal1"}
+
+
+def test_committed_pin_order_follows_schematic():
+    for path in access.cell_lefs(LEF_DIR):
+        for name, macro in access.read_lef(path).items():
+            schematic = ROOT / "cells" / name / f"{name}.spice"
+            subckt = next(
+                line.split() for line in schematic.read_text().splitlines()
+                if line.lower().startswith(".subckt")
+            )
+            print(f"{name}: LEF {list(macro.pins)}, schematic {subckt[2:]}")
+            assert list(macro.pins) == subckt[2:]

@@ -33,26 +33,28 @@ INPUT = "INPUT"
 OUTPUT = "OUTPUT"
 INOUT = "INOUT"
 
+# Signal pins in the port order of each schematic, which follows the kit's
+# (outputs first). VDD and VSS come last, and lvs compares this order.
 PIN_DIRECTIONS = {
-    "tc_schinv_1": {"A": INPUT, "Y": OUTPUT},
-    "tc_schinv_4": {"A": INPUT, "Y": OUTPUT},
-    "tc_schbuf_1": {"A": INPUT, "X": OUTPUT},
-    "tc_schdfrbp_1": {"D": INPUT, "CLK": INPUT, "RESET_B": INPUT, "Q": OUTPUT, "Q_N": OUTPUT},
-    "tc_schdfrbp_2": {"D": INPUT, "CLK": INPUT, "RESET_B": INPUT, "Q": OUTPUT, "Q_N": OUTPUT},
-    "tc_schdfsbp_1": {"D": INPUT, "CLK": INPUT, "SET_B": INPUT, "Q": OUTPUT, "Q_N": OUTPUT},
+    "tc_schinv_1": {"Y": OUTPUT, "A": INPUT},
+    "tc_schinv_4": {"Y": OUTPUT, "A": INPUT},
+    "tc_schbuf_1": {"X": OUTPUT, "A": INPUT},
+    "tc_schdfrbp_1": {"Q": OUTPUT, "Q_N": OUTPUT, "CLK": INPUT, "D": INPUT, "RESET_B": INPUT},
+    "tc_schdfrbp_2": {"Q": OUTPUT, "Q_N": OUTPUT, "CLK": INPUT, "D": INPUT, "RESET_B": INPUT},
+    "tc_schdfsbp_1": {"Q": OUTPUT, "Q_N": OUTPUT, "CLK": INPUT, "D": INPUT, "SET_B": INPUT},
     "tc_schdfbbp_1": {
-        "D": INPUT, "CLK": INPUT, "SET_B": INPUT, "RESET_B": INPUT, "Q": OUTPUT, "Q_N": OUTPUT,
+        "Q": OUTPUT, "Q_N": OUTPUT, "CLK": INPUT, "D": INPUT, "RESET_B": INPUT, "SET_B": INPUT,
     },
     "tc_schedfrbp_1": {
-        "D": INPUT, "DE": INPUT, "CLK": INPUT, "RESET_B": INPUT, "Q": OUTPUT, "Q_N": OUTPUT,
+        "Q": OUTPUT, "Q_N": OUTPUT, "CLK": INPUT, "D": INPUT, "DE": INPUT, "RESET_B": INPUT,
     },
     "tc_schsdfrbp_1": {
-        "D": INPUT, "SCD": INPUT, "SCE": INPUT, "CLK": INPUT, "RESET_B": INPUT,
-        "Q": OUTPUT, "Q_N": OUTPUT,
+        "Q": OUTPUT, "Q_N": OUTPUT, "CLK": INPUT, "D": INPUT, "RESET_B": INPUT,
+        "SCD": INPUT, "SCE": INPUT,
     },
     "tc_schsdfrbp_2": {
-        "D": INPUT, "SCD": INPUT, "SCE": INPUT, "CLK": INPUT, "RESET_B": INPUT,
-        "Q": OUTPUT, "Q_N": OUTPUT,
+        "Q": OUTPUT, "Q_N": OUTPUT, "CLK": INPUT, "D": INPUT, "RESET_B": INPUT,
+        "SCD": INPUT, "SCE": INPUT,
     },
 }
 
@@ -308,7 +310,8 @@ def extract(gds_path, cell_name, directions=None):
 
     # Build pins and obstructions
     pins = []
-    for name in sorted(pin_pieces):
+    order = [*directions, *POWER_USE]
+    for name in sorted(pin_pieces, key=order.index):
         if name in POWER_USE:
             direction, use = INOUT, POWER_USE[name]
         else:

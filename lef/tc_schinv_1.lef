@@ -1,0 +1,91 @@
+# Written by thresh.views.lef from tc_schinv_1.gds
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+
+MACRO tc_schinv_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tc_schinv_1 0 0 ;
+  SIZE 3.840 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tc_DoubleSite ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.660 4.390 1.820 5.700 ;
+        RECT 1.660 5.700 2.710 5.990 ;
+        RECT 1.660 5.990 1.820 6.970 ;
+    END
+  END Y
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.105 4.255 3.405 4.545 ;
+    END
+  END A
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.490 0.720 3.650 3.560 ;
+        RECT 2.470 2.295 2.630 3.560 ;
+        RECT 0.000 3.560 3.840 4.000 ;
+        RECT 0.940 4.000 1.100 5.330 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 3.840 0.220 ;
+        RECT 0.090 0.220 0.250 1.910 ;
+        RECT 1.960 0.220 2.120 0.880 ;
+        RECT 0.090 1.910 0.590 2.070 ;
+        RECT 0.430 2.070 0.590 2.895 ;
+    END
+    PORT
+      LAYER Metal1 ;
+        RECT 0.940 6.370 1.100 7.340 ;
+        RECT 0.000 7.340 3.840 7.780 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.430 0.440 1.610 0.600 ;
+      RECT 0.430 0.600 0.590 0.980 ;
+      RECT 1.450 0.600 1.610 1.060 ;
+      RECT 2.910 0.620 3.140 0.720 ;
+      RECT 2.470 0.720 3.140 0.980 ;
+      RECT 0.940 0.800 1.100 1.550 ;
+      RECT 2.470 0.980 2.630 1.060 ;
+      RECT 2.910 0.980 3.140 1.020 ;
+      RECT 1.450 1.060 2.630 1.220 ;
+      RECT 0.635 1.550 3.300 1.710 ;
+      RECT 1.450 1.710 1.610 2.895 ;
+      RECT 1.960 1.920 3.140 2.080 ;
+      RECT 1.960 2.080 2.120 3.160 ;
+      RECT 2.980 2.080 3.140 2.895 ;
+      RECT 0.940 2.295 1.100 3.160 ;
+      RECT 0.940 3.160 2.120 3.320 ;
+      RECT 0.430 4.390 0.590 5.780 ;
+      RECT 1.195 5.730 1.355 5.780 ;
+      RECT 0.430 5.780 1.355 5.940 ;
+      RECT 0.430 5.940 0.590 6.970 ;
+      RECT 1.195 5.940 1.355 5.990 ;
+  END
+END tc_schinv_1
+
+END LIBRARY
