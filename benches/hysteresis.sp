@@ -6,10 +6,11 @@
 .param slope = 100
 .param t_ramp = {0.5*vdd/slope}
 
-* Gear integration and a 1 Tohm shunt on every node, because without them
-* about one run in 600 stopped with a timestep too small at n1 while the core
-* switched. The shunt moves the thresholds by less than one 2 mV step.
-.option method=gear rshunt=1e12
+* Gear integration, a 1 Tohm shunt on every node and abstol 0.1 nA with vntol
+* 10 uV, because with the default tolerances about one run in 300 stopped with
+* a timestep too small at n1 or n2 while the core switched. Both tolerances sit
+* far below the 2 mV input step, so the thresholds move by less than one step.
+.option method=gear rshunt=1e12 abstol=1e-10 vntol=1e-5
 
 * supplies
 vvdd vdd 0 {vdd}
