@@ -6,6 +6,9 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/thresh.toml
 CELLS := tc_schinv_1
 
+# Import the package from this checkout, so that a copy with a planted fault runs its own code
+export PYTHONPATH := $(CURDIR)
+
 # Print how long a stage took
 stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
@@ -17,7 +20,7 @@ venv: $(VENV)/.done
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/pip install --no-cache-dir --quiet -e '.[test]'
+	$(VENV)/bin/pip install --no-cache-dir --quiet pytest
 	touch $@
 
 gds: venv

@@ -1,16 +1,16 @@
 * hysteresis: Schmitt thresholds from a slow transient ramp
 
+* thresh.bench_runner runs this deck with signoff's header and netlist.
+
 * Ramp at 100 V/s, so the 20 us maximum step moves the input by at most 2 mV.
 * Near its threshold the core regenerates slowly at ss, -40 C and 1.08 V, and a
 * 1 V/us ramp read V_TH 3 % of VDD above the static value there.
 .param slope = 100
 .param t_ramp = {0.5*vdd/slope}
 
-* Gear integration, a 1 Tohm shunt on every node and abstol 0.1 nA with vntol
-* 10 uV, because with the default tolerances about one run in 300 stopped with
-* a timestep too small at n1 or n2 while the core switched. Both tolerances sit
-* far below the 2 mV input step, so the thresholds move by less than one step.
-.option method=gear rshunt=1e12 abstol=1e-10 vntol=1e-5
+* Gear integration and looser current and voltage tolerances make a stopped
+* transient rarer. Both tolerances sit far below the 2 mV input step.
+.option method=gear abstol=1e-10 vntol=1e-5
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -23,7 +23,8 @@ vin a 0 pwl(0 {0.25*vdd} {t_ramp} {0.75*vdd} {2*t_ramp} {0.25*vdd})
 xinv y_inv a vdd vss tc_schinv_1
 cinv y_inv 0 2f
 
-.tran 1u {2*t_ramp} 0 20u
+* The runner sets retry_scale below 1 only to rerun a transient that stopped
+.tran 1u {2*t_ramp} 0 {retry_scale*0.002/slope}
 
 * tc_schinv_1 thresholds from n3 at VDD/2
 .meas tran vth_v_inv find v(a) when v(xinv.n3)={vdd/2} fall=1 from=0 to={t_ramp}

@@ -1,0 +1,157 @@
+# Bench runner with step retries
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+# A retry shrinks the maximum time step, so the input still moves by less than
+# one bench step each time.
+STEP_SCALES = (1.0, 0.85, 0.7, 0.55)
+RETRIED = "Timestep too small"
+
+MEASURE = re.compile(r"^\s*\.meas(?:ure)?\s+tran\s+(\w+)", re.IGNORECASE | re.MULTILINE)
+RESULT = re.compile(r"^(\w+)\s*=\s*(\S+)")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment_paths(environment):
+    """Header, netlist and run folder that signoff hands to a bench command."""
+    paths = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        value = environment.get(name)
+        if not value:
+            raise BenchError(f"{name} is not set; run this bench through signoff")
+        paths[name] = Path(value)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not paths[name].is_file():
+            raise BenchError(f"{name} names a missing file: {paths[name]}")
+    if not paths["SIGNOFF_DIR"].is_dir():
+        raise BenchError(f"SIGNOFF_DIR names a missing folder: {paths['SIGNOFF_DIR']}")
+    return paths
+
+
+def read_template(path):
+    """The bench deck, less its .end, and the names of its measures."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"bench deck {path} does not exist")
+    text = path.read_text()
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError(f"{path}: the first line must be a title comment")
+    if "retry_scale" not in text:
+        raise BenchError(f"{path}: the .tran maximum step must use the parameter retry_scale")
+    measures = MEASURE.findall(text)
+    if not measures:
+        raise BenchError(f"{path}: no .meas tran line, so the bench would print nothing")
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return lines[0], body, measures
+
+
+def write_deck(title, body, header, netlist, scale):
+    return "\n".join([
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".param retry_scale = {scale}",
+        *body,
+        ".end",
+        "",
+    ])
+
+
+def write_spiceinit(folder, pdk_root):
+    osdi = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for model in OSDI_MODELS:
+        path = osdi / model
+        if not path.is_file():
+            raise BenchError(f"kit model {path} is missing")
+        lines.append(f"osdi {path}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def read_results(log, measures):
+    """Each measure's value from an ngspice log; a missing or garbled one fails."""
+    values = {}
+    for line in log.splitlines():
+        match = RESULT.match(line.strip())
+        if match and match.group(1).lower() in measures:
+            try:
+                number = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"garbled value in ngspice output: {line.strip()!r}") from None
+            if number != number or abs(number) == float("inf"):
+                raise BenchError(f"nan or inf in ngspice output: {line.strip()!r}")
+            values[match.group(1).lower()] = number
+    missing = [name for name in measures if name not in values]
+    if missing:
+        raise BenchError(f"ngspice printed no value for {', '.join(missing)}")
+    return values
+
+
+def run(template, environment=None, ngspice="ngspice"):
+    """Run the bench, retrying a stopped transient at a smaller step, and return its figures."""
+    environment = dict(os.environ if environment is None else environment)
+    paths = environment_paths(environment)
+    pdk_root = environment.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    title, body, measures = read_template(template)
+    measures = [name.lower() for name in measures]
+    folder = paths["SIGNOFF_DIR"]
+    write_spiceinit(folder, pdk_root)
+    environment.update(PDK=KIT, OMP_NUM_THREADS="1")
+
+    for attempt, scale in enumerate(STEP_SCALES, start=1):
+        deck = folder / f"bench_{attempt}.sp"
+        deck.write_text(write_deck(title, body, paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], scale))
+        print(f"bench: attempt {attempt}, maximum step scaled by {scale}", flush=True)
+        try:
+            result = subprocess.run(
+                [ngspice, "-b", deck.name], cwd=folder, env=environment,
+                capture_output=True, text=True,
+            )
+        except FileNotFoundError:
+            raise BenchError(f"{ngspice} is not on the path") from None
+        log = result.stdout + result.stderr
+        (folder / f"bench_{attempt}.log").write_text(log)
+
+        # Retry only the known stop of the transient while the core switches
+        if RETRIED in log:
+            print(f"bench: attempt {attempt} stopped ({RETRIED.lower()})", flush=True)
+            continue
+        errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+        if result.returncode != 0 or errors:
+            detail = "\n".join(errors[:5] or log.splitlines()[-10:])
+            raise BenchError(f"ngspice failed (exit {result.returncode}) on {deck}:\n{detail}")
+        return attempt, read_results(log, measures)
+
+    raise BenchError(f"every one of {len(STEP_SCALES)} attempts stopped with '{RETRIED}'")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run a bench deck under signoff, retrying a stopped transient")
+    parser.add_argument("deck", help="bench deck whose .tran maximum step uses retry_scale")
+    arguments = parser.parse_args(argv)
+    try:
+        attempt, values = run(arguments.deck)
+    except BenchError as error:
+        print(f"bench: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
