@@ -6,7 +6,7 @@ CORE = {
     "Mp1": 1.5, "Mp2": 1.5, "Mp0": 0.75,
 }
 
-# inverter stage sized as sg13g2_inv_1
+# Inverter stage sized as sg13g2_inv_1
 INV_1 = {"n": 0.74, "p": 1.12}
 
 GATE_LENGTH = 0.13

@@ -1,9 +1,4 @@
-"""SG13G2 layers, grid, rule values and the double-height row template.
-
-Rule values are named after their rule in the kit's layout rules document
-(SG13G2_os_layout_rules.pdf, Rev. 0.4): ACT_B is rule Act.b, and so on.
-All lengths are in um; nm() turns one into database units (1 nm).
-"""
+# SG13G2 layers, grid and rules
 
 # Layers as (layer, datatype), named as in the kit's layer map
 ACTIV = (1, 0)
@@ -19,9 +14,12 @@ PSD = (14, 0)
 NWELL = (31, 0)
 PRBOUNDARY = (189, 4)
 
-# Database unit and manufacturing grid, um (section 3.1: all features on a 5 nm grid)
+# Database unit and manufacturing grid, um
+# Every feature must lie on the 5 nm grid (SG13G2 Layout Rules, section 3.1).
 DBU = 0.001
 GRID = 0.005
+
+# Rule values in um from SG13G2 Layout Rules, Rev. 0.4, each named after its rule (ACT_B is Act.b).
 
 # 5.1 NWell
 NW_A = 0.62    # NW.a   min. NWell width
@@ -71,35 +69,35 @@ M1_D = 0.09    # M1.d   min. Metal1 area, um2
 M1_E = 0.22    # M1.e   min. Metal1 space when one line is wider than 0.3 um over a run of more than 1 um
 
 # Derived device pitches, um
-SD_END = round(CNT_C + CNT_A + CNT_F, 3)         # 0.34: contacted end diffusion (Cnt.c + Cnt.a + Cnt.f, above Act.c)
-SD_SHARED = round(2 * CNT_F + CNT_A, 3)          # 0.38: contacted diffusion between two gates
-W_MIN = round(CNT_A + 2 * CNT_C, 3)              # 0.30: narrowest device with contacts on every source and drain
-L_MIN = GAT_A                           # 0.13
-POLY_PAD = round(CNT_A + 2 * CNT_D, 3)           # 0.30: GatPoly square around a poly contact
+SD_END = round(CNT_C + CNT_A + CNT_F, 3)        # 0.34: contacted end diffusion (Cnt.c + Cnt.a + Cnt.f, above Act.c)
+SD_SHARED = round(2 * CNT_F + CNT_A, 3)         # 0.38: contacted diffusion between two gates
+W_MIN = round(CNT_A + 2 * CNT_C, 3)             # 0.30: narrowest device with contacts on every source and drain
+L_MIN = GAT_A                                   # 0.13
+POLY_PAD = round(CNT_A + 2 * CNT_D, 3)          # 0.30: GatPoly square around a poly contact
 
-# Row template (architecture.md, "Double-height template"), um
+# Double-height row template, um (architecture document, section Double-height template)
 SITE_WIDTH = 0.48
 ROW_HEIGHT = 3.78
 CELL_HEIGHT = 2 * ROW_HEIGHT
-RAIL_HALF = 0.22                        # Metal1 rails are 0.44 um tall, centred on y = 0, 3.78, 7.56
-TAP_HALF = 0.15                         # tap Activ is 0.30 um tall, centred on the rails
-TAP_PSD_HALF = round(TAP_HALF + PSD_C1, 3)       # pSD over a substrate tap: 0.18
-PSD_OVERHANG = 0.07                     # pSD reaches 0.07 um past the cell sides, as in the kit's rows
-NWELL_OVERHANG = 0.24                   # NWell reaches 0.24 um past the cell sides (NW.e)
-NWELL_Y = (1.75, 5.81)                  # one NWell band over the middle VDD rail
-PMOS_PSD_Y = ((1.75, 3.60), (3.96, 5.81))  # pSD over the two PMOS bands (pSD.d1 to the VDD tap)
-PMOS_Y = ((2.06, 3.30), (4.26, 5.50))   # where PMOS Activ may lie (NW.c, pSD.i)
-NMOS_Y = ((0.40, 1.44), (6.12, 7.16))   # where NMOS Activ may lie (NW.d, Gat.c + Gat.d to the taps)
+RAIL_HALF = 0.22                                # Metal1 rails are 0.44 um tall, centred on y = 0, 3.78, 7.56
+TAP_HALF = 0.15                                 # tap Activ is 0.30 um tall, centred on the rails
+TAP_PSD_HALF = round(TAP_HALF + PSD_C1, 3)      # pSD over a substrate tap: 0.18
+PSD_OVERHANG = 0.07                             # pSD reaches 0.07 um past the cell sides, as in the kit's rows
+NWELL_OVERHANG = 0.24                           # NWell reaches 0.24 um past the cell sides (NW.e)
+NWELL_Y = (1.75, 5.81)                          # one NWell band over the middle VDD rail
+PMOS_PSD_Y = ((1.75, 3.60), (3.96, 5.81))       # pSD over the two PMOS bands (pSD.d1 to the VDD tap)
+PMOS_Y = ((2.06, 3.30), (4.26, 5.50))           # where PMOS Activ may lie (NW.c, pSD.i)
+NMOS_Y = ((0.40, 1.44), (6.12, 7.16))           # where NMOS Activ may lie (NW.d, Gat.c + Gat.d to the taps)
 VSS_RAILS_Y = (0.0, CELL_HEIGHT)
 VDD_RAIL_Y = ROW_HEIGHT
 
 
 def nm(value_um):
-    """um -> database units, refusing values off the 5 nm grid."""
-    n = round(value_um / DBU)
-    if n % round(GRID / DBU):
+    """Convert um to database units, refusing values off the grid."""
+    units = round(value_um / DBU)
+    if units % round(GRID / DBU):
         raise ValueError(f"{value_um} um is off the {GRID} um grid")
-    return n
+    return units
 
 
 def on_grid(value_um):

@@ -1,1 +1,1 @@
-"""Studies of the Schmitt core."""
+# Studies of the Schmitt core

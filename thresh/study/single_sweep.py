@@ -1,4 +1,4 @@
-"""Single-cell threshold sweep."""
+# Single-cell threshold sweep
 
 import argparse
 import os
@@ -56,9 +56,8 @@ def instance_line(name, ports):
 
 
 def write_deck(netlist, name, ports, process, vdd, temp, net, points):
-    # A .dc sweep is safe here only because the cell is alone. Where ngspice
-    # re-solves the operating point at the flip, the input is past this cell's
-    # own threshold and only one state exists.
+    # A .dc sweep is safe here only because the cell is alone. Where ngspice re-solves the
+    # operating point at the flip, the input is past the cell's own threshold and only one state exists.
     step = vdd / points
     return "\n".join([
         f"* single-cell sweep of {name}",
@@ -149,7 +148,7 @@ def disagreements(reference, other, tolerance_pct=0.5):
 
 def sweep(netlist, cell=None, process="tt", vdd=1.2, temp=25.0, net="n3", points=POINTS):
     """Sweep one cell up and then down alone in ngspice and return its thresholds."""
-    # check the inputs
+    # Check the inputs
     netlist = Path(netlist)
     if not netlist.is_file():
         raise FileNotFoundError(f"netlist {netlist} does not exist (for an extracted cell, run signoff extract first)")
@@ -164,14 +163,14 @@ def sweep(netlist, cell=None, process="tt", vdd=1.2, temp=25.0, net="n3", points
 
     name, ports = find_subckt(netlist.read_text(), cell)
 
-    # write the deck into its own run folder
+    # Write the deck into its own run folder
     with tempfile.TemporaryDirectory(prefix="single_sweep_") as folder:
         run = Path(folder)
         shutil.copy(spiceinit, run / ".spiceinit")
         deck = write_deck(netlist.resolve(), name, ports, process, vdd, temp, net, points)
         (run / "sweep.sp").write_text(deck)
 
-        # run ngspice on one thread in the run folder
+        # Run ngspice on one thread
         environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
         result = subprocess.run(
             ["ngspice", "-b", "sweep.sp"], cwd=run, env=environment,
@@ -183,7 +182,7 @@ def sweep(netlist, cell=None, process="tt", vdd=1.2, temp=25.0, net="n3", points
             detail = "\n".join(errors[:5] or log.splitlines()[-10:])
             raise SweepError(f"ngspice failed on {netlist} (exit {result.returncode}):\n{detail}")
 
-        # read both sweeps
+        # Read both sweeps
         outputs = {}
         for direction in ("up", "down"):
             path = run / f"{direction}.txt"
@@ -203,7 +202,7 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=25.0)
     arguments = parser.parse_args(argv)
 
-    # sweep and report
+    # Sweep and report
     result = sweep(arguments.netlist, arguments.cell, arguments.process, arguments.vdd, arguments.temp)
     print(f"vth_pct = {result.vth_pct:.3f}")
     print(f"vtl_pct = {result.vtl_pct:.3f}")

@@ -1,1 +1,1 @@
-"""Abstract views of the cells."""
+# Abstract views of the cells

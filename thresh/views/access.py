@@ -1,4 +1,4 @@
-"""Metal2 track access to LEF pins"""
+# Metal2 track access to LEF pins
 
 import argparse
 import math

@@ -1,4 +1,4 @@
-"""LEF abstracts from cell layouts"""
+# LEF abstracts from cell layouts
 
 import argparse
 import os
