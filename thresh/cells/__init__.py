@@ -1,4 +1,4 @@
-"""Cell generators: each writes one flat cell with thresh.pcells' drawing functions."""
+# Cell generators
 from thresh.cells import schinv
 
 GENERATORS = {schinv.NAME: schinv.build}

@@ -1,4 +1,4 @@
-"""python -m thresh.cells [--out build/gds] [CELL ...]: write flat GDS of the cells."""
+# Flat GDS of the library cells
 import argparse
 import pathlib
 import sys
@@ -10,22 +10,31 @@ from thresh.cells import GENERATORS
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m thresh.cells", description=__doc__)
-    ap.add_argument("--out", default="build/gds", help="output folder (default build/gds)")
-    ap.add_argument("cells", nargs="*", help=f"cells to write (default: {' '.join(library.CELLS)})")
-    args = ap.parse_args(argv)
-    names = args.cells or library.CELLS
-    unknown = [n for n in names if n not in GENERATORS]
+    parser = argparse.ArgumentParser(
+        prog="python -m thresh.cells",
+        description="python -m thresh.cells [--out build/gds] [CELL ...]: write flat GDS of the cells.",
+    )
+    parser.add_argument("--out", default="build/gds", help="output folder (default build/gds)")
+    parser.add_argument("cells", nargs="*", help=f"cells to write (default: {' '.join(library.CELLS)})")
+    arguments = parser.parse_args(argv)
+
+    names = arguments.cells or library.CELLS
+    unknown = [name for name in names if name not in GENERATORS]
     if unknown:
-        ap.error(f"no generator for {', '.join(unknown)}")
-    out = pathlib.Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
+        parser.error(f"no generator for {', '.join(unknown)}")
+
+    folder = pathlib.Path(arguments.out)
+    folder.mkdir(parents=True, exist_ok=True)
     for name in names:
         layout, cell = GENERATORS[name]()
-        path = out / f"{name}.gds"
-        opt = db.SaveLayoutOptions()
-        opt.write_context_info = False
-        layout.write(str(path), opt)
+
+        # Write without KLayout's context records
+        path = folder / f"{name}.gds"
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        layout.write(str(path), options)
+
+        # Report the outline
         outline = db.Region(cell.shapes(layout.layer(*tech.PRBOUNDARY))).bbox()
         w, h = outline.width() * layout.dbu, outline.height() * layout.dbu
         print(f"wrote {path}: {name}, {w:.2f} x {h:.2f} um ({round(w / tech.SITE_WIDTH)} sites)")

@@ -1,39 +1,36 @@
-"""PCellDeclarationHelper classes of the tc_sg13g2 KLayout library.
-
-Each class wraps a drawing function of thresh.pcells.draw, so that a generator
-and the KLayout editor draw the same shapes."""
+# KLayout library tc_sg13g2
 import klayout.db as db
 
-from thresh import tech as T
+from thresh import tech
 from thresh.pcells import draw
 
 LIBRARY_NAME = "tc_sg13g2"
 
 
 class _Cell(db.PCellDeclarationHelper):
-    """Draws into a scratch cell, then copies its shapes (the draw functions take a Cell)."""
+    """Wrap a drawing function of thresh.pcells.draw."""
 
     def produce_impl(self):
+        # The drawing functions take a Cell, so draw into a scratch cell and copy its shapes.
         layout = self.layout
         scratch = layout.create_cell("_tc_scratch")
         try:
             self.draw(scratch)
-            for li in layout.layer_indexes():
-                self.cell.shapes(li).insert(scratch.shapes(li))
+            for index in layout.layer_indexes():
+                self.cell.shapes(index).insert(scratch.shapes(index))
         finally:
             layout.delete_cell(scratch.cell_index())
 
 
 class Mos(_Cell):
-    """sg13_lv_nmos or sg13_lv_pmos: total W, L, fingers on shared diffusion, contacts on
-    every source and drain; a PMOS gets pSD and NWell around it."""
+    """Draw sg13_lv_nmos or sg13_lv_pmos, a PMOS with its own pSD and NWell."""
 
     def __init__(self):
         super().__init__()
         self.param("device", self.TypeString, "Device", default=draw.NMOS,
                    choices=[(d, d) for d in draw.DEVICES])
         self.param("w", self.TypeDouble, "W (um, all fingers)", default=1.0)
-        self.param("l", self.TypeDouble, "L (um)", default=T.L_MIN)
+        self.param("l", self.TypeDouble, "L (um)", default=tech.L_MIN)
         self.param("nf", self.TypeInt, "Fingers", default=1)
 
     def display_text_impl(self):
@@ -44,12 +41,12 @@ class Mos(_Cell):
 
 
 class ActivContact(_Cell):
-    """Contacts to Activ: an Activ rectangle with a contact array and Metal1."""
+    """Draw an Activ rectangle with contacts and Metal1."""
 
     def __init__(self):
         super().__init__()
-        self.param("w", self.TypeDouble, "Width (um)", default=T.W_MIN)
-        self.param("h", self.TypeDouble, "Height (um)", default=T.W_MIN)
+        self.param("w", self.TypeDouble, "Width (um)", default=tech.W_MIN)
+        self.param("h", self.TypeDouble, "Height (um)", default=tech.W_MIN)
 
     def display_text_impl(self):
         return f"Activ contact {self.w} x {self.h}"
@@ -59,7 +56,7 @@ class ActivContact(_Cell):
 
 
 class PolyContact(_Cell):
-    """A contact to GatPoly with its GatPoly square and Metal1."""
+    """Draw a GatPoly contact with its pad and Metal1."""
 
     def __init__(self):
         super().__init__()
@@ -74,7 +71,7 @@ class PolyContact(_Cell):
 
 
 class Tap(_Cell):
-    """A tap strip: 'p' (substrate, with pSD) or 'n' (in NWell), with contacts and Metal1."""
+    """Draw a substrate tap ("p") or an NWell tap ("n")."""
 
     def __init__(self):
         super().__init__()
@@ -85,16 +82,17 @@ class Tap(_Cell):
         return f"{self.kind}tap {self.length}"
 
     def draw(self, cell):
-        if self.length < T.W_MIN:
-            raise ValueError(f"tap length {self.length} um is under {T.W_MIN} um")
+        if self.length < tech.W_MIN:
+            raise ValueError(f"tap length {self.length} um is under {tech.W_MIN} um")
         draw.tap_strip(cell, 0, self.length, 0, self.kind)
+
+        # Enclose an NWell tap in its own NWell (NW.e)
         if self.kind == "n":
-            draw.box(cell, "NWELL", -T.NW_E, -T.TAP_HALF - T.NW_E, self.length + T.NW_E, T.TAP_HALF + T.NW_E)
+            draw.box(cell, "NWELL", -tech.NW_E, -tech.TAP_HALF - tech.NW_E, self.length + tech.NW_E, tech.TAP_HALF + tech.NW_E)
 
 
 class Frame(_Cell):
-    """The double-height frame: rails, taps, pSD, NWell band and prBoundary, with gaps in the
-    VDD tap strip at the GatPoly crossings given as 'x0:x1' spans (um), comma separated."""
+    """Draw the double-height frame."""
 
     def __init__(self):
         super().__init__()
@@ -105,8 +103,9 @@ class Frame(_Cell):
         return f"double-height frame {self.sites} sites"
 
     def draw(self, cell):
+        # Read the GatPoly crossings as comma-separated x0:x1 spans in um
         gaps = []
-        for part in filter(None, (p.strip() for p in self.gaps.split(","))):
+        for part in filter(None, (item.strip() for item in self.gaps.split(","))):
             a, b = part.split(":")
             gaps.append((float(a), float(b)))
         draw.frame(cell, int(self.sites), gaps)
@@ -119,14 +118,14 @@ _registered = None
 
 
 def register():
-    """Register the KLayout library tc_sg13g2 (once) and return it."""
+    """Register the library once and return it."""
     global _registered
     if _registered is None:
-        lib = db.Library()
-        lib.description = "thresh-capture PCells for IHP SG13G2"
-        for name, cls in CLASSES.items():
-            lib.layout().register_pcell(name, cls())
-        lib.layout().dbu = T.DBU
-        lib.register(LIBRARY_NAME)
-        _registered = lib
+        library = db.Library()
+        library.description = "thresh-capture PCells for IHP SG13G2"
+        for name, declaration in CLASSES.items():
+            library.layout().register_pcell(name, declaration())
+        library.layout().dbu = tech.DBU
+        library.register(LIBRARY_NAME)
+        _registered = library
     return _registered
