@@ -1,3 +1,4 @@
+# Import path for the tests
 import pathlib
 import sys
 

@@ -1,22 +1,23 @@
-"""Shared helpers of the layout tests: regions of a cell's layers, in dbu (1 nm)."""
+# Layout test helpers
 import klayout.db as db
 
-from thresh import tech as T
+from thresh import tech
 
 
 def fresh_cell(name="t"):
-    ly = db.Layout()
-    ly.dbu = T.DBU
-    return ly, ly.create_cell(name)
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    return layout, layout.create_cell(name)
 
 
-def region(cell, lay):
-    ly = cell.layout()
-    li = ly.find_layer(*lay)
-    if li is None:
+def region(cell, layer):
+    """Merge a cell's shapes on one layer, in dbu."""
+    layout = cell.layout()
+    index = layout.find_layer(*layer)
+    if index is None:
         return db.Region()
-    return db.Region(cell.begin_shapes_rec(li)).merged()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def nm(v):
-    return round(v / T.DBU)
+def nm(value_um):
+    return round(value_um / tech.DBU)

@@ -1,4 +1,4 @@
-"""LEF writer tests"""
+# LEF writer tests
 
 import os
 import shutil
@@ -20,7 +20,7 @@ HEIGHT = 7560
 
 
 def base_cell():
-    """Return a six-site test cell in the double-height template as shapes and labels."""
+    """Return a six-site cell in the double-height template as shapes and labels."""
     shapes = {
         tech.PRBOUNDARY: [(0, 0, WIDTH, HEIGHT)],
         tech.METAL1: [
@@ -156,7 +156,7 @@ def test_synthetic_cell_round_trip(gds_dir, tmp_path):
     assert macro.symmetry == ("X", "Y")
     assert sorted(macro.pins) == ["A", "VDD", "VSS", "Y"]
 
-    # Signal pins
+    # Check the signal pins
     pin_a = macro.pins["A"]
     assert (pin_a.direction, pin_a.use) == ("INPUT", "SIGNAL")
     assert len(pin_a.ports) == 1
@@ -165,7 +165,7 @@ def test_synthetic_cell_round_trip(gds_dir, tmp_path):
     assert (pin_y.direction, pin_y.use) == ("OUTPUT", "SIGNAL")
     assert same_area(pin_y.rects(), [(1600, 4500, 2800, 5200)])
 
-    # Power pins
+    # Check the power pins
     vss = macro.pins["VSS"]
     assert (vss.direction, vss.use) == ("INOUT", "GROUND")
     assert len(vss.ports) == 2
@@ -178,12 +178,12 @@ def test_synthetic_cell_round_trip(gds_dir, tmp_path):
     assert same_area(vdd.rects(), [(0, 3560, WIDTH, 4000)])
     assert text.count("SHAPE ABUTMENT ;") == 2
 
-    # Obstructions hold n3 and the unlabelled metal
+    # Check that OBS holds n3 and the unlabelled metal
     assert {layer for layer, _ in macro.obstructions} == {"Metal1"}
     assert same_area([rect for _, rect in macro.obstructions], [(1800, 1200, 2500, 1500), (300, 5600, 1000, 6000)])
 
-    # All metal is under a pin or OBS exactly once
-    every = [rect for pin in macro.pins.values() for rect in pin.rects()] + [r for _, r in macro.obstructions]
+    # Check that all metal is under one pin or OBS
+    every = [rect for pin in macro.pins.values() for rect in pin.rects()] + [rect for _, rect in macro.obstructions]
     assert sum((rect[2] - rect[0]) * (rect[3] - rect[1]) for rect in every) == region(shapes[tech.METAL1]).area()
 
 

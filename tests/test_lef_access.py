@@ -1,4 +1,4 @@
-"""Metal2 track access tests"""
+# Metal2 track access tests
 
 import subprocess
 import sys

@@ -1,19 +1,20 @@
-"""Design review R1: no generated cell has any shape on Metal2 (10/x) or Via1 (19/x)."""
+# No Metal2 or Via1 in any cell
 import pytest
 
 from thresh import library
 from thresh.cells import GENERATORS
 
 
+# Metal2 across the VDD rail would short to the power grid's via stack (design review, R1).
 @pytest.mark.parametrize("name", library.CELLS)
 def test_no_metal2_or_via1(name):
     layout, cell = GENERATORS[name]()
     found = []
-    for li in layout.layer_indexes():
-        info = layout.get_info(li)
-        if info.layer in (10, 19) and not cell.begin_shapes_rec(li).at_end():
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.layer in (10, 19) and not cell.begin_shapes_rec(index).at_end():
             found.append(f"{info.layer}/{info.datatype}")
-    print(f"{name}: layers {sorted(str(layout.get_info(li)) for li in layout.layer_indexes())}")
+    print(f"{name}: layers {sorted(str(layout.get_info(index)) for index in layout.layer_indexes())}")
     assert not found, f"{name} has shapes on {found}"
 
 

@@ -1,4 +1,4 @@
-"""Single-cell sweep tests."""
+# Single-cell sweep tests
 
 from pathlib import Path
 

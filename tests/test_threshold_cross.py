@@ -1,4 +1,4 @@
-"""Bench against single-cell sweep."""
+# Bench against the single-cell sweep
 
 import re
 import subprocess
@@ -26,7 +26,7 @@ def bench_thresholds(output, corner, vdd, temp):
             figures.setdefault(name, float(value))
         vth, vtl = figures["vth_pct"], figures["vtl_pct"]
 
-        # tie the first vth_pct and vtl_pct to xinv through its voltages
+        # Tie the first vth_pct and vtl_pct to xinv through its voltages
         assert abs(100 * figures["vth_v_inv"] / vdd - vth) < 0.01, line
         assert abs(100 * figures["vtl_v_inv"] / vdd - vtl) < 0.01, line
         return Thresholds(vth_pct=vth, vtl_pct=vtl)
