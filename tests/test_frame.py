@@ -45,7 +45,7 @@ def test_taps(framed):
     print("tap Activ", pieces)
     assert (0, -150, w, 150) in pieces and (0, 7410, w, 7710) in pieces
 
-    # Check the VDD tap's gap, Gat.d each side of the crossing at 1.0 to 1.13 um
+    # Check the VDD tap's gap, Gat.d from the crossing
     vdd = [piece for piece in pieces if piece[1] == 3630]
     assert vdd == [(0, 3630, 930, 3930), (1200, 3630, w, 3930)]
 

@@ -2,7 +2,7 @@
 from thresh import tech
 from thresh.pcells import NMOS, PMOS, box, mos_row, poly_contact
 
-# Vertical plan of the lower half, um
+# Heights in the lower half, um
 PMOS_Y = 2.20                # PMOS Activ bottom (NW.c: >= 2.06)
 PMOS_WINDOW = (2.31, 2.90)   # PMOS contacts, clear of the n2 wire below
 A_BAR = (3.03, 3.16)         # GatPoly bar joining the A gates over the PMOS

@@ -159,7 +159,7 @@ def mos_row(cell, x, y, device, widths, l, sd=None, extension=(tech.GAT_C, tech.
             gates.append((cursor, cursor + l))
             cursor += l
 
-    # Draw each gate's Activ with its two columns, at that gate's width
+    # Draw the Activ at each gate's width
     activ_region = db.Region()
     for i, w in enumerate(widths):
         activ_region.insert(db.Box(tech.nm(columns[i][0]), tech.nm(y), tech.nm(columns[i + 1][1]), tech.nm(y + w)))
