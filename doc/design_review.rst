@@ -97,8 +97,9 @@ in ``signoff/pending`` until that part exists.
        and run the block flow again inside the sign-off stage.
      - low
      - A fault's build regenerates only the GDS and the extraction.
-     - The signoff stage time. The first fault comes with tc_schdfrbp_1 and is
-       pending.
+     - The fault ``cut_mn0`` rebuilds only the GDS (``make gds``), and signoff
+       extracts the copy itself. Its time is part of the signoff stage time
+       that ``.ci/run`` prints.
    * - C1
      - OpenROAD-flow-scripts buffers input ports by default
        (``DONT_BUFFER_PORTS`` is 0 in this installation), so each ``pin[i]``

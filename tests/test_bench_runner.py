@@ -1,0 +1,207 @@
+# Bench runner tests
+
+import os
+import stat
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from thresh import bench_runner
+from thresh.bench_runner import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+DECK = """* test bench
+.param slope = 100
+vin a 0 pwl(0 0 1 1)
+.tran 1u 1 0 {retry_scale*0.002/slope}
+.meas tran vth_pct find v(a) at=0.5
+.meas tran vtl_pct find v(a) at=0.4
+.end
+"""
+
+GOOD_LOG = "vth_pct             =  6.08190e+01\nvtl_pct             =  3.97131e+01\n"
+STOPPED_LOG = 'doAnalyses: TRAN:  Timestep too small; time = 0.0102, timestep = 2.5e-17: trouble with node "xinv.n2"\n'
+
+
+@pytest.fixture
+def setup(tmp_path):
+    """A run folder, header, netlist, kit models and deck, as signoff would hand them over."""
+    run = tmp_path / "run"
+    run.mkdir()
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tc_schinv_1 Y A VDD VSS\n.ends\n")
+    osdi = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    osdi.mkdir(parents=True)
+    for model in bench_runner.OSDI_MODELS:
+        (osdi / model).write_text("")
+    deck = tmp_path / "bench.sp"
+    deck.write_text(DECK)
+    environment = {
+        "PATH": os.environ["PATH"],
+        "SIGNOFF_HEADER": str(header),
+        "SIGNOFF_NETLIST": str(netlist),
+        "SIGNOFF_DIR": str(run),
+        "PDK_ROOT": str(tmp_path / "pdk"),
+    }
+    return tmp_path, deck, environment
+
+
+def fake_ngspice(folder, logs, exit_code=0):
+    """A stand-in for ngspice that prints the given logs, one per call."""
+    script = folder / "fake_ngspice"
+    counter = folder / "calls"
+    counter.write_text("0")
+    cases = "\n".join(
+        f"  {index}) cat <<'LOG'\n{log}LOG\n  ;;" for index, log in enumerate(logs, start=1)
+    )
+    script.write_text(
+        "#!/bin/bash\n"
+        f"n=$(( $(cat {counter}) + 1 )); echo $n > {counter}\n"
+        f'case $n in\n{cases}\n  *) echo "no more logs";;\nesac\n'
+        f"exit {exit_code}\n"
+    )
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return str(script), counter
+
+
+def test_first_attempt_gives_figures(setup):
+    print("running a bench whose first attempt succeeds")
+    folder, deck, environment = setup
+    ngspice, calls = fake_ngspice(folder, [GOOD_LOG])
+    attempt, values = bench_runner.run(deck, environment, ngspice)
+    print(attempt, values)
+    assert attempt == 1
+    assert values == {"vth_pct": pytest.approx(60.819), "vtl_pct": pytest.approx(39.7131)}
+    written = (Path(environment["SIGNOFF_DIR"]) / "bench_1.sp").read_text()
+    assert written.startswith("* test bench\n.include ")
+    assert ".param retry_scale = 1.0" in written
+    assert environment["SIGNOFF_NETLIST"] in written
+    assert written.rstrip().endswith(".end")
+    assert written.count(".end\n") == 1
+
+
+def test_stopped_transient_is_rerun_at_a_smaller_step(setup):
+    print("running a bench whose first two attempts stop")
+    folder, deck, environment = setup
+    ngspice, calls = fake_ngspice(folder, [STOPPED_LOG, STOPPED_LOG, GOOD_LOG])
+    attempt, values = bench_runner.run(deck, environment, ngspice)
+    print(attempt, values)
+    assert attempt == 3
+    assert calls.read_text().strip() == "3"
+    third = (Path(environment["SIGNOFF_DIR"]) / "bench_3.sp").read_text()
+    assert f".param retry_scale = {bench_runner.STEP_SCALES[2]}" in third
+    assert all(scale <= 1.0 for scale in bench_runner.STEP_SCALES)
+
+
+def test_every_attempt_stopped_fails(setup):
+    print("running a bench whose every attempt stops")
+    folder, deck, environment = setup
+    ngspice, calls = fake_ngspice(folder, [STOPPED_LOG] * len(bench_runner.STEP_SCALES))
+    with pytest.raises(BenchError, match="every one of"):
+        bench_runner.run(deck, environment, ngspice)
+    assert calls.read_text().strip() == str(len(bench_runner.STEP_SCALES))
+
+
+def test_other_error_is_not_retried(setup):
+    print("running a bench that fails with another error")
+    folder, deck, environment = setup
+    ngspice, calls = fake_ngspice(folder, ["Error: unknown subckt: tc_nokit_1\n", GOOD_LOG])
+    with pytest.raises(BenchError, match="ngspice failed"):
+        bench_runner.run(deck, environment, ngspice)
+    assert calls.read_text().strip() == "1"
+
+
+def test_nonzero_exit_fails(setup):
+    print("running a bench whose ngspice exits with 1")
+    folder, deck, environment = setup
+    ngspice, calls = fake_ngspice(folder, [GOOD_LOG], exit_code=1)
+    with pytest.raises(BenchError, match="exit 1"):
+        bench_runner.run(deck, environment, ngspice)
+
+
+def test_missing_measure_fails(setup):
+    print("running a bench that misses one crossing")
+    folder, deck, environment = setup
+    ngspice, calls = fake_ngspice(folder, ["vth_pct             =  6.08190e+01\n"])
+    with pytest.raises(BenchError, match="no value for vtl_pct"):
+        bench_runner.run(deck, environment, ngspice)
+
+
+def test_garbled_value_fails(setup):
+    print("running a bench that prints a garbled value")
+    folder, deck, environment = setup
+    ngspice, calls = fake_ngspice(folder, ["vth_pct = 6.0x1\nvtl_pct = 39.7\n"])
+    with pytest.raises(BenchError, match="garbled"):
+        bench_runner.run(deck, environment, ngspice)
+
+
+def test_nan_value_fails(setup):
+    print("running a bench that prints nan")
+    folder, deck, environment = setup
+    ngspice, calls = fake_ngspice(folder, ["vth_pct = nan\nvtl_pct = 39.7\n"])
+    with pytest.raises(BenchError, match="nan or inf"):
+        bench_runner.run(deck, environment, ngspice)
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
+def test_missing_signoff_variable_fails(setup, name):
+    print(f"running a bench without {name}")
+    folder, deck, environment = setup
+    del environment[name]
+    with pytest.raises(BenchError, match=name):
+        bench_runner.run(deck, environment, "true")
+
+
+def test_missing_netlist_file_fails(setup):
+    print("running a bench whose netlist is gone")
+    folder, deck, environment = setup
+    Path(environment["SIGNOFF_NETLIST"]).unlink()
+    with pytest.raises(BenchError, match="missing file"):
+        bench_runner.run(deck, environment, "true")
+
+
+def test_missing_kit_model_fails(setup):
+    print("running a bench with a kit model missing")
+    folder, deck, environment = setup
+    environment["PDK_ROOT"] = str(folder / "nokit")
+    with pytest.raises(BenchError, match="kit model"):
+        bench_runner.run(deck, environment, "true")
+
+
+@pytest.mark.parametrize("text, message", [
+    (DECK.replace("* test bench\n", ""), "title"),
+    (DECK.replace("retry_scale*", ""), "retry_scale"),
+    ("* empty bench\n.tran 1u 1 0 {retry_scale*1u}\n.end\n", "no .meas"),
+])
+def test_bad_deck_fails(setup, text, message):
+    print(f"reading a deck that lacks its {message}")
+    folder, deck, environment = setup
+    deck.write_text(text)
+    with pytest.raises(BenchError, match=message):
+        bench_runner.run(deck, environment, "true")
+
+
+def test_missing_deck_fails(setup):
+    print("reading a deck that does not exist")
+    folder, deck, environment = setup
+    with pytest.raises(BenchError, match="does not exist"):
+        bench_runner.run(folder / "nothing.sp", environment, "true")
+
+
+def test_command_line_error_is_one_line(setup):
+    print("running the command line without signoff's variables")
+    folder, deck, environment = setup
+    del environment["SIGNOFF_DIR"]
+    result = subprocess.run(
+        [sys.executable, "-m", "thresh.bench_runner", str(deck)],
+        capture_output=True, text=True, cwd=ROOT, env=dict(environment, PYTHONPATH=str(ROOT)),
+    )
+    print(result.stderr)
+    assert result.returncode == 1
+    assert result.stderr.startswith("bench: error: SIGNOFF_DIR")
+    assert "Traceback" not in result.stderr
