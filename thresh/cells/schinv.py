@@ -20,6 +20,8 @@ Y_END = 0.55                 # Y's end diffusion, longer to keep Y clear of the 
 # A horizontal signal pin holds a Via1 landing (0.21 um) at two Metal2 tracks (0.42 um pitch)
 # in each of the 7 phases only when it is at least 0.21 + 2 * 0.42 = 1.05 um long.
 PIN_LENGTH = 1.05
+A_PIN_LENGTH = 1.30           # spans the A contact, which sits 0.70 um from its left end
+A_PIN_OFFSET = 0.70
 
 
 def draw_schinv(cell, sizes=None, inverter=None, l=None):
@@ -71,7 +73,7 @@ def draw_schinv(cell, sizes=None, inverter=None, l=None):
     box(cell, "GATPOLY", a_x0, core.A_BAR[1], a_x1, A_CY)
     a_x = (a_x0 + a_x1) / 2
     poly_contact(cell, a_x, A_CY, metal=None)
-    pin(cell, "A", a_x - 0.70, A_PIN_Y[0], a_x - 0.70 + max(PIN_LENGTH, 1.30), A_PIN_Y[1])
+    pin(cell, "A", a_x - A_PIN_OFFSET, A_PIN_Y[0], a_x - A_PIN_OFFSET + A_PIN_LENGTH, A_PIN_Y[1])
 
     # Label n3 without a pin shape
     label(cell, "n3", *schmitt["n3_label"])
