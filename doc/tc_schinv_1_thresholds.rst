@@ -12,8 +12,12 @@ are in percent of VDD.
 The bench runs through ``thresh.bench_runner``. A transient that stops with
 "timestep too small" while the core switches is run again with the maximum
 step scaled by 0.85, 0.7 and then 0.55, so the input still moves by less than
-2 mV a step. In 1,200 mismatch runs at ss 125 C 1.08 V and tt -40 C 1.32 V no
-run needed a second attempt.
+2 mV a step. No run needed a second attempt in 600 mismatch samples of each of
+``signoff sim signoff/thresh.toml hysteresis --corner ss --at temp=125 --at vdd=1.08 --samples 600``
+and ``signoff sim signoff/thresh.toml hysteresis --corner tt --at temp=-40 --at vdd=1.32 --samples 600``
+on the extracted netlist. Without the bench's Gear integration and its abstol
+of 0.1 nA and vntol of 10 uV, 12 of the second 600 needed a second attempt and
+one a third.
 
 Runs
 ----
