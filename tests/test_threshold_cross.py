@@ -10,7 +10,10 @@ from thresh.study import single_sweep
 from thresh.study.single_sweep import Thresholds
 
 ROOT = Path(__file__).resolve().parents[1]
-SCHEMATIC = ROOT / "cells" / "tc_schinv_1" / "tc_schinv_1.spice"
+NETLISTS = {
+    "schematic": ROOT / "cells" / "tc_schinv_1" / "tc_schinv_1.spice",
+    "extracted": ROOT / "build" / "extracted" / "tc_schinv_1.spice",
+}
 
 
 def bench_thresholds(output, corner, vdd, temp):
@@ -34,20 +37,24 @@ def bench_thresholds(output, corner, vdd, temp):
 
 
 # The ss point is where a fast ramp misread the thresholds most.
+# The extracted netlist is the one that make extract writes with signoff extract.
+@pytest.mark.parametrize("netlist", ["schematic", "extracted"])
 @pytest.mark.parametrize("corner, vdd, temp", [("tt", 1.2, 25), ("ss", 1.08, -40)])
-def test_bench_agrees_with_single_cell_sweep(tmp_path, corner, vdd, temp):
+def test_bench_agrees_with_single_cell_sweep(tmp_path, netlist, corner, vdd, temp):
     command = [
-        "signoff", "sim", "signoff/thresh.toml", "hysteresis", "--schematic", "--corner", corner,
+        "signoff", "sim", "signoff/thresh.toml", "hysteresis", "--corner", corner,
         "--samples", "0", "--at", f"temp={temp}", "--at", f"vdd={vdd}", "--out", str(tmp_path / "signoff"),
     ]
+    if netlist == "schematic":
+        command.insert(4, "--schematic")
     print("running", " ".join(command))
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout)
     assert result.returncode == 0, result.stdout + result.stderr
     bench = bench_thresholds(result.stdout, corner, vdd, temp)
 
-    print(f"sweeping {SCHEMATIC.name} alone at {corner}, {vdd} V, {temp} C")
-    alone = single_sweep.sweep(SCHEMATIC, "tc_schinv_1", corner, vdd, temp)
+    print(f"sweeping the {netlist} netlist alone at {corner}, {vdd} V, {temp} C")
+    alone = single_sweep.sweep(NETLISTS[netlist], "tc_schinv_1", corner, vdd, temp)
     print(f"bench {bench}, single cell {alone}")
 
     assert single_sweep.disagreements(bench, alone) == []

@@ -7,9 +7,9 @@ Schmitt Trigger" (Dokić, Pešić-Brđanin, Pajkanović), and is drawn double
 height (7.56 um) on its own site `tc_DoubleSite`, so it sits in a pair of the
 kit's 3.78 um rows beside sg13g2 cells.
 
-| cell | function | state |
-| --- | --- | --- |
-| tc_schinv_1 | Y = !A, Schmitt input | drawn |
+| cell | function | size | state |
+| --- | --- | --- | --- |
+| tc_schinv_1 | Y = !A, Schmitt input | 8 sites, 3.84 by 7.56 um | drawn, DRC and LVS clean, no Liberty yet |
 
 The flip-flops, the buffer, the larger drives and the 16-input capture block
 are not drawn yet. `signoff/pending` lists every part that is still open.
@@ -50,6 +50,14 @@ finds them on the path:
 | pytest (installed from PyPI into `build/venv`) | unit tests |
 
 The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
+
+## Documents
+
+| document | contents |
+| --- | --- |
+| `doc/tc_schinv_1_thresholds.rst` | V_TH, V_TL and hysteresis of tc_schinv_1 over corners and mismatch, schematic against layout |
+| `doc/design_review.rst` | the failing cases found in the plan, their fixes and what covers them |
+| `doc/capture16.rst` | the rules for the capture block's input path |
 
 ## Layout
 
