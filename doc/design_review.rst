@@ -1,12 +1,11 @@
 Design review
 =============
 
-The plan of the library and the capture block was reviewed before any design
-work by reviewers who had only the requirements and the plan. Each finding below
-is a failing case that they worked out. A second reading of the plan added the
-case C1. The last column names the test or run that covers the finding, and a
-finding whose covering part belongs to a later cell or to the block keeps a row
-in ``signoff/pending`` until that part exists.
+Each finding below is a failing case that was worked out against the plan of
+the library and the capture block before any design work began. A second
+reading of the plan added the case C1. The last column names the test or run
+that covers the finding, and a finding whose covering part belongs to a later
+cell or to the block keeps a row in ``signoff/pending`` until that part exists.
 
 .. list-table::
    :header-rows: 1
