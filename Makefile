@@ -4,7 +4,6 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/thresh.toml
-CELLS := tc_schinv_1
 
 # Import the package from this checkout, so that a copy with a planted fault runs its own code
 export PYTHONPATH := $(CURDIR)
@@ -12,25 +11,25 @@ export PYTHONPATH := $(CURDIR)
 # Print how long a stage took
 stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds lef extract views update-views test signoff check clean
+.PHONY: all venv gds lef extract update-views test signoff check clean
 
 all: gds lef extract
 
 venv: $(VENV)/.done
 
-$(VENV)/.done: pyproject.toml
+$(VENV)/.done:
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --no-cache-dir --quiet pytest
 	touch $@
 
 gds: venv
-	@$(call stage,gds,$(PYTHON) -m thresh.cells --out build/gds $(CELLS))
+	@$(call stage,gds,$(PYTHON) -m thresh.cells --out build/gds)
 
 lef: gds
-	@$(call stage,lef,$(PYTHON) -m thresh.views.lef --gds build/gds --out build/lef $(CELLS))
+	@$(call stage,lef,$(PYTHON) -m thresh.views.lef --gds build/gds --out build/lef)
 
 extract: gds
-	@$(call stage,extract,signoff extract $(CONFIG) $(CELLS))
+	@$(call stage,extract,signoff extract $(CONFIG))
 
 # Copy rebuilt views over the committed ones
 update-views: lef
