@@ -124,27 +124,16 @@ def test_nonzero_exit_fails(setup):
         bench_runner.run(deck, environment, ngspice)
 
 
-def test_missing_measure_fails(setup):
-    print("running a bench that misses one crossing")
+@pytest.mark.parametrize("log, message", [
+    ("vth_pct             =  6.08190e+01\n", "no value for vtl_pct"),
+    ("vth_pct = 6.0x1\nvtl_pct = 39.7\n", "garbled"),
+    ("vth_pct = nan\nvtl_pct = 39.7\n", "nan or inf"),
+])
+def test_bad_figures_fail(setup, log, message):
+    print(f"running a bench whose output gives: {message}")
     folder, deck, environment = setup
-    ngspice, calls = fake_ngspice(folder, ["vth_pct             =  6.08190e+01\n"])
-    with pytest.raises(BenchError, match="no value for vtl_pct"):
-        bench_runner.run(deck, environment, ngspice)
-
-
-def test_garbled_value_fails(setup):
-    print("running a bench that prints a garbled value")
-    folder, deck, environment = setup
-    ngspice, calls = fake_ngspice(folder, ["vth_pct = 6.0x1\nvtl_pct = 39.7\n"])
-    with pytest.raises(BenchError, match="garbled"):
-        bench_runner.run(deck, environment, ngspice)
-
-
-def test_nan_value_fails(setup):
-    print("running a bench that prints nan")
-    folder, deck, environment = setup
-    ngspice, calls = fake_ngspice(folder, ["vth_pct = nan\nvtl_pct = 39.7\n"])
-    with pytest.raises(BenchError, match="nan or inf"):
+    ngspice, calls = fake_ngspice(folder, [log])
+    with pytest.raises(BenchError, match=message):
         bench_runner.run(deck, environment, ngspice)
 
 
