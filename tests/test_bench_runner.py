@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from thresh import bench_runner
+from thresh import bench_runner, spice
 from thresh.bench_runner import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,7 +37,7 @@ def setup(tmp_path):
     netlist.write_text(".subckt tc_schinv_1 Y A VDD VSS\n.ends\n")
     osdi = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     osdi.mkdir(parents=True)
-    for model in bench_runner.OSDI_MODELS:
+    for model in spice.OSDI_MODELS:
         (osdi / model).write_text("")
     deck = tmp_path / "bench.sp"
     deck.write_text(DECK)

@@ -97,3 +97,10 @@ def test_ngspice_failure_raises():
     print("running ngspice on a cell with a broken device line")
     with pytest.raises(SweepError, match="ngspice"):
         single_sweep.sweep(CASES / "cell_broken.spice")
+
+
+def test_missing_kit_models_raise(monkeypatch, tmp_path):
+    print("sweeping with PDK_ROOT pointing at no kit")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SweepError, match="no kit models"):
+        single_sweep.sweep(CASES / "cell_broken.spice")

@@ -7,8 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
-OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+from thresh.spice import KIT, SpiceSetupError, write_spiceinit
 
 # A retry shrinks the maximum time step, so the input still moves by less than
 # one bench step each time.
@@ -69,17 +68,6 @@ def write_deck(title, body, header, netlist, scale):
     ])
 
 
-def write_spiceinit(folder, pdk_root):
-    osdi = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for model in OSDI_MODELS:
-        path = osdi / model
-        if not path.is_file():
-            raise BenchError(f"kit model {path} is missing")
-        lines.append(f"osdi {path}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def read_results(log, measures):
     """Each measure's value from an ngspice log; a missing or garbled one fails."""
     values = {}
@@ -109,7 +97,10 @@ def run(template, environment=None, ngspice="ngspice"):
     title, body, measures = read_template(template)
     measures = [name.lower() for name in measures]
     folder = paths["SIGNOFF_DIR"]
-    write_spiceinit(folder, pdk_root)
+    try:
+        write_spiceinit(folder, pdk_root)
+    except SpiceSetupError as error:
+        raise BenchError(str(error)) from None
     environment.update(PDK=KIT, OMP_NUM_THREADS="1")
 
     for attempt, scale in enumerate(STEP_SCALES, start=1):

@@ -3,13 +3,13 @@
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from thresh import spice
+
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PORTS = ("Y", "A", "VDD", "VSS")
 POINTS = 2000
@@ -55,13 +55,13 @@ def instance_line(name, ports):
     return "xdut " + " ".join(nets[port.upper()] for port in ports) + f" {name}"
 
 
-def write_deck(netlist, name, ports, process, vdd, temp, net, points):
+def write_deck(netlist, name, ports, process, vdd, temp, net, points, models):
     # A .dc sweep is safe here only because the cell is alone. Where ngspice re-solves the
     # operating point at the flip, the input is past the cell's own threshold and only one state exists.
     step = vdd / points
     return "\n".join([
         f"* single-cell sweep of {name}",
-        f".lib cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
         f".include {netlist}",
         f".temp {temp}",
         f"vvdd vdd 0 {vdd}",
@@ -157,21 +157,24 @@ def sweep(netlist, cell=None, process="tt", vdd=1.2, temp=25.0, net="n3", points
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SweepError("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise SweepError(f"no ngspice setup at {spiceinit}")
+    models = spice.models_folder(pdk_root)
+    if not (models / "cornerMOSlv.lib").is_file():
+        raise SweepError(f"no kit models at {models}")
 
     name, ports = find_subckt(netlist.read_text(), cell)
 
     # Write the deck into its own run folder
     with tempfile.TemporaryDirectory(prefix="single_sweep_") as folder:
         run = Path(folder)
-        shutil.copy(spiceinit, run / ".spiceinit")
-        deck = write_deck(netlist.resolve(), name, ports, process, vdd, temp, net, points)
+        try:
+            spice.write_spiceinit(run, pdk_root)
+        except spice.SpiceSetupError as error:
+            raise SweepError(str(error)) from None
+        deck = write_deck(netlist.resolve(), name, ports, process, vdd, temp, net, points, models)
         (run / "sweep.sp").write_text(deck)
 
         # Run ngspice on one thread
-        environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+        environment = dict(os.environ, PDK=spice.KIT, OMP_NUM_THREADS="1")
         result = subprocess.run(
             ["ngspice", "-b", "sweep.sp"], cwd=run, env=environment,
             capture_output=True, text=True,
