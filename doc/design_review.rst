@@ -6,6 +6,10 @@ the library and the capture block before any design work began. A second
 reading of the plan added the case C1. The last column names the test or run
 that covers the finding, and a finding whose covering part belongs to a later
 cell or to the block keeps a row in ``signoff/pending`` until that part exists.
+The currents, times and counts in the failing cases are those of the trials
+behind each finding, made on the plan's pre-layout circuits, and were not run
+again here. C1 was confirmed by reading the installed flow's
+``scripts/global_place.tcl`` and its variable list, not by a flow run.
 
 .. list-table::
    :header-rows: 1

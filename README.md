@@ -9,7 +9,7 @@ kit's 3.78 um rows beside sg13g2 cells.
 
 | cell | function | size | state |
 | --- | --- | --- | --- |
-| tc_schinv_1 | Y = !A, Schmitt input | 8 sites, 3.84 by 7.56 um | drawn, DRC and LVS clean, no Liberty yet |
+| tc_schinv_1 | Y = !A, Schmitt input | 8 sites, 3.84 by 7.56 um (as `make` prints it) | drawn, DRC and LVS clean, no Liberty yet |
 
 The flip-flops, the buffer, the larger drives and the 16-input capture block
 are not drawn yet. `signoff/pending` lists every part that is still open.
