@@ -104,3 +104,26 @@ def test_missing_kit_models_raise(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(SweepError, match="no kit models"):
         single_sweep.sweep(CASES / "cell_broken.spice")
+
+
+def test_disagreement_just_past_a_tenth_of_a_percent():
+    reference = Thresholds(vth_pct=61.5, vtl_pct=39.7)
+    assert single_sweep.disagreements(reference, Thresholds(61.59, 39.61), tolerance_pct=0.1) == []
+    assert len(single_sweep.disagreements(reference, Thresholds(61.61, 39.7), tolerance_pct=0.1)) == 1
+    assert len(single_sweep.disagreements(Thresholds(61.5, 39.59), reference, tolerance_pct=0.1)) == 1
+
+
+def test_seed_selects_the_mismatch_models():
+    ports = ["Y", "A", "VDD", "VSS"]
+    plain = single_sweep.write_deck("c.spice", "tc_schinv_1", ports, "sf", 1.08, -40, "n3", 10, "models")
+    drawn = single_sweep.write_deck("c.spice", "tc_schinv_1", ports, "tt", 1.2, 25, "n3", 10, "models", seed=1001)
+    print(drawn.splitlines()[1:3])
+    assert ".lib models/cornerMOSlv.lib mos_sf\n" in plain and "seed" not in plain
+    assert ".lib models/cornerMOSlv.lib mos_tt_mismatch\n.option seed=1001\n" in drawn
+
+
+@pytest.mark.parametrize("seed", [0, -3, 1.5, "7", True])
+def test_bad_seed_raises(seed):
+    netlist = Path(__file__).resolve().parents[1] / "cells" / "tc_schinv_1" / "tc_schinv_1.spice"
+    with pytest.raises(SweepError, match="positive whole number"):
+        single_sweep.sweep(netlist, seed=seed)

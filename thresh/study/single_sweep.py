@@ -55,13 +55,16 @@ def instance_line(name, ports):
     return "xdut " + " ".join(nets[port.upper()] for port in ports) + f" {name}"
 
 
-def write_deck(netlist, name, ports, process, vdd, temp, net, points, models):
+def write_deck(netlist, name, ports, process, vdd, temp, net, points, models, seed=None):
     # A .dc sweep is safe here only because the cell is alone. Where ngspice re-solves the
     # operating point at the flip, the input is past the cell's own threshold and only one state exists.
     step = vdd / points
+    section = f"mos_{process}" if seed is None else f"mos_{process}_mismatch"
+    mismatch = [] if seed is None else [f".option seed={seed}"]
     return "\n".join([
         f"* single-cell sweep of {name}",
-        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOSlv.lib {section}",
+        *mismatch,
         f".include {netlist}",
         f".temp {temp}",
         f"vvdd vdd 0 {vdd}",
@@ -146,14 +149,19 @@ def disagreements(reference, other, tolerance_pct=0.5):
     return found
 
 
-def sweep(netlist, cell=None, process="tt", vdd=1.2, temp=25.0, net="n3", points=POINTS):
-    """Sweep one cell up and then down alone in ngspice and return its thresholds."""
+def sweep(netlist, cell=None, process="tt", vdd=1.2, temp=25.0, net="n3", points=POINTS, seed=None):
+    """Sweep one cell up and then down alone in ngspice and return its thresholds.
+
+    With a seed, the kit's mismatch models draw one sample from it.
+    """
     # Check the inputs
     netlist = Path(netlist)
     if not netlist.is_file():
         raise FileNotFoundError(f"netlist {netlist} does not exist (for an extracted cell, run signoff extract first)")
     if process not in PROCESSES:
         raise SweepError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
+    if seed is not None and (not isinstance(seed, int) or isinstance(seed, bool) or seed < 1):
+        raise SweepError(f"seed {seed!r} is not a positive whole number")
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SweepError("PDK_ROOT is not set")
@@ -170,7 +178,7 @@ def sweep(netlist, cell=None, process="tt", vdd=1.2, temp=25.0, net="n3", points
             spice.write_spiceinit(run, pdk_root)
         except spice.SpiceSetupError as error:
             raise SweepError(str(error)) from None
-        deck = write_deck(netlist.resolve(), name, ports, process, vdd, temp, net, points, models)
+        deck = write_deck(netlist.resolve(), name, ports, process, vdd, temp, net, points, models, seed)
         (run / "sweep.sp").write_text(deck)
 
         # Run ngspice on one thread
@@ -203,10 +211,12 @@ def main(argv=None):
     parser.add_argument("--process", default="tt", choices=PROCESSES)
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--temp", type=float, default=25.0)
+    parser.add_argument("--seed", type=int, help="draw one mismatch sample from this seed")
     arguments = parser.parse_args(argv)
 
     # Sweep and report
-    result = sweep(arguments.netlist, arguments.cell, arguments.process, arguments.vdd, arguments.temp)
+    result = sweep(arguments.netlist, arguments.cell, arguments.process, arguments.vdd, arguments.temp,
+                   seed=arguments.seed)
     print(f"vth_pct = {result.vth_pct:.3f}")
     print(f"vtl_pct = {result.vtl_pct:.3f}")
     print(f"hyst_pct = {result.hyst_pct:.3f}")
