@@ -1,14 +1,14 @@
 # Bench runner tests
 
 import os
-import stat
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from thresh import bench_runner, spice
+from ngspice_helpers import fake_kit, fake_ngspice
+from thresh import bench_runner
 from thresh.bench_runner import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,10 +35,7 @@ def setup(tmp_path):
     header.write_text(".param vdd=1.2\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt tc_schinv_1 Y A VDD VSS\n.ends\n")
-    osdi = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    osdi.mkdir(parents=True)
-    for model in spice.OSDI_MODELS:
-        (osdi / model).write_text("")
+    fake_kit(tmp_path / "pdk")
     deck = tmp_path / "bench.sp"
     deck.write_text(DECK)
     environment = {
@@ -49,24 +46,6 @@ def setup(tmp_path):
         "PDK_ROOT": str(tmp_path / "pdk"),
     }
     return tmp_path, deck, environment
-
-
-def fake_ngspice(folder, logs, exit_code=0):
-    """A stand-in for ngspice that prints the given logs, one per call."""
-    script = folder / "fake_ngspice"
-    counter = folder / "calls"
-    counter.write_text("0")
-    cases = "\n".join(
-        f"  {index}) cat <<'LOG'\n{log}LOG\n  ;;" for index, log in enumerate(logs, start=1)
-    )
-    script.write_text(
-        "#!/bin/bash\n"
-        f"n=$(( $(cat {counter}) + 1 )); echo $n > {counter}\n"
-        f'case $n in\n{cases}\n  *) echo "no more logs";;\nesac\n'
-        f"exit {exit_code}\n"
-    )
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    return str(script), counter
 
 
 def test_first_attempt_gives_figures(setup):
