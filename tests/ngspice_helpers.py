@@ -31,3 +31,8 @@ def fake_ngspice(folder, logs, exit_code=0, name="fake_ngspice"):
     )
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     return str(script), counter
+
+
+# A failed run whose error lines come before more than ten lines of chatter
+ERROR_LINES = ["Error: unknown subckt: xdut y a vdd vss tc_nokit_1", "Error on line 9 or its substitute:"]
+CHATTER = [f"Note: chatter line {number}" for number in range(1, 13)]

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ngspice_helpers import fake_kit, fake_ngspice
+from ngspice_helpers import CHATTER, ERROR_LINES, fake_kit, fake_ngspice
 from thresh import bench_runner
 from thresh.bench_runner import BenchError
 
@@ -101,6 +101,21 @@ def test_nonzero_exit_fails(setup):
     ngspice, calls = fake_ngspice(folder, [GOOD_LOG], exit_code=1)
     with pytest.raises(BenchError, match="exit 1"):
         bench_runner.run(deck, environment, ngspice)
+
+
+@pytest.mark.parametrize("lines, detail", [
+    (ERROR_LINES + CHATTER, ERROR_LINES),
+    (CHATTER, CHATTER[-10:]),
+], ids=["error-lines", "tail"])
+def test_failure_quotes_the_log(setup, lines, detail):
+    print("running a bench that fails, to read which log lines the error quotes")
+    folder, deck, environment = setup
+    ngspice, calls = fake_ngspice(folder, ["\n".join(lines) + "\n"], exit_code=1)
+    with pytest.raises(BenchError) as caught:
+        bench_runner.run(deck, environment, ngspice)
+    print(caught.value)
+    written = Path(environment["SIGNOFF_DIR"]) / "bench_1.sp"
+    assert str(caught.value) == f"ngspice failed (exit 1) on {written}:\n" + "\n".join(detail)
 
 
 @pytest.mark.parametrize("log, message", [

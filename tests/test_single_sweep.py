@@ -1,9 +1,11 @@
 # Single-cell sweep tests
 
+import os
 from pathlib import Path
 
 import pytest
 
+from ngspice_helpers import CHATTER, ERROR_LINES, fake_kit, fake_ngspice
 from thresh.study import single_sweep
 from thresh.study.single_sweep import SweepError, Thresholds
 
@@ -104,3 +106,19 @@ def test_missing_kit_models_raise(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(SweepError, match="no kit models"):
         single_sweep.sweep(CASES / "cell_broken.spice")
+
+
+@pytest.mark.parametrize("lines, detail", [
+    (ERROR_LINES + CHATTER, ERROR_LINES),
+    (CHATTER, CHATTER[-10:]),
+], ids=["error-lines", "tail"])
+def test_ngspice_failure_quotes_the_log(monkeypatch, tmp_path, lines, detail):
+    print("sweeping through a fake ngspice that fails, to read which log lines the error quotes")
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path / "pdk")))
+    fake_ngspice(tmp_path, ["\n".join(lines) + "\n"], exit_code=1, name="ngspice")
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    netlist = CASES / "cell_broken.spice"
+    with pytest.raises(SweepError) as caught:
+        single_sweep.sweep(netlist)
+    print(caught.value)
+    assert str(caught.value) == f"ngspice failed on {netlist} (exit 1):\n" + "\n".join(detail)
