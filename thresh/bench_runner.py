@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from thresh.spice import KIT, SpiceSetupError, write_spiceinit
+from thresh.spice import KIT, SpiceSetupError, error_lines, failure_detail, write_spiceinit
 
 # A retry shrinks the maximum time step, so the input still moves by less than
 # one bench step each time.
@@ -121,9 +121,8 @@ def run(template, environment=None, ngspice="ngspice"):
         if RETRIED in log:
             print(f"bench: attempt {attempt} stopped ({RETRIED.lower()})", flush=True)
             continue
-        errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-        if result.returncode != 0 or errors:
-            detail = "\n".join(errors[:5] or log.splitlines()[-10:])
+        if result.returncode != 0 or error_lines(log):
+            detail = failure_detail(log)
             raise BenchError(f"ngspice failed (exit {result.returncode}) on {deck}:\n{detail}")
         return attempt, read_results(log, measures)
 

@@ -1,5 +1,6 @@
-# ngspice set-up for the kit
+# ngspice set-up and logs for the kit
 
+import re
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -24,3 +25,12 @@ def write_spiceinit(folder, pdk_root):
             raise SpiceSetupError(f"kit model {path} is missing")
         lines.append(f"osdi {path}")
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def error_lines(log):
+    return [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+
+
+def failure_detail(log):
+    """The first five error lines of an ngspice log, or its last ten lines when none says error."""
+    return "\n".join(error_lines(log)[:5] or log.splitlines()[-10:])

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import subprocess
 import tempfile
 from dataclasses import dataclass
@@ -180,9 +179,8 @@ def sweep(netlist, cell=None, process="tt", vdd=1.2, temp=25.0, net="n3", points
             capture_output=True, text=True,
         )
         log = result.stdout + result.stderr
-        errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
-        if result.returncode != 0 or errors:
-            detail = "\n".join(errors[:5] or log.splitlines()[-10:])
+        if result.returncode != 0 or spice.error_lines(log):
+            detail = spice.failure_detail(log)
             raise SweepError(f"ngspice failed on {netlist} (exit {result.returncode}):\n{detail}")
 
         # Read both sweeps
