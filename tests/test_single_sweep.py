@@ -38,9 +38,22 @@ def test_swapped_sweeps_raise():
         single_sweep.thresholds_from_sweeps(load("sweep_down.txt"), load("sweep_up.txt"), VDD)
 
 
-def test_missing_crossing_raises():
-    with pytest.raises(SweepError, match="never falls"):
-        single_sweep.thresholds_from_sweeps(load("sweep_up_no_crossing.txt"), load("sweep_down.txt"), VDD)
+@pytest.mark.parametrize("up, down, message", [
+    ("sweep_up_no_crossing.txt", "sweep_down.txt", "never falls through 0.6 V over inputs 0 to 1.2 V"),
+    ("sweep_up.txt", "sweep_down_no_crossing.txt", "never rises through 0.6 V over inputs 1.2 to 0 V"),
+], ids=["fall", "rise"])
+def test_missing_crossing_names_edge_and_level(up, down, message):
+    with pytest.raises(SweepError) as caught:
+        single_sweep.thresholds_from_sweeps(load(up), load(down), VDD)
+    print(caught.value)
+    assert str(caught.value) == f"missing crossing: the node {message}"
+
+
+def test_bad_edge_raises():
+    with pytest.raises(ValueError) as caught:
+        single_sweep.crossing(load("sweep_up.txt"), VDD / 2, "up")
+    print(caught.value)
+    assert str(caught.value) == "edge must be 'fall' or 'rise', not 'up'"
 
 
 def test_crossing_at_last_point_counts():
