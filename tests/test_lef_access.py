@@ -177,6 +177,30 @@ def test_cli_reports_failure(tmp_path):
     assert "tc_probe_1 A: 1 tracks in phase 1, at least 2 needed" in result.stderr
 
 
+def test_table_columns_line_up(capsys):
+    path = LEF_DIR / "tc_schinv_1.lef"
+    assert access.main([str(path)]) == 0
+    header, *rows = capsys.readouterr().out.splitlines()
+    print("\n".join([header, *rows]))
+    phases = [f"p{phase}" for phase in range(access.PHASE_COUNT)]
+    assert header.split() == ["cell", "pin", *phases, "worst"]
+
+    # Check the cell and pin column widths
+    pin_start, phase_start = header.index("pin"), header.index("p0")
+    assert (pin_start, phase_start) == (19, 28)
+
+    # Check each row against its own pin's counts
+    expected = access.file_access(path)
+    assert len(rows) == len(expected)
+    for row, item in zip(rows, expected):
+        assert row[:pin_start] == item.cell.ljust(pin_start)
+        assert row[pin_start:phase_start] == item.pin.ljust(phase_start - pin_start)
+        for label, count in zip(phases, item.counts):
+            end = header.index(label) + len(label)
+            assert row[end - 2:end] == str(count).rjust(2), f"{item.pin} {label}"
+        assert row[header.index("worst"):] == f"{item.worst} (p{item.worst_phase})"
+
+
 # Committed LEFs
 
 def test_committed_pins_reach_two_tracks_in_every_phase():
