@@ -1,9 +1,11 @@
 # Single-cell sweep tests
 
+import os
 from pathlib import Path
 
 import pytest
 
+from ngspice_helpers import CHATTER, ERROR_LINES, fake_kit, fake_ngspice
 from thresh.study import single_sweep
 from thresh.study.single_sweep import SweepError, Thresholds
 
@@ -36,9 +38,22 @@ def test_swapped_sweeps_raise():
         single_sweep.thresholds_from_sweeps(load("sweep_down.txt"), load("sweep_up.txt"), VDD)
 
 
-def test_missing_crossing_raises():
-    with pytest.raises(SweepError, match="never falls"):
-        single_sweep.thresholds_from_sweeps(load("sweep_up_no_crossing.txt"), load("sweep_down.txt"), VDD)
+@pytest.mark.parametrize("up, down, message", [
+    ("sweep_up_no_crossing.txt", "sweep_down.txt", "never falls through 0.6 V over inputs 0 to 1.2 V"),
+    ("sweep_up.txt", "sweep_down_no_crossing.txt", "never rises through 0.6 V over inputs 1.2 to 0 V"),
+], ids=["fall", "rise"])
+def test_missing_crossing_names_edge_and_level(up, down, message):
+    with pytest.raises(SweepError) as caught:
+        single_sweep.thresholds_from_sweeps(load(up), load(down), VDD)
+    print(caught.value)
+    assert str(caught.value) == f"missing crossing: the node {message}"
+
+
+def test_bad_edge_raises():
+    with pytest.raises(ValueError) as caught:
+        single_sweep.crossing(load("sweep_up.txt"), VDD / 2, "up")
+    print(caught.value)
+    assert str(caught.value) == "edge must be 'fall' or 'rise', not 'up'"
 
 
 def test_crossing_at_last_point_counts():
@@ -127,3 +142,19 @@ def test_bad_seed_raises(seed):
     netlist = Path(__file__).resolve().parents[1] / "cells" / "tc_schinv_1" / "tc_schinv_1.spice"
     with pytest.raises(SweepError, match="positive whole number"):
         single_sweep.sweep(netlist, seed=seed)
+
+
+@pytest.mark.parametrize("lines, detail", [
+    (ERROR_LINES + CHATTER, ERROR_LINES),
+    (CHATTER, CHATTER[-10:]),
+], ids=["error-lines", "tail"])
+def test_ngspice_failure_quotes_the_log(monkeypatch, tmp_path, lines, detail):
+    print("sweeping through a fake ngspice that fails, to read which log lines the error quotes")
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path / "pdk")))
+    fake_ngspice(tmp_path, ["\n".join(lines) + "\n"], exit_code=1, name="ngspice")
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    netlist = CASES / "cell_broken.spice"
+    with pytest.raises(SweepError) as caught:
+        single_sweep.sweep(netlist)
+    print(caught.value)
+    assert str(caught.value) == f"ngspice failed on {netlist} (exit 1):\n" + "\n".join(detail)
