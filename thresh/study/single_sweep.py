@@ -13,6 +13,10 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PORTS = ("Y", "A", "VDD", "VSS")
 POINTS = 2000
 
+# Sweep only the bench's span, 25 % to 75 % of VDD, so that each step is 0.025 % of VDD.
+# Outside that span a working core has one state, so each sweep starts from a unique one.
+SPAN = (0.25, 0.75)
+
 
 class SweepError(RuntimeError):
     pass
@@ -57,7 +61,8 @@ def instance_line(name, ports):
 def write_deck(netlist, name, ports, process, vdd, temp, net, points, models, seed=None):
     # A .dc sweep is safe here only because the cell is alone. Where ngspice re-solves the
     # operating point at the flip, the input is past the cell's own threshold and only one state exists.
-    step = vdd / points
+    low, high = SPAN[0] * vdd, SPAN[1] * vdd
+    step = (high - low) / points
     section = f"mos_{process}" if seed is None else f"mos_{process}_mismatch"
     mismatch = [] if seed is None else [f".option seed={seed}"]
     return "\n".join([
@@ -76,9 +81,9 @@ def write_deck(netlist, name, ports, process, vdd, temp, net, points, models, se
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        f"dc vin 0 {vdd} {step}",
+        f"dc vin {low} {high} {step}",
         f"wrdata up.txt v(a) v(xdut.{net})",
-        f"dc vin {vdd} 0 {-step}",
+        f"dc vin {high} {low} {-step}",
         f"wrdata down.txt v(a) v(xdut.{net})",
         ".endc",
         ".end",
