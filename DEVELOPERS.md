@@ -31,6 +31,36 @@ prints the figures of the schematic. Each `--at` takes one name, so give
 `--at temp=-40,25,125 --at vdd=1.08,1.2,1.32` for the corner grid. Note that
 `--corner ss` moves the mismatch rows to ss as well.
 
+## Threshold tables
+
+The tables of V_TH, V_TL and hysteresis in `doc/` are printed by
+`python -m thresh.study.window_table VALUES.csv`, which reads the
+`spec/values.csv` that signoff leaves in `build/signoff/thresh/` after
+`signoff run` and in the `--out` folder after `signoff sim`. Give
+`--compare OTHER.csv` to set a second run beside the first, for example the
+schematic beside the extracted netlist. Each figure then has two columns,
+headed `sch.` and `ext.` (signoff marks an extracted run as `layout`). The
+bounds are taken from `--spec`, which defaults to `signoff/thresh.limits.toml`.
+
+The output is reStructuredText in four sections:
+
+| section | contents |
+| --- | --- |
+| Corner points | the three figures at each corner point, in the process order tt, ss, ff, sf, fs, then by temperature and VDD |
+| Mismatch | the count, mean, sample standard deviation, least and greatest of each figure at each sampled point |
+| Window | the worst corner point for each of the rows `vth_max`, `vth_min`, `vtl_min`, `vtl_max` and `hyst_min`, with its margin, and every corner point outside a bound |
+| Samples outside the window | how many samples have V_TH above the bound of `vth_max`, V_TL below that of `vtl_min` or hysteresis below that of `hyst_min`, with the worst sample |
+
+A value that equals a bound is inside it. The last section is repeated as
+plain lines for scripts, such as
+`miss vth 7 of 200, worst 65.96 at sample 130 (ss -40 C 1.08 V, sch.)`.
+A sample whose point gives no temperature or VDD (`tt sample 3`) is placed at
+its corner's values in the specification.
+
+Misses do not change the exit status. The command exits 1 with a message when
+a file is empty, lacks a column, holds a number or point that it cannot read,
+or when a corner point or sample lacks one of the three figures.
+
 ## Planted faults
 
 A fault is a patch under `tests/faults/` whose first lines say that it is a
