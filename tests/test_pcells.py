@@ -3,7 +3,7 @@ import klayout.db as db
 import pytest
 
 from thresh import tech
-from thresh.pcells import NMOS, PMOS, contact_activ, mos, poly_contact, register, tap_strip
+from thresh.pcells import NMOS, PMOS, contact_activ, mos, mos_row, poly_contact, register, tap_strip
 from layout_helpers import fresh_cell, nm, region
 
 
@@ -80,6 +80,20 @@ def test_unknown_device_raises():
     layout, cell = fresh_cell()
     with pytest.raises(ValueError, match="device"):
         mos(cell, "sg13_hv_nmos", 1.0, 0.45, 1)
+
+
+@pytest.mark.parametrize("widths", [[1.0, 0.75, 0.75], [0.7, 0.95, 0.95]])
+def test_row_of_unequal_gates(widths):
+    layout, cell = fresh_cell()
+    mos_row(cell, 0, 0, PMOS, widths, tech.L_MIN)
+    gates, _, _, activ, poly, contacts = measure(cell)
+    heights = sorted(gate.bbox().height() for gate in gates.each())
+    print(f"row of {widths}: gates {heights}, {contacts.count()} contacts")
+    assert heights == sorted(nm(w) for w in widths)
+
+    # Check the Activ step against the narrower gate (Gat.d) and the contacts (Cnt.c)
+    assert activ.separation_check(poly, nm(tech.GAT_D)).is_empty()
+    assert (contacts - activ.sized(-nm(tech.CNT_C))).is_empty()
 
 
 def test_activ_contact_minimum_and_below():

@@ -160,9 +160,16 @@ def mos_row(cell, x, y, device, widths, l, sd=None, extension=(tech.GAT_C, tech.
             cursor += l
 
     # Draw the Activ at each gate's width
+    # Where a gate is wider than its neighbour, the step in the shared column is kept Gat.d
+    # from the narrower gate, whose GatPoly runs on past the lower Activ edge.
     activ_region = db.Region()
     for i, w in enumerate(widths):
-        activ_region.insert(db.Box(tech.nm(columns[i][0]), tech.nm(y), tech.nm(columns[i + 1][1]), tech.nm(y + w)))
+        left, right = columns[i][0], columns[i + 1][1]
+        if i > 0 and widths[i - 1] < w - 1e-9:
+            left = gates[i - 1][1] + tech.GAT_D
+        if i < gate_count - 1 and widths[i + 1] < w - 1e-9:
+            right = gates[i + 1][0] - tech.GAT_D
+        activ_region.insert(db.Box(tech.nm(left), tech.nm(y), tech.nm(right), tech.nm(y + w)))
     activ_region.merge()
     cell.shapes(layer(cell, "ACTIV")).insert(activ_region)
 
@@ -178,7 +185,8 @@ def mos_row(cell, x, y, device, widths, l, sd=None, extension=(tech.GAT_C, tech.
             metal_boxes.append(None)
             cuts.append([])
             continue
-        height = max(widths[j] for j in (i - 1, i) if 0 <= j < gate_count)
+        # A shared column between unequal gates is contacted only where both are
+        height = min(widths[j] for j in (i - 1, i) if 0 <= j < gate_count)
 
         # Keep Cnt.f from the gates and Cnt.c from the Activ ends
         cut_x0 = c0 + (tech.CNT_F if i > 0 else tech.CNT_C)
