@@ -38,8 +38,8 @@ MACRO tc_schinv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 3.490 0.720 3.650 3.560 ;
-        RECT 2.470 2.295 2.630 3.560 ;
+        RECT 3.490 0.680 3.650 3.560 ;
+        RECT 2.470 2.375 2.630 3.560 ;
         RECT 0.000 3.560 3.840 4.000 ;
         RECT 0.940 4.000 1.100 5.330 ;
     END
@@ -51,10 +51,10 @@ MACRO tc_schinv_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.220 3.840 0.220 ;
-        RECT 0.090 0.220 0.250 1.910 ;
+        RECT 0.090 0.220 0.250 2.030 ;
         RECT 1.960 0.220 2.120 0.880 ;
-        RECT 0.090 1.910 0.590 2.070 ;
-        RECT 0.430 2.070 0.590 2.895 ;
+        RECT 0.090 2.030 0.590 2.190 ;
+        RECT 0.430 2.190 0.590 2.975 ;
     END
     PORT
       LAYER Metal1 ;
@@ -65,20 +65,20 @@ MACRO tc_schinv_1
   OBS
     LAYER Metal1 ;
       RECT 0.430 0.440 1.610 0.600 ;
-      RECT 0.430 0.600 0.590 0.980 ;
+      RECT 2.910 0.580 3.140 0.680 ;
+      RECT 0.430 0.600 0.590 0.940 ;
       RECT 1.450 0.600 1.610 1.060 ;
-      RECT 2.910 0.620 3.140 0.720 ;
-      RECT 2.470 0.720 3.140 0.980 ;
-      RECT 0.940 0.800 1.100 1.550 ;
-      RECT 2.470 0.980 2.630 1.060 ;
-      RECT 2.910 0.980 3.140 1.020 ;
+      RECT 2.470 0.680 3.140 0.940 ;
+      RECT 0.940 0.780 1.100 1.690 ;
+      RECT 2.470 0.940 2.630 1.060 ;
+      RECT 2.910 0.940 3.140 0.980 ;
       RECT 1.450 1.060 2.630 1.220 ;
-      RECT 0.635 1.550 3.300 1.710 ;
-      RECT 1.450 1.710 1.610 2.895 ;
-      RECT 1.960 1.920 3.140 2.080 ;
-      RECT 1.960 2.080 2.120 3.160 ;
-      RECT 2.980 2.080 3.140 2.895 ;
-      RECT 0.940 2.295 1.100 3.160 ;
+      RECT 0.635 1.690 3.300 1.850 ;
+      RECT 1.450 1.850 1.610 2.975 ;
+      RECT 1.960 2.030 3.140 2.190 ;
+      RECT 1.960 2.190 2.120 3.160 ;
+      RECT 2.980 2.190 3.140 2.975 ;
+      RECT 0.940 2.375 1.100 3.160 ;
       RECT 0.940 3.160 2.120 3.320 ;
       RECT 0.430 4.390 0.590 5.780 ;
       RECT 1.195 5.730 1.355 5.780 ;

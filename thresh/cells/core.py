@@ -3,19 +3,27 @@ from thresh import tech
 from thresh.pcells import NMOS, PMOS, box, mos_row, poly_contact
 
 # Heights in the lower half, um
-PMOS_Y = 2.20                # PMOS Activ bottom (NW.c: >= 2.06)
-PMOS_WINDOW = (2.31, 2.90)   # PMOS contacts, clear of the n2 wire below
-A_BAR = (3.03, 3.16)         # GatPoly bar joining the A gates over the PMOS
+# They hold for every size in SIZE_RANGE, so a new size moves no wire.
+PMOS_Y = 2.30                # PMOS Activ bottom, the highest that keeps a 1.0 um Mp0 in the band (pSD.i)
+PMOS_WINDOW = (2.42, 2.93)   # PMOS contacts, clear of the n2 wires below and above
+A_BAR = (3.32, 3.45)         # GatPoly bar joining the A gates, Gat.d over a 0.95 um finger
 N2_TOP = (3.16, 3.32)        # Metal1 n2 wire over the PMOS (M1.e to the VDD rail)
-N2_LOW = (1.92, 2.08)        # Metal1 n2 wire under the PMOS
-VSS_JOG = (1.91, 2.07)       # Metal1 jog of Mp0's VSS strap
-N3_MID = (1.55, 1.71)        # Metal1 n3 wire between the rows, and the n3 gate contacts
-NMOS_Y = 0.60                # NMOS Activ bottom (pSD.j: >= 0.48)
+N2_LOW = (2.03, 2.19)        # Metal1 n2 wire under the PMOS
+VSS_JOG = (2.03, 2.19)       # Metal1 jog of Mp0's VSS strap
+N3_MID = (1.69, 1.85)        # Metal1 n3 wire between the rows, and the n3 gate contacts
+NMOS_Y = 0.56                # NMOS Activ bottom (pSD.j: >= 0.48)
 NMOS_BAR = (0.23, 0.36)      # GatPoly bar joining the A gates under the NMOS (Gat.d both sides)
 N1_LOW = (0.44, 0.60)        # Metal1 n1 wire under the NMOS contacts (M1.e to the VSS rail)
 N1_TOP = (1.06, 1.22)        # Metal1 n1 wire over the NMOS contacts
 N3_NWIN = (0.83, 1.03)       # contacts of the NMOS n3 drain, clear of the n1 wire below
 VSS_NWIN = (0.67, 0.83)      # contacts of the NMOS VSS source, clear of the n1 wire above
+
+# Widths the core is drawn for, um (Mn2 = Mn1 and Mp2 = Mp1, in two fingers each)
+# The heights above are set for this range. An NMOS finger under 0.50 um leaves the n3 drain
+# no contact above N1_LOW, and one over 0.70 um brings its end cap within Gat.b of the n3
+# contacts. A_BAR allows PMOS fingers up to 0.95 um, and the PMOS band allows Mp0 up to 1.0 um.
+SIZE_RANGE = {"Mn1": (1.0, 1.4), "Mn0": (0.45, 0.75), "Mp1": (1.4, 1.9), "Mp0": (0.7, 1.0)}
+SIZE_STEP = 0.01             # puts each half of Mn1 and Mp1 on the 5 nm grid
 
 # The core is placed from x0, the left end of its PMOS diffusion. Mp0's VSS strap takes
 # STRAP_LEFT to the left of x0, and everything else lies within WIDTH to the right of it.
@@ -23,21 +31,29 @@ STRAP_LEFT = 0.36
 WIDTH = 3.48
 
 
+def check_sizes(sizes):
+    """Refuse core widths off the range or the step the layout is drawn for."""
+    twins = {"Mn1": "Mn2", "Mp1": "Mp2"}
+    for name, twin in twins.items():
+        if abs(sizes[twin] - sizes[name]) > 1e-9:
+            raise ValueError(f"the core's layout needs {twin} = {name}, not {sizes[twin]} and {sizes[name]} um")
+    for name, (low, high) in SIZE_RANGE.items():
+        width = sizes[name]
+        if abs(width / SIZE_STEP - round(width / SIZE_STEP)) > 1e-6:
+            reason = f", so its two fingers would be off the {tech.GRID} um grid" if name in twins else ""
+            raise ValueError(f"{name} = {width} um is not a multiple of {SIZE_STEP} um{reason}")
+        if not low - 1e-9 <= width <= high + 1e-9:
+            raise ValueError(f"{name} = {width} um is outside {low} to {high} um, "
+                             f"the range the core's layout is drawn for")
+
+
 def schmitt_core(cell, x0, sizes, l=None):
     """Draw the core with its PMOS diffusion starting at x0."""
     l = l or tech.L_MIN
+    check_sizes(sizes)
     input_pmos_width, mp0_width = sizes["Mp1"], sizes["Mp0"]
     input_nmos_width, mn0_width = sizes["Mn1"], sizes["Mn0"]
-    if abs(sizes["Mp2"] - input_pmos_width) > 1e-9 or abs(sizes["Mn2"] - input_nmos_width) > 1e-9:
-        raise ValueError("the core's layout needs Mp1 = Mp2 and Mn1 = Mn2")
-
-    # Check that the fingers fit their bands
     pmos_finger, nmos_finger = round(input_pmos_width / 2, 3), round(input_nmos_width / 2, 3)
-    pmos_top = PMOS_Y + max(pmos_finger, mp0_width)
-    if pmos_top > tech.PMOS_Y[0][1] + 1e-9:
-        raise ValueError(f"PMOS fingers of {max(pmos_finger, mp0_width)} um do not fit the PMOS band")
-    if NMOS_Y + max(nmos_finger, mn0_width) > tech.NMOS_Y[0][1] + 1e-9:
-        raise ValueError(f"NMOS fingers of {max(nmos_finger, mn0_width)} um do not fit the NMOS band")
 
     # Draw the PMOS row: VSS |n3 Mp0| n2 |A| n3 |A| n2 |A| VDD |A| n2
     pmos = mos_row(cell, x0, PMOS_Y, PMOS, [mp0_width] + [pmos_finger] * 4, l,
@@ -122,9 +138,9 @@ def schmitt_core(cell, x0, sizes, l=None):
     mn0_source = mn0["m1"][0]
     box(cell, "METAL1", mn0_source[0] - 0.07, mn0_source[1] - 0.10, mn0_source[2], mn0_source[3] + 0.04)
 
-    # The n3 column (Mp0's gate) and the last A column leave the core upwards from "top".
+    # The n3 column (Mp0's gate) leaves the core upwards from "top", and the last A column from A_BAR.
     return {
-        "n3_col": pmos_gates[0], "a_col": pmos_gates[4], "top": pmos_top, "x0": x0,
+        "n3_col": pmos_gates[0], "a_col": pmos_gates[4], "top": PMOS_Y + mp0_width, "x0": x0,
         "n3_label": ((pmos_drain[2] + nmos_drain[0]) / 2 + 0.25, n3_y),
         "mn0": mn0, "nstack": nmos, "pmos": pmos,
     }
