@@ -18,6 +18,29 @@ A cell needs five places, and a new one is not done until all of them agree:
 Then run `make update-views`, commit the LEF, and drop the cell's row from
 `signoff/pending`.
 
+## Sizing the Schmitt core
+
+Every cell draws the core from `library.CORE` through `core.schmitt_core`. The
+layout is drawn for the range below, in steps of 0.01 um, with Mn2 = Mn1 and
+Mp2 = Mp1 drawn as two fingers each. Over this range tc_schinv_1 stays 8 sites,
+and a new size changes only the core's transistors. Its wires, the upper half
+and the pins stay where they are.
+
+| device | width, um |
+| --- | --- |
+| Mn1, Mn2 | 1.0 to 1.4 |
+| Mn0 | 0.45 to 0.75 |
+| Mp1, Mp2 | 1.4 to 1.9 |
+| Mp0 | 0.7 to 1.0 |
+
+A size outside the range, or off the step, is refused with a `ValueError`. The
+heights in `core.py` are set for this range, so a wider range means moving them
+and running DRC and LVS again at its new corners.
+
+When you change `library.CORE`, give every cell's schematic the same widths,
+run `make update-views` and commit the LEF. The fault `cut_mn0` quotes the
+schematic's core lines, so regenerate it in the same commit.
+
 ## Benches
 
 signoff runs the bench `hysteresis` as a command, `thresh.bench_runner`, which
