@@ -158,7 +158,7 @@ def test_sites_come_from_the_generator():
     assert (sites, reason) == (8, "")
     sites, reason = sizing.cell_sites(Candidate(3.0, 0.5, 1.5, 0.75))
     print(reason)
-    assert sites is None and "NMOS" in reason
+    assert sites is None and "Mn1 = 3.0 um is outside" in reason
 
 
 def test_command_refuses_bad_widths(capsys):
