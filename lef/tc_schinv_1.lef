@@ -38,7 +38,7 @@ MACRO tc_schinv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 3.490 0.680 3.650 3.560 ;
+        RECT 3.490 0.700 3.650 3.560 ;
         RECT 2.470 2.375 2.630 3.560 ;
         RECT 0.000 3.560 3.840 4.000 ;
         RECT 0.940 4.000 1.100 5.330 ;
@@ -65,13 +65,13 @@ MACRO tc_schinv_1
   OBS
     LAYER Metal1 ;
       RECT 0.430 0.440 1.610 0.600 ;
-      RECT 2.910 0.580 3.140 0.680 ;
-      RECT 0.430 0.600 0.590 0.940 ;
+      RECT 0.430 0.600 0.590 0.990 ;
       RECT 1.450 0.600 1.610 1.060 ;
-      RECT 2.470 0.680 3.140 0.940 ;
-      RECT 0.940 0.780 1.100 1.690 ;
-      RECT 2.470 0.940 2.630 1.060 ;
-      RECT 2.910 0.940 3.140 0.980 ;
+      RECT 2.910 0.600 3.140 0.700 ;
+      RECT 2.470 0.700 3.140 0.960 ;
+      RECT 0.940 0.800 1.100 1.690 ;
+      RECT 2.470 0.960 2.630 1.060 ;
+      RECT 2.910 0.960 3.140 1.000 ;
       RECT 1.450 1.060 2.630 1.220 ;
       RECT 0.635 1.690 3.300 1.850 ;
       RECT 1.450 1.850 1.610 2.975 ;

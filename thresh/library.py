@@ -1,9 +1,9 @@
 # Cell sizes
 
-# Schmitt core shared by every cell, widths in um
+# Schmitt core shared by every cell, widths in um, picked by the sizing sweep (doc/core_sizing.rst)
 CORE = {
-    "Mn1": 1.0, "Mn2": 1.0, "Mn0": 0.5,
-    "Mp1": 1.5, "Mp2": 1.5, "Mp0": 0.75,
+    "Mn1": 1.2, "Mn2": 1.2, "Mn0": 0.54,
+    "Mp1": 1.5, "Mp2": 1.5, "Mp0": 0.8,
 }
 
 # Inverter stage sized as sg13g2_inv_1
