@@ -11,6 +11,13 @@ behind each finding, made on the plan's pre-layout circuits, and were not run
 again here. C1 was confirmed by reading the installed flow's
 ``scripts/global_place.tcl`` and its variable list, not by a flow run.
 
+The findings F1 to F3 came later, from runs on the extracted tc_schinv_1 with
+the kit's five process corners. Their failing cases were run again here before
+the fix: a schematic with one finger for each input device read V_TH 60.79 %
+of VDD at tt, 25 C and 1.2 V in the bench against 61.57 % for the extracted
+cell in a single-cell sweep, and the old core gave V_TH 65.24 % at sf, -40 C
+and 1.08 V in the sizing sweep.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 8 30 22
@@ -70,10 +77,15 @@ again here. C1 was confirmed by reading the installed flow's
      - The planned core (Wp = 3 um) does not fit 1.25 times the area of
        sg13g2_dfrbp_1.
      - medium
-     - Only the p side is halved (Wn 1, Wn0 0.5, Wp 1.5, Wp0 0.75 um), which
-       every cell now uses, and the area goals are 1.35 times the kit cells.
-     - The goals ``dfrbp_area_ratio`` and ``sdfrbp_area_ratio`` and the sizing
-       sweep, pending until the flip-flops exist.
+     - Only the p side was halved (Wn 1, Wn0 0.5, Wp 1.5, Wp0 0.75 um), and
+       the area goals are 1.35 times the kit cells. F2 later resized the core
+       to Wn 1.2, Wn0 0.54, Wp 1.5 and Wp0 0.8 um, still 8 sites in
+       tc_schinv_1.
+     - The sizing sweep ``python -m thresh.study.sizing`` with
+       ``tests/test_sizing.py`` and its report ``doc/core_sizing.rst``, for
+       the core and tc_schinv_1. The flip-flops' width and the goals
+       ``dfrbp_area_ratio`` and ``sdfrbp_area_ratio`` are pending until the
+       flip-flops exist.
    * - R7
      - A ramp that starts at 0 V makes tc_schdfsbp_1 report two edges.
      - medium
@@ -114,3 +126,39 @@ again here. C1 was confirmed by reading the installed flow's
        ``rst_n`` nets dont_touch, and a check on the final netlist requires
        each of these ports to drive only a tc_ Schmitt input.
      - Not built yet. The block and that netlist check are pending.
+   * - F1
+     - The schematic gave Mn1, Mn2, Mp1 and Mp2 one finger each while the
+       layout draws two. PSP gives narrow fingers a higher threshold voltage,
+       so the schematic read V_TH 0.75 % of VDD below the extracted cell. LVS
+       passed, because parallel devices are merged.
+     - medium
+     - Every schematic states each device as drawn, fingers included
+       (``w=1.2u ng=2``), and the sizing sweep keeps the schematic's fingers.
+     - ``tests/test_threshold_cross.py`` sweeps the schematic and the
+       extracted netlist at tt, 25 C, 1.2 V and at sf, -40 C, 1.08 V and
+       requires them to agree within 0.1 % of VDD. ``tests/test_sizing.py``
+       checks that the sweep's netlists keep ng=2.
+   * - F2
+     - The extracted cell gave V_TH = 65.25 % at sf, -40 C and 1.08 V, above
+       V_IH(min), while the specification held only tt and ss. Hysteresis is
+       least at ff, 125 C and 1.32 V and V_TL at fs, -40 C and 1.08 V.
+     - high
+     - The specification holds every window row at the ff, sf and fs corners
+       too. The sizing sweep over the 45 corner points picked Wn 1.2, Wn0
+       0.54, Wp 1.5 and Wp0 0.8 um, with a smallest margin of 0.49 % of VDD
+       before layout and 0.40 % after extraction.
+     - The window rows at all five corners in every ``signoff run``, and the
+       sizing sweep's report ``doc/core_sizing.rst``.
+   * - F3
+     - 200 mismatch samples at ss, -40 C and 1.08 V put 3 samples of the
+       first core above 65 %. The specification judges mismatch at tt only.
+     - medium
+     - None found. With the resized core, 200 samples at each extreme point
+       still leave samples outside the window (1 at ss and 40 at sf, -40 C,
+       1.08 V on V_TH, 17 at fs, -40 C, 1.08 V on V_TL, 23 at ff, 125 C,
+       1.32 V on hysteresis), because the corner margin of 0.4 % of VDD is
+       smaller than three sigma of V_TH (about 2 %).
+     - Four ``miss:mismatch`` rows in ``signoff/pending``, each with its count,
+       worst sample and the ``signoff sim`` command that made it. The mismatch
+       study, which will rerun these points with seeds of its own, is
+       pending.
