@@ -157,7 +157,8 @@ and 1.08 V in the sizing sweep.
        still leave samples outside the window (1 at ss and 40 at sf, -40 C,
        1.08 V on V_TH, 17 at fs, -40 C, 1.08 V on V_TL, 23 at ff, 125 C,
        1.32 V on hysteresis), because the corner margin of 0.4 % of VDD is
-       smaller than three sigma of V_TH (about 2 %).
+       far smaller than three sigma of each figure there (1.1 % for V_TL,
+       1.6 % for hysteresis and 1.9 % for V_TH).
      - Four ``miss:mismatch`` rows in ``signoff/pending``, each with its count,
        worst sample and the ``signoff sim`` command that made it. The mismatch
        study, which will rerun these points with seeds of its own, is
