@@ -55,7 +55,8 @@ The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 
 | document | contents |
 | --- | --- |
-| `doc/tc_schinv_1_thresholds.rst` | V_TH, V_TL and hysteresis of tc_schinv_1 over corners and mismatch, schematic against layout |
+| `doc/core_sizing.rst` | how the Schmitt core was sized over the 45 corner points, from `python -m thresh.study.sizing` |
+| `doc/tc_schinv_1_thresholds.rst` | V_TH, V_TL and hysteresis of tc_schinv_1 at the five process corners and over mismatch, schematic against layout |
 | `doc/design_review.rst` | the failing cases found in the plan, their fixes and what covers them |
 | `doc/capture16.rst` | the rules for the capture block's input path |
 
