@@ -67,13 +67,16 @@ sign-off judges. Each ngspice run has its own folder and one thread, and a
 pool of one process a core runs them.
 
 The sweep is a DC sweep of one cell, while the bench ``hysteresis`` ramps the
-input at 100 V/s. The ramp lags the static threshold slightly, so on the old
+input at 100 V/s, and the two differ by up to about 0.1 % of VDD. On the old
 core at sf, -40 C and 1.08 V the bench read V_TH 0.06 % of VDD higher and V_TL
-0.08 % lower than the sweep. On the chosen core, after extraction, the bench
-read the V_TL margin 0.09 % lower than the sweep. Keep about 0.1 % of VDD in
-hand on V_TH and V_TL when you read the sweep's margins.
-``tests/test_sizing.py`` compares the sweep with the bench at that point and
-at two mismatch samples, to within 0.25 % of VDD.
+0.08 % lower than the sweep on the same schematic. On the chosen core the
+extracted cell's V_TL at fs, -40 C and 1.08 V read 0.09 % lower in the bench
+than in the sweep. The bench also scatters by up to 0.15 % between two
+netlists whose DC thresholds are equal, as the thresholds report of
+tc_schinv_1 shows. Keep about 0.1 % of VDD in hand on V_TH and V_TL when you
+read the sweep's margins. ``tests/test_sizing.py`` compares the sweep with the
+bench at sf, -40 C and 1.08 V and at two mismatch samples, to within 0.25 % of
+VDD.
 
 Run
 ---

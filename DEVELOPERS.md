@@ -37,6 +37,12 @@ A size outside the range, or off the step, is refused with a `ValueError`. The
 heights in `core.py` are set for this range, so a wider range means moving them
 and running DRC and LVS again at its new corners.
 
+Pick a new size with the sizing sweep, for example
+`python -m thresh.study.sizing --wn 1.2,1.25 --wn0 0.54,0.55 --wp 1.5 --wp0 0.8`,
+which prints each candidate's worst thresholds over the specification's corner
+points and 100 mismatch samples (about half a minute a candidate on 5 cores).
+`doc/core_sizing.rst` gives the run behind the present core.
+
 When you change `library.CORE`, give every cell's schematic the same widths,
 run `make update-views` and commit the LEF. The fault `cut_mn0` quotes the
 schematic's core lines, so regenerate it in the same commit.
