@@ -6,7 +6,6 @@ import math
 import os
 import re
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,9 +14,9 @@ import klayout.db as db
 
 from thresh import tech
 from thresh.cells import schinv
-from thresh.study import single_sweep
+from thresh.study import single_sweep, specification
+from thresh.study.specification import SPECIFICATION
 
-SPECIFICATION = Path("signoff/thresh.limits.toml")
 SCHEMATIC = Path("cells/tc_schinv_1/tc_schinv_1.spice")
 CELL = "tc_schinv_1"
 BENCH = "hysteresis"
@@ -109,25 +108,10 @@ def _number_list(value, what):
 
 def read_specification(path=SPECIFICATION, first_seed=FIRST_SEED):
     """Corner points, mismatch samples and bounds of the hysteresis rows."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"specification {path} does not exist")
     try:
-        text = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not valid TOML ({error})") from None
-
-    # Read the corners
-    corners = {}
-    for corner in text.get("corner", []):
-        try:
-            corners[corner["name"]] = (corner["process"], float(corner["temp"]), float(corner["vdd"]))
-        except (KeyError, TypeError, ValueError):
-            raise SizingError(f"{path}: corner {corner!r} lacks a name, process, temp or vdd") from None
-        if corners[corner["name"]][0] not in single_sweep.PROCESSES:
-            raise SizingError(f"{path}: corner {corner['name']} has unknown process {corner['process']!r}")
-    if not corners:
-        raise SizingError(f"{path}: no [[corner]]")
+        text, corners = specification.read(path)
+    except specification.SpecificationError as error:
+        raise SizingError(str(error)) from None
     typical = corners.get("tt")
     if typical is None:
         raise SizingError(f"{path}: no tt corner for the mismatch samples")
@@ -153,7 +137,7 @@ def read_specification(path=SPECIFICATION, first_seed=FIRST_SEED):
         if count is not None:
             if not isinstance(count, int) or isinstance(count, bool) or count < 2:
                 raise SizingError(f"{path}: row {name} has samples = {count!r}")
-            process, temp, vdd = typical
+            process, temp, vdd = typical.process, typical.temp, typical.vdd
             wanted = [Point(process, temp, vdd, seed) for seed in range(first_seed, first_seed + count)]
             if samples and samples != wanted:
                 raise SizingError(f"{path}: mismatch rows ask for different sample counts")
@@ -169,7 +153,7 @@ def read_specification(path=SPECIFICATION, first_seed=FIRST_SEED):
                 raise SizingError(f"{path}: row {name} names unknown corner(s) {', '.join(map(str, unknown))}")
             row_points = []
             for corner in names:
-                process, temp, vdd = corners[corner]
+                process, temp, vdd = corners[corner].process, corners[corner].temp, corners[corner].vdd
                 for t, v in itertools.product(temps or [temp], vdds or [vdd]):
                     row_points.append(Point(process, t, v))
             points.update(row_points)

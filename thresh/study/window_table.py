@@ -5,13 +5,13 @@ import csv
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from thresh.study import specification
 from thresh.study.single_sweep import PROCESSES
+from thresh.study.specification import SPECIFICATION
 
-SPECIFICATION = Path("signoff/thresh.limits.toml")
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 UNIT = "% of VDD"
 FIGURES = ("vth", "vtl", "hyst")
@@ -35,14 +35,6 @@ WHERE = re.compile(r"(?P<corner>[^\s=,]+)(?P<changes>(?: [^\s=]+=\S+)*)(?: sampl
 
 class WindowError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temp: float
-    vdd: float
 
 
 @dataclass(frozen=True)
@@ -125,26 +117,10 @@ class Outside:
 
 def read_specification(path=SPECIFICATION):
     """Corners and the five window bounds of the specification."""
-    path = Path(path)
-    if not path.is_file():
-        raise WindowError(f"specification {path} does not exist")
     try:
-        text = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise WindowError(f"{path}: not valid TOML ({error})") from None
-
-    # Read the corners
-    corners = {}
-    for entry in text.get("corner", []):
-        try:
-            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["temp"]), float(entry["vdd"]))
-        except (KeyError, TypeError, ValueError):
-            raise WindowError(f"{path}: corner {entry!r} lacks a name, process, temp or vdd") from None
-        if corner.process not in PROCESSES:
-            raise WindowError(f"{path}: corner {corner.name} has unknown process {corner.process!r}")
-        corners[corner.name] = corner
-    if not corners:
-        raise WindowError(f"{path}: no [[corner]]")
+        text, corners = specification.read(path)
+    except specification.SpecificationError as error:
+        raise WindowError(str(error)) from None
 
     # Take each window row's own side of the bound
     rows = {str(entry.get("name")): entry for entry in text.get("spec", [])}
