@@ -42,7 +42,8 @@ Before layout its smallest margin is 0.49 % of VDD, on V_TH at sf, -40 C and
 sign-off run of the resized cell gives V_TH at most 64.54 %, V_TL at least
 35.40 % and hysteresis at least 15.59 % over the 45 points, so its smallest
 margin is 0.40 %, on V_TL at fs, -40 C and 1.08 V. Those figures come from
-``bash .ci/run`` and are listed in the thresholds report of tc_schinv_1.
+``bash .ci/run`` on a clean clone of commit a6e50c0 and are listed in the
+thresholds report of tc_schinv_1.
 
 How the sweep works
 -------------------
@@ -69,9 +70,11 @@ pool of one process a core runs them.
 The sweep is a DC sweep of one cell, while the bench ``hysteresis`` ramps the
 input at 100 V/s, and the two differ by up to about 0.1 % of VDD. On the old
 core at sf, -40 C and 1.08 V the bench read V_TH 0.06 % of VDD higher and V_TL
-0.08 % lower than the sweep on the same schematic. On the chosen core the
-extracted cell's V_TL at fs, -40 C and 1.08 V read 0.09 % lower in the bench
-than in the sweep. The bench also scatters by up to 0.15 % between two
+0.08 % lower than the sweep on the same schematic (``tests/test_sizing.py``,
+run at commit d5a9c3e, when the sweep still spanned 0 to VDD). On the chosen
+core the extracted cell's V_TL at fs, -40 C and 1.08 V read 35.40 % in the
+bench of the clean-clone run of a6e50c0 against 35.49 % in the sweep above,
+0.09 % lower. The bench also scatters by up to 0.15 % between two
 netlists whose DC thresholds are equal, as the thresholds report of
 tc_schinv_1 shows. Keep about 0.1 % of VDD in hand on V_TH and V_TL when you
 read the sweep's margins. ``tests/test_sizing.py`` compares the sweep with the

@@ -13,10 +13,13 @@ again here. C1 was confirmed by reading the installed flow's
 
 The findings F1 to F3 came later, from runs on the extracted tc_schinv_1 with
 the kit's five process corners. Their failing cases were run again here before
-the fix: a schematic with one finger for each input device read V_TH 60.79 %
-of VDD at tt, 25 C and 1.2 V in the bench against 61.57 % for the extracted
-cell in a single-cell sweep, and the old core gave V_TH 65.24 % at sf, -40 C
-and 1.08 V in the sizing sweep.
+the fix. At commit a8a94fe, a schematic with one finger for each input device
+read V_TH 60.79 % of VDD at tt, 25 C and 1.2 V in the bench
+(``signoff sim signoff/thresh.toml hysteresis --schematic --corner tt``),
+against 61.57 % for the extracted cell in a single-cell sweep
+(``python -m thresh.study.single_sweep``). The old core gave V_TH 65.24 % at
+sf, -40 C and 1.08 V in the sizing sweep run that ``doc/core_sizing.rst``
+names.
 
 .. list-table::
    :header-rows: 1

@@ -31,7 +31,7 @@ The tables were printed by ``python -m thresh.study.window_table`` from the
      - ``cells/tc_schinv_1/tc_schinv_1.spice``
      - ``signoff sim signoff/thresh.toml hysteresis --schematic --corner tt,ss,ff,sf,fs --at temp=-40,25,125 --at vdd=1.08,1.2,1.32 --samples 0``
        and ``signoff sim signoff/thresh.toml hysteresis --schematic --corner tt --samples 100``,
-       at commit 5ed7933
+       at commit 69f97db (the schematic is that of a6e50c0)
    * - ext.
      - Magic extraction of the layout, by signoff
      - ``bash .ci/run`` on a clean clone of commit a6e50c0, read from
@@ -107,7 +107,8 @@ fingers stated, a single-cell DC sweep of the
 schematic and of the extracted netlist gives the same thresholds to three
 decimals (V_TH 60.687 % and V_TL 39.088 % at tt, 25 C and 1.2 V, V_TH 64.512 %
 and V_TL 40.338 % at sf, -40 C and 1.08 V, from
-``python -m thresh.study.single_sweep``). ``tests/test_threshold_cross.py``
+``python -m thresh.study.single_sweep`` on the schematic and on the extracted
+netlist of the clean-clone run of a6e50c0). ``tests/test_threshold_cross.py``
 holds the two within 0.1 % of VDD at those points.
 
 In the bench the two columns differ by -0.08 to +0.07 % on V_TH and by -0.15
