@@ -23,15 +23,26 @@ vin a 0 pwl(0 {0.25*vdd} {t_ramp} {0.75*vdd} {2*t_ramp} {0.25*vdd})
 xinv y_inv a vdd vss tc_schinv_1
 cinv y_inv 0 2f
 
+* The flip-flop is clocked low and out of reset, so that only its core moves.
+xdfrbp q_dfrbp qn_dfrbp vss a vdd vdd vss tc_schdfrbp_1
+cdfrbp q_dfrbp 0 2f
+cdfrbpn qn_dfrbp 0 2f
+
 * The runner sets retry_scale below 1 only to rerun a transient that stopped
 .tran 1u {2*t_ramp} 0 {retry_scale*0.002/slope}
 
-* tc_schinv_1 thresholds from n3 at VDD/2
+* Thresholds from n3 at VDD/2, printed under one name for every cell
 .meas tran vth_v_inv find v(a) when v(xinv.n3)={vdd/2} fall=1 from=0 to={t_ramp}
 .meas tran vtl_v_inv find v(a) when v(xinv.n3)={vdd/2} rise=1 from={t_ramp} to={2*t_ramp}
 .meas tran vth_pct param='100*vth_v_inv/vdd'
 .meas tran vtl_pct param='100*vtl_v_inv/vdd'
 .meas tran hyst_pct param='100*(vth_v_inv-vtl_v_inv)/vdd'
+
+.meas tran vth_v_dfrbp find v(a) when v(xdfrbp.n3)={vdd/2} fall=1 from=0 to={t_ramp}
+.meas tran vtl_v_dfrbp find v(a) when v(xdfrbp.n3)={vdd/2} rise=1 from={t_ramp} to={2*t_ramp}
+.meas tran vth_pct param='100*vth_v_dfrbp/vdd'
+.meas tran vtl_pct param='100*vtl_v_dfrbp/vdd'
+.meas tran hyst_pct param='100*(vth_v_dfrbp-vtl_v_dfrbp)/vdd'
 
 .control
 set num_threads=1

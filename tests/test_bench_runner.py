@@ -55,7 +55,7 @@ def test_first_attempt_gives_figures(setup):
     attempt, values = bench_runner.run(deck, environment, ngspice)
     print(attempt, values)
     assert attempt == 1
-    assert values == {"vth_pct": pytest.approx(60.819), "vtl_pct": pytest.approx(39.7131)}
+    assert values == [("vth_pct", pytest.approx(60.819)), ("vtl_pct", pytest.approx(39.7131))]
     written = (Path(environment["SIGNOFF_DIR"]) / "bench_1.sp").read_text()
     assert written.startswith("* test bench\n.include ")
     assert ".param retry_scale = 1.0" in written
@@ -126,6 +126,34 @@ def test_failure_quotes_the_log(setup, lines, detail):
 def test_bad_figures_fail(setup, log, message):
     print(f"running a bench whose output gives: {message}")
     folder, deck, environment = setup
+    ngspice, calls = fake_ngspice(folder, [log])
+    with pytest.raises(BenchError, match=message):
+        bench_runner.run(deck, environment, ngspice)
+
+
+TWO_CELLS = DECK.replace(".end\n", ".meas tran vth_pct find v(a) at=0.6\n.end\n")
+
+
+def test_one_name_for_two_cells_gives_both_values(setup):
+    print("running a bench that prints vth_pct once for each of two cells")
+    folder, deck, environment = setup
+    deck.write_text(TWO_CELLS)
+    log = GOOD_LOG + "vth_pct             =  6.21000e+01\n"
+    ngspice, calls = fake_ngspice(folder, [log])
+    attempt, values = bench_runner.run(deck, environment, ngspice)
+    print(values)
+    assert [name for name, _ in values] == ["vth_pct", "vtl_pct", "vth_pct"]
+    assert values[2][1] == pytest.approx(62.1)
+
+
+@pytest.mark.parametrize("log, message", [
+    (GOOD_LOG, r"vth_pct \(1 of 2\)"),
+    (GOOD_LOG + "vth_pct = 62.1\nvth_pct = 63.0\n", r"vth_pct \(3 of 2\)"),
+], ids=["one-short", "one-over"])
+def test_uneven_count_for_two_cells_fails(setup, log, message):
+    print(f"running a two-cell bench whose output gives {message}")
+    folder, deck, environment = setup
+    deck.write_text(TWO_CELLS)
     ngspice, calls = fake_ngspice(folder, [log])
     with pytest.raises(BenchError, match=message):
         bench_runner.run(deck, environment, ngspice)

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 from thresh.spice import KIT, SpiceSetupError, error_lines, failure_detail, write_spiceinit
@@ -69,21 +70,30 @@ def write_deck(title, body, header, netlist, scale):
 
 
 def read_results(log, measures):
-    """Each measure's value from an ngspice log; a missing or garbled one fails."""
-    values = {}
+    """Every value of each measure from an ngspice log, in order; a missing or garbled one fails.
+
+    A deck may give several cells' figures one name (vth_pct once for each cell), so a
+    name must be printed as many times as the deck has measures of that name.
+    """
+    wanted = Counter(measures)
+    values = []
     for line in log.splitlines():
         match = RESULT.match(line.strip())
-        if match and match.group(1).lower() in measures:
+        if match and match.group(1).lower() in wanted:
             try:
                 number = float(match.group(2))
             except ValueError:
                 raise BenchError(f"garbled value in ngspice output: {line.strip()!r}") from None
             if number != number or abs(number) == float("inf"):
                 raise BenchError(f"nan or inf in ngspice output: {line.strip()!r}")
-            values[match.group(1).lower()] = number
-    missing = [name for name in measures if name not in values]
+            values.append((match.group(1).lower(), number))
+    printed = Counter(name for name, _ in values)
+    missing = [name for name in wanted if printed[name] == 0]
     if missing:
         raise BenchError(f"ngspice printed no value for {', '.join(missing)}")
+    uneven = [f"{name} ({printed[name]} of {count})" for name, count in wanted.items() if printed[name] != count]
+    if uneven:
+        raise BenchError(f"ngspice printed a measure other than once for each .meas line: {', '.join(uneven)}")
     return values
 
 
@@ -138,7 +148,7 @@ def main(argv=None):
     except BenchError as error:
         print(f"bench: error: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
+    for name, value in values:
         print(f"{name} = {value:.6g}")
     return 0
 
