@@ -12,9 +12,12 @@ from thresh.study.window_table import Point, Run, WindowError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 FIXTURE = Path(__file__).parent / "fixtures" / "values_hysteresis_schematic_tt_2_samples.csv"
+TWO_CELLS = Path(__file__).parent / "fixtures" / "values_hysteresis_schematic_tt_two_cells.csv"
 SPECIFICATION = ROOT / "signoff" / "thresh.limits.toml"
 COLD = Point("ss", "ss", -40.0, 1.08)
 HOT = Point("tt", "tt", 125.0, 1.32)
+TYPICAL_COLD = Point("tt", "tt", -40.0, 1.08)
+TYPICAL_HOT = Point("tt", "tt", 125.0, 1.2)
 
 
 @pytest.fixture(scope="module")
@@ -28,6 +31,14 @@ def run_of(corners, samples=None):
 
 def figures(vth=60.0, vtl=40.0, hyst=20.0):
     return {"vth": vth, "vtl": vtl, "hyst": hyst}
+
+
+def write_values(path, where, values):
+    lines = ["row,where,value,unit,netlist"]
+    for row, figure in window_table.CORNER_ROWS.items():
+        lines += [f"{row},{where},{value},% of VDD,schematic" for value in values[figure]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def command(argv, capsys):
@@ -211,6 +222,120 @@ def test_bad_comparison_fails(capsys):
     code, out, err = command([str(FIXTURE), "--compare", str(CASES / "values_garbled_number.csv")], capsys)
     assert code == 1 and out == ""
     assert "is not a number" in err
+
+
+def test_two_cell_fixture_keeps_every_value(specification):
+    run = window_table.read_values(TWO_CELLS, specification)
+    assert (run.netlist, len(run.corners), run.several) == ("schematic", 9, True)
+
+    # Compare three points with the values in the file, where both cells agree on V_TH at tt 125 C 1.2 V
+    expected = {
+        TYPICAL_COLD: ({"vth": (62.2321, 62.2378), "vtl": (37.8646, 38.0555), "hyst": (24.1766, 24.3732)},
+                       {"vth": 62.2378, "vtl": 37.8646, "hyst": 24.1766}),
+        TYPICAL_HOT: ({"vth": (58.8473,), "vtl": (40.7922, 40.7933), "hyst": (18.054, 18.0551)},
+                      {"vth": 58.8473, "vtl": 40.7922, "hyst": 18.054}),
+        HOT: ({"vth": (58.0953, 58.1818), "vtl": (40.8501, 40.8521), "hyst": (17.2452, 17.3297)},
+              {"vth": 58.1818, "vtl": 40.8501, "hyst": 17.2452}),
+    }
+    for point, (readings, table) in expected.items():
+        print(f"{point.label}: {run.readings[point]}, table {run.corners[point]}")
+        assert run.readings[point] == readings
+        assert run.corners[point] == table
+
+    # Find every value of the file in the run
+    with open(TWO_CELLS, newline="") as stream:
+        records = list(csv.DictReader(stream))
+    print(f"checking {len(records)} values of {TWO_CELLS.name}")
+    assert len(records) == 88
+    for record in records:
+        point, _ = window_table.parse_where(record["where"], specification, "fixture")
+        assert float(record["value"]) in run.values(point, window_table.ROWS[record["row"]])
+
+
+def test_two_cell_fixture_window(specification, capsys):
+    run = window_table.read_values(TWO_CELLS, specification)
+    found = {row: window_table.worst(run, bound) for row, bound in specification.bounds.items()}
+    print({row: (item.value, item.point.label) for row, item in found.items()})
+    assert {row: (item.value, item.point) for row, item in found.items()} == {
+        "vth_max": (62.2378, TYPICAL_COLD), "vth_min": (58.0953, HOT), "vtl_min": (37.8646, TYPICAL_COLD),
+        "vtl_max": (40.8521, HOT), "hyst_min": (17.2452, HOT)}
+
+    # Let vth_max and vth_min take different values of one point
+    assert window_table.nearest(run, HOT, specification.bounds["vth_max"]) == 58.1818
+    assert window_table.nearest(run, HOT, specification.bounds["vth_min"]) == 58.0953
+
+    code, out, err = command([str(TWO_CELLS)], capsys)
+    assert code == 0
+    assert "9 corner points, 0 samples, several values a figure, worst shown" in err
+    lines = out.splitlines()
+    assert lines[3].startswith("The values.csv of signoff holds the values of every cell")
+    assert "tt      125       1.32     58.18  40.85  17.25" in lines
+    assert "sch.  vth_max   at most 65   62.24  tt -40 C 1.08 V  2.76" in lines
+    assert "sch.  vth_min   at least 55  58.10  tt 125 C 1.32 V  3.10" in lines
+    assert "sch.  hyst_min  at least 15  17.25  tt 125 C 1.32 V  2.25" in lines
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_two_values_give_the_worst_in_either_order(specification, tmp_path, reverse):
+    values = {"vth": [54.5, 65.5], "vtl": [38.0, 39.5], "hyst": [22.5, 21.0]}
+    if reverse:
+        values = {figure: pair[::-1] for figure, pair in values.items()}
+    print(f"values {values}")
+    path = write_values(tmp_path / "values.csv", "tt temp=125 vdd=1.32", values)
+    run = window_table.read_values(path, specification)
+    assert run.corners[HOT] == {"vth": 65.5, "vtl": 38.0, "hyst": 21.0}
+
+    # Miss both V_TH bounds at the one point
+    found = {row: window_table.worst(run, bound).value for row, bound in specification.bounds.items()}
+    assert found == {"vth_max": 65.5, "vth_min": 54.5, "vtl_min": 38.0, "vtl_max": 39.5, "hyst_min": 21.0}
+    misses = window_table.misses(run, specification.bounds)
+    assert [(miss.bound.row, miss.value) for miss in misses] == [("vth_max", 65.5), ("vth_min", 54.5)]
+
+
+def test_samples_take_their_worst_value(capsys):
+    # Each sample's worst value is that of values_ss_cold_three_samples.csv, so the figures must match
+    code, out, err = command([str(CASES / "values_ss_cold_two_cells.csv")], capsys)
+    print(out)
+    assert code == 0
+    assert "1 corner point, 3 samples, several values a figure" in err
+    lines = out.splitlines()
+    assert "Each sample enters the statistics with its worst value, as in the corner" in lines
+    assert "Each sample is judged by its worst value." in lines
+    assert "ss -40 C 1.08 V  V_TH        sch.  3        65.50  1.50   64.00  67.00" in lines
+    assert "ss -40 C 1.08 V  V_TL        sch.  3        35.00  1.00   34.00  36.00" in lines
+    assert "sch.  V_TH        at most 65   2 of 3   67.00  ss -40 C 1.08 V  2" in lines
+    assert lines[-3:] == [
+        "miss vth 2 of 3, worst 67.00 at sample 2 (ss -40 C 1.08 V, sch.)",
+        "miss vtl 1 of 3, worst 34.00 at sample 2 (ss -40 C 1.08 V, sch.)",
+        "miss hyst 0 of 3, worst 29.00 at sample 3 (ss -40 C 1.08 V, sch.)",
+    ]
+
+
+def test_compare_one_cell_with_two_cells(capsys):
+    code, out, _ = command([str(FIXTURE), "--compare", str(TWO_CELLS)], capsys)
+    print(out)
+    assert code == 0
+    lines = out.splitlines()
+    (cold,) = [line for line in lines if line.startswith("tt      -40       1.08")]
+    assert cold.split()[3:] == ["62.27", "62.24", "38.46", "37.86", "23.81", "24.18"]
+    assert "sch. 2  vth_min   at least 55  58.10  tt 125 C 1.32 V  3.10" in lines
+
+    # Leave the notes out where every point has one value
+    code, out, _ = command([str(FIXTURE)], capsys)
+    assert code == 0 and "worst value" not in out
+
+
+@pytest.mark.parametrize("case, message", [
+    ("values_two_cells_rows_disagree.csv", "tt 125 C 1.32 V: vth_min is 58.1818 but vth_max is 58.0953 and 58.1818"),
+    ("values_two_cells_repeat.csv", "values_two_cells_repeat.csv:3: row vth_max repeats 58.8473 for this point"),
+    ("values_two_cells_garbled_number.csv", "values_two_cells_garbled_number.csv:3: '58.O953' is not a number"),
+    ("values_two_cells_without_hyst.csv", "tt 125 C 1.32 V lacks hysteresis"),
+])
+def test_bad_two_cell_values_fail(capsys, case, message):
+    print(f"reading {case}")
+    code, out, err = command([str(CASES / case)], capsys)
+    assert code == 1 and out == ""
+    assert message in err
 
 
 @pytest.mark.parametrize("case, message", [

@@ -5,6 +5,7 @@ import csv
 import math
 import re
 import sys
+import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -29,6 +30,20 @@ SAMPLE_BOUNDS = {"vth": "vth_max", "vtl": "vtl_min", "hyst": "hyst_min"}
 
 # Rows that carry the same figure agree to the printed digits
 AGREEMENT = 1e-6
+
+# The bench measures several cells, and a point keeps the worst of their values
+WORST = {"vth": max, "vtl": min, "hyst": min}
+
+# Notes under the headings of a run with several values a figure
+NOTES = {
+    "Corner points": "The values.csv of signoff holds the values of every cell in the bench without naming the "
+                     "cell, and merges equal values. Each entry is therefore the worst value at its point, that is "
+                     "the greatest V_TH, the least V_TL and the least hysteresis.",
+    "Mismatch": "Each sample enters the statistics with its worst value, as in the corner points.",
+    "Window": "The worst point of each row is sought over every value, so vth_max and vth_min can take "
+              "different values of the same point.",
+    "Samples outside the window": "Each sample is judged by its worst value.",
+}
 
 WHERE = re.compile(r"(?P<corner>[^\s=,]+)(?P<changes>(?: [^\s=]+=\S+)*)(?: sample (?P<seed>\d+))?")
 
@@ -82,6 +97,19 @@ class Run:
     corners: dict = field(default_factory=dict)
     samples: dict = field(default_factory=dict)
     label: str = ""
+    readings: dict = field(default_factory=dict)
+    sample_readings: dict = field(default_factory=dict)
+
+    def values(self, point, figure):
+        """Every value of a figure at a corner point, or the table's one value where none were kept."""
+        return self.readings.get(point, {}).get(figure, (self.corners[point][figure],))
+
+    @property
+    def several(self):
+        """Whether some point or sample holds more than one value of a figure."""
+        groups = list(self.readings.values())
+        groups += [figures for seeds in self.sample_readings.values() for figures in seeds.values()]
+        return any(len(values) > 1 for figures in groups for values in figures.values())
 
 
 @dataclass(frozen=True)
@@ -166,20 +194,33 @@ def parse_where(text, specification, line):
 
 
 def _store(values, row, value, line):
-    if row in values:
-        raise WindowError(f"{line}: row {row} appears twice for this point")
-    for other, earlier in values.items():
-        if ROWS[other] == ROWS[row] and abs(earlier - value) > AGREEMENT:
-            raise WindowError(f"{line}: {row} is {value:g} but {other} is {earlier:g} at the same point")
-    values[row] = value
+    # Refuse a repeated value, because signoff merges equal values and a repeat points to two files joined together
+    found = values.setdefault(row, [])
+    if any(abs(earlier - value) <= AGREEMENT for earlier in found):
+        raise WindowError(f"{line}: row {row} repeats {value:g} for this point")
+    found.append(value)
+
+
+def _listing(values):
+    return " and ".join(f"{value:g}" for value in values)
 
 
 def _figures(values, where):
-    found = {ROWS[row]: value for row, value in values.items()}
+    """Every value of each figure, once the rows that carry it are found to hold the same values."""
+    found = {}
+    for row, readings in values.items():
+        readings = tuple(sorted(readings))
+        first, earlier = found.setdefault(ROWS[row], (row, readings))
+        if len(earlier) != len(readings) or any(abs(one - other) > AGREEMENT for one, other in zip(earlier, readings)):
+            raise WindowError(f"{where}: {row} is {_listing(readings)} but {first} is {_listing(earlier)}")
     missing = [NAMES[figure] for figure in FIGURES if figure not in found]
     if missing:
         raise WindowError(f"{where} lacks {' and '.join(missing)}")
-    return found
+    return {figure: readings for figure, (_, readings) in found.items()}
+
+
+def _worst_figures(readings):
+    return {figure: WORST[figure](values) for figure, values in readings.items()}
 
 
 def read_values(path, specification):
@@ -229,10 +270,12 @@ def read_values(path, specification):
     run = Run(path, netlists.pop())
     run.label = RUN_LABELS.get(run.netlist, run.netlist)
     for point in sorted(corners, key=lambda p: p.order):
-        run.corners[point] = _figures(corners[point], f"{path}: {point.label}")
+        run.readings[point] = _figures(corners[point], f"{path}: {point.label}")
+        run.corners[point] = _worst_figures(run.readings[point])
     for point in sorted(samples, key=lambda p: p.order):
-        run.samples[point] = {seed: _figures(figures, f"{path}: {point.label} sample {seed}")
-                              for seed, figures in sorted(samples[point].items())}
+        run.sample_readings[point] = {seed: _figures(figures, f"{path}: {point.label} sample {seed}")
+                                      for seed, figures in sorted(samples[point].items())}
+        run.samples[point] = {seed: _worst_figures(readings) for seed, readings in run.sample_readings[point].items()}
     return run
 
 
@@ -245,19 +288,25 @@ def spread(values):
     return Spread(len(values), mean, sigma, min(values), max(values))
 
 
+def nearest(run, point, bound):
+    """The value of a corner point with the smallest margin to a bound."""
+    return min(run.values(point, bound.figure), key=bound.margin)
+
+
 def worst(run, bound):
-    """The corner point with the smallest margin to a bound, the first in table order on a tie."""
-    point = min(run.corners, key=lambda p: (bound.margin(run.corners[p][bound.figure]), p.order))
-    return Worst(bound, run.corners[point][bound.figure], point)
+    """The corner point and value with the smallest margin to a bound, the first in table order on a tie."""
+    point = min(run.corners, key=lambda p: (bound.margin(nearest(run, p, bound)), p.order))
+    return Worst(bound, nearest(run, point, bound), point)
 
 
 def misses(run, bounds):
-    """Every corner point and bound with the value outside it."""
+    """Every corner point and bound with a value outside it."""
     found = []
-    for point, figures in run.corners.items():
+    for point in run.corners:
         for bound in bounds.values():
-            if bound.margin(figures[bound.figure]) < 0:
-                found.append(Worst(bound, figures[bound.figure], point))
+            value = nearest(run, point, bound)
+            if bound.margin(value) < 0:
+                found.append(Worst(bound, value, point))
     return found
 
 
@@ -294,8 +343,11 @@ def simple_table(header, rows):
     return lines + [border]
 
 
-def heading(text):
-    return [text, "-" * len(text), ""]
+def heading(text, several=False):
+    lines = [text, "-" * len(text), ""]
+    if several:
+        lines += textwrap.wrap(NOTES[text], width=79) + [""]
+    return lines
 
 
 def corner_table(runs):
@@ -373,12 +425,13 @@ def plain_lines(runs, bounds):
 def report(runs, specification):
     bounds = specification.bounds
     sampled = [run for run in runs if run.samples]
-    sections = [heading("Corner points") + corner_table(runs)]
+    several = any(run.several for run in runs)
+    sections = [heading("Corner points", several) + corner_table(runs)]
     if sampled:
-        sections.append(heading("Mismatch") + mismatch_table(sampled))
-    sections.append(heading("Window") + window_table(runs, bounds) + [""] + miss_lines(runs, bounds))
+        sections.append(heading("Mismatch", several) + mismatch_table(sampled))
+    sections.append(heading("Window", several) + window_table(runs, bounds) + [""] + miss_lines(runs, bounds))
     if sampled:
-        sections.append(heading("Samples outside the window") + outside_table(sampled, bounds) + [""]
+        sections.append(heading("Samples outside the window", several) + outside_table(sampled, bounds) + [""]
                         + plain_lines(sampled, bounds))
     return [line for section in sections for line in section + [""]][:-1]
 
@@ -399,8 +452,9 @@ def main(argv=None):
         for path in filter(None, (arguments.values, arguments.compare)):
             run = read_values(path, specification)
             count = sum(len(seeds) for seeds in run.samples.values())
+            several = ", several values a figure, worst shown" if run.several else ""
             print(f"window_table: {path}: {run.netlist}, {plural(len(run.corners), 'corner point')}, "
-                  f"{plural(count, 'sample')}", file=sys.stderr, flush=True)
+                  f"{plural(count, 'sample')}{several}", file=sys.stderr, flush=True)
             runs.append(run)
         lines = report(name_runs(runs), specification)
     except WindowError as error:

@@ -86,9 +86,31 @@ plain lines for scripts, such as
 A sample whose point gives no temperature or VDD (`tt sample 3`) is placed at
 its corner's values in the specification.
 
+The bench `hysteresis` measures two cells, tc_schinv_1 and tc_schdfrbp_1
+(through its node n3), and prints V_TH, V_TL and hysteresis for each. A point
+or sample in values.csv therefore usually has two values of a figure, and one
+where both cells gave the same value to the printed digits. signoff's
+values.csv does not say which cell gave a value and merges equal values, so
+the values are judged together without naming a cell:
+
+| section | value used at each point or sample |
+| --- | --- |
+| Corner points, Mismatch, Samples outside the window | the worst value, which is the greatest V_TH, the least V_TL and the least hysteresis |
+| Window | every value, so `vth_max` and `vtl_max` take the greatest and `vth_min`, `vtl_min` and `hyst_min` the least |
+
+Note that `vth_max` and `vth_min` can thus pick different values of the same
+point. When a file holds more than one value of a figure anywhere, a sentence
+under each heading says which value was used, and the summary line on stderr
+ends with `several values a figure, worst shown`. A file with one value a
+point is printed as before.
+
 Misses do not change the exit status. The command exits 1 with a message when
 a file is empty, lacks a column, holds a number or point that it cannot read,
-or when a corner point or sample lacks one of the three figures.
+or when a corner point or sample lacks one of the three figures. It also exits
+1 when the rows that carry one figure at a point (`vth_max` and `vth_min`, or
+`vtl_min` and `vtl_max`) hold different sets of values, and when a row repeats
+a value at one point. signoff never writes a repeat, so one points to two files
+joined together.
 
 ## Planted faults
 
