@@ -175,13 +175,10 @@ def test_command_reports_a_missing_specification(capsys, tmp_path):
     assert "does not exist" in capsys.readouterr().err
 
 
-def signoff_figures(output, label):
-    """vth_pct and vtl_pct of the first signoff sim line whose label matches."""
-    for line in output.splitlines():
-        if line.startswith(f"hysteresis {label}:"):
-            figures = dict(item.split("=") for item in line.split(": ", 1)[1].split(", "))
-            return float(figures["vth_pct"]), float(figures["vtl_pct"])
-    raise AssertionError(f"no line for {label} in:\n{output}")
+def inverter_figures(log, vdd):
+    """vth_pct and vtl_pct of tc_schinv_1 from the bench runner's log of one point."""
+    figures = dict(re.findall(r"(?m)^(vt[hl]_v_inv) = (\S+)$", log))
+    return 100 * float(figures["vth_v_inv"]) / vdd, 100 * float(figures["vtl_v_inv"]) / vdd
 
 
 def test_sweep_agrees_with_the_bench(tmp_path):
@@ -195,7 +192,7 @@ def test_sweep_agrees_with_the_bench(tmp_path):
     assert result.failures == []
 
     runs = [
-        (["--corner", "sf", "--samples", "0", "--at", "temp=-40", "--at", "vdd=1.08"], "sf temp=-40.0 vdd=1.08", COLD_SF),
+        (["--corner", "sf", "--samples", "0", "--at", "temp=-40", "--at", "vdd=1.08"], "sf_temp_-40.0_vdd_1.08", COLD_SF),
         (["--corner", "tt", "--samples", "2", "--at", "temp=25", "--at", "vdd=1.2"], None, None),
     ]
     for options, label, point in runs:
@@ -206,23 +203,19 @@ def test_sweep_agrees_with_the_bench(tmp_path):
 
         # A missed row exits 1 and still prints every figure, which is all this test reads
         assert output.returncode in (0, 1) and "Not a sign-off" in output.stdout, output.stdout + output.stderr
+        # Read the inverter's own figures from each run's log, since the bench measures two cells
+        runs_folder = tmp_path / "signoff" / "spec" / "hysteresis"
         if point is not None:
-            bench = signoff_figures(output.stdout, label)
+            bench = inverter_figures((runs_folder / label / "command.log").read_text(), 1.08)
             swept = result.values[point]
             print(f"{label}: bench {bench}, sweep {swept}")
             assert bench[0] == pytest.approx(swept.vth_pct, abs=TOLERANCE)
             assert bench[1] == pytest.approx(swept.vtl_pct, abs=TOLERANCE)
             continue
 
-        # Read each sample from signoff's table of values
-        table = (tmp_path / "signoff" / "spec" / "values.csv").read_text().splitlines()
         for seed in (1, 2):
-            found = {}
-            for line in table:
-                fields = line.split(",")
-                if fields[0] in ("vth_mc", "vtl_mc") and fields[1].endswith(f"sample {seed}"):
-                    found[fields[0]] = float(fields[2])
+            bench = inverter_figures((runs_folder / f"tt_temp_25.0_vdd_1.2_sample_{seed}" / "command.log").read_text(), 1.2)
             swept = result.values[Point("tt", 25.0, 1.2, seed)]
-            print(f"sample {seed}: bench {found}, sweep {swept}")
-            assert found["vth_mc"] == pytest.approx(swept.vth_pct, abs=TOLERANCE)
-            assert found["vtl_mc"] == pytest.approx(swept.vtl_pct, abs=TOLERANCE)
+            print(f"sample {seed}: bench {bench}, sweep {swept}")
+            assert bench[0] == pytest.approx(swept.vth_pct, abs=TOLERANCE)
+            assert bench[1] == pytest.approx(swept.vtl_pct, abs=TOLERANCE)

@@ -23,15 +23,14 @@ def bench_thresholds(output, corner, vdd, temp):
         match = pattern.match(line.strip())
         if not match or match[1] != corner or float(match[2]) != temp or float(match[3]) != vdd:
             continue
-        figures = {}
-        for item in match[4].split(", "):
-            name, _, value = item.partition("=")
-            figures.setdefault(name, float(value))
-        vth, vtl = figures["vth_pct"], figures["vtl_pct"]
+        figures = dict(item.partition("=")[::2] for item in match[4].split(", "))
 
-        # Tie the first vth_pct and vtl_pct to xinv through its voltages
-        assert abs(100 * figures["vth_v_inv"] / vdd - vth) < 0.01, line
-        assert abs(100 * figures["vtl_v_inv"] / vdd - vtl) < 0.01, line
+        # Take the inverter's own voltages, because vth_pct and vtl_pct give every cell's range
+        vth = 100 * float(figures["vth_v_inv"]) / vdd
+        vtl = 100 * float(figures["vtl_v_inv"]) / vdd
+        for name, value in (("vth_pct", vth), ("vtl_pct", vtl)):
+            low, _, high = figures[name].partition("..")
+            assert float(low) - 0.01 < value < float(high or low) + 0.01, line
         return Thresholds(vth_pct=vth, vtl_pct=vtl)
     raise AssertionError(f"no hysteresis line at {corner}, {vdd} V, {temp} C in:\n{output}")
 
