@@ -216,3 +216,46 @@ def test_command_line_error_is_one_line(setup):
     assert result.returncode == 1
     assert result.stderr.startswith("bench: error: SIGNOFF_DIR")
     assert "Traceback" not in result.stderr
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([("vth_pct", 61.0), ("vth_pct", 62.0), ("hyst_pct", 20.0), ("hyst_pct", 19.0)],
+     [("vth_pct", 62.0), ("hyst_pct", 19.0)]),
+    ([("vth_pct", 62.0), ("vth_pct", 61.0), ("hyst_pct", 19.0), ("hyst_pct", 20.0)],
+     [("vth_pct", 62.0), ("hyst_pct", 19.0)]),
+], ids=["worst-last", "worst-first"])
+def test_sample_keeps_the_worst_cell(values, expected):
+    print("picking the worst cell's figures of a mismatch sample")
+    assert bench_runner.worst_per_name(values, {"vth_pct": "max", "hyst_pct": "min"}) == expected
+
+
+def test_sample_without_a_direction_fails():
+    print("picking a figure printed twice that has no direction")
+    with pytest.raises(BenchError, match="no direction"):
+        bench_runner.worst_per_name([("vtl_pct", 40.0), ("vtl_pct", 39.0)], {"vth_pct": "max"})
+
+
+@pytest.mark.parametrize("text", ["vth_pct", "vth_pct=most", "=max"])
+def test_garbled_direction_is_refused(text):
+    print(f"reading --worst {text!r}")
+    with pytest.raises(Exception):
+        bench_runner.directions_argument(text)
+
+
+@pytest.mark.parametrize("seed, printed", [("", 2), ("7", 1)], ids=["corner-point", "sample"])
+def test_command_line_prints_every_cell_except_in_a_sample(setup, seed, printed):
+    print(f"running the command line with SIGNOFF_SEED={seed!r}")
+    folder, deck, environment = setup
+    deck.write_text(TWO_CELLS)
+    ngspice, calls = fake_ngspice(folder, [GOOD_LOG + "vth_pct             =  6.21000e+01\n"])
+    environment = dict(environment, SIGNOFF_SEED=seed, PATH=f"{Path(ngspice).parent}:{environment['PATH']}")
+    Path(ngspice).rename(Path(ngspice).parent / "ngspice")
+    result = subprocess.run(
+        [sys.executable, "-m", "thresh.bench_runner", str(deck), "--worst", "vth_pct=max"],
+        capture_output=True, text=True, cwd=ROOT, env=dict(environment, PYTHONPATH=str(ROOT)),
+    )
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert result.stdout.count("vth_pct = ") == printed
+    if printed == 1:
+        assert "vth_pct = 62.1" in result.stdout

@@ -139,12 +139,49 @@ def run(template, environment=None, ngspice="ngspice"):
     raise BenchError(f"every one of {len(STEP_SCALES)} attempts stopped with '{RETRIED}'")
 
 
+def worst_per_name(values, directions):
+    """One value for each name: the greatest or least of those printed, as directions give.
+
+    signoff's statistic rows take one value a sample, so a mismatch sample of a bench that
+    measures several cells reports the worst cell.
+    """
+    grouped = {}
+    for name, value in values:
+        grouped.setdefault(name, []).append(value)
+    picked = []
+    for name, found in grouped.items():
+        if len(found) == 1:
+            picked.append((name, found[0]))
+            continue
+        direction = directions.get(name)
+        if direction is None:
+            raise BenchError(f"{name} was printed {len(found)} times in a mismatch sample and "
+                             f"--worst gives no direction for it")
+        picked.append((name, max(found) if direction == "max" else min(found)))
+    return picked
+
+
+def directions_argument(text):
+    """NAME=max|min pairs, comma separated."""
+    directions = {}
+    for item in filter(None, (part.strip() for part in text.split(","))):
+        name, _, direction = item.partition("=")
+        if not name or direction not in ("max", "min"):
+            raise argparse.ArgumentTypeError(f"not NAME=max or NAME=min: {item!r}")
+        directions[name.lower()] = direction
+    return directions
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run a bench deck under signoff, retrying a stopped transient")
     parser.add_argument("deck", help="bench deck whose .tran maximum step uses retry_scale")
+    parser.add_argument("--worst", type=directions_argument, default={},
+                        help="in a mismatch sample, print one value of each NAME: its max or min (NAME=max,...)")
     arguments = parser.parse_args(argv)
     try:
         attempt, values = run(arguments.deck)
+        if os.environ.get("SIGNOFF_SEED"):
+            values = worst_per_name(values, arguments.worst)
     except BenchError as error:
         print(f"bench: error: {error}", file=sys.stderr)
         return 1

@@ -49,11 +49,34 @@ schematic's core lines, so regenerate it in the same commit.
 
 ## Benches
 
+Each bench holds every cell that it applies to, and prints its figure once for
+each cell under one name, because signoff judges every value printed under a
+row's figure.
+
+| bench | deck | run by | cells | figure |
+| --- | --- | --- | --- | --- |
+| hysteresis | `benches/hysteresis.sp` | `thresh.bench_runner` | every Schmitt input, through its n3 | `vth_pct`, `vtl_pct`, `hyst_pct` |
+| static | `benches/static.sp` | signoff | every cell, one supply each | `idd_na` in every static state |
+| noisy_edge | `benches/noisy_edge.sp` | signoff | every cell | `edges` for the rising and the falling ramp |
+
 signoff runs the bench `hysteresis` as a command, `thresh.bench_runner`, which
 wraps the deck in `benches/` with signoff's header and netlist. The deck's
 `.tran` maximum step must use the parameter `retry_scale`, because the runner
 reruns a transient that stopped with "timestep too small" at a smaller step.
-Any other ngspice error, or a measure that prints no value, fails the run.
+Any other ngspice error, or a measure that prints no value, fails the run. A
+name may be measured once for each cell (`vth_pct` twice for two cells), and
+the runner then requires exactly that many values. Give each cell's voltages
+their own names (`vth_v_inv`, `vth_v_dfrbp`), because signoff's values.csv does
+not say which cell a value came from.
+
+The decks `static.sp` and `noisy_edge.sp` count and average in a `.control`
+block and print their figures with `echo`. The static bench lists its states
+in a comment table, one slot of 100 ns each, and averages each supply over the
+last 40 ns of a slot. The noisy_edge bench releases each flip-flop from reset
+at 60 ns and counts the crossings of VDD/2 at each output from 100 ns, two
+clock periods later. When you add a cell, extend the state table or the
+instance list, and `tests/test_benches.py`, which runs both decks on stand-in
+cells with known currents and edges.
 
 While you design, `signoff sim signoff/thresh.toml hysteresis --schematic`
 prints the figures of the schematic. Each `--at` takes one name, so give
