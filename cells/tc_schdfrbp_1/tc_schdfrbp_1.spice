@@ -12,15 +12,15 @@ XMp0 VSS n3 n2 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 XMn3 n4 n3 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XMp3 n4 n3 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 * Reset gates the master input, so that RESET_B low never leaves n3 fighting the master
-XMn4 db n4 n5 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
-XMn5 n5 RESET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+XMn4 n5 n4 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+XMn5 db RESET_B n5 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 XMp4 db n4 VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 XMp5 db RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 * clock inverters
-XMn6 clkn CLK VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-XMp6 clkn CLK VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-XMn7 clkp clkn VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-XMp7 clkp clkn VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XMn6 clkn CLK VSS VSS sg13_lv_nmos w=0.52u l=0.13u ng=1 m=1
+XMp6 clkn CLK VDD VDD sg13_lv_pmos w=0.78u l=0.13u ng=1 m=1
+XMn7 clkp clkn VSS VSS sg13_lv_nmos w=0.52u l=0.13u ng=1 m=1
+XMp7 clkp clkn VDD VDD sg13_lv_pmos w=0.78u l=0.13u ng=1 m=1
 * master, transparent while CLK is low
 XMn8 db clkn m1 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 XMp8 db clkp m1 VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1

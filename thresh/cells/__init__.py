@@ -1,4 +1,4 @@
 # Cell generators
-from thresh.cells import schinv
+from thresh.cells import schdfrbp, schinv
 
-GENERATORS = {schinv.NAME: schinv.build}
+GENERATORS = {schinv.NAME: schinv.build, schdfrbp.NAME: schdfrbp.build}

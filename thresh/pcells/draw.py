@@ -121,8 +121,8 @@ def check_mos(device, w, l, nf):
 
 
 def mos_row(cell, x, y, device, widths, l, sd=None, extension=(tech.GAT_C, tech.GAT_C), windows=None,
-            implants=False, skip_contacts=()):
-    """Draw vertical gates on one diffusion, left to right from x, with the Activ bottom at y."""
+            implants=False, skip_contacts=(), top=False):
+    """Draw vertical gates on one diffusion, left to right from x, with the Activ bottom (or top) at y."""
     gate_count = len(widths)
     if gate_count < 1:
         raise ValueError("a MOS row needs at least one gate")
@@ -136,8 +136,12 @@ def mos_row(cell, x, y, device, widths, l, sd=None, extension=(tech.GAT_C, tech.
         raise ValueError("sd needs one width per source/drain column")
     if sd[0] < tech.SD_END - 1e-9 or sd[-1] < tech.SD_END - 1e-9:
         raise ValueError(f"end diffusion under {tech.SD_END} um (Cnt.c + Cnt.a + Cnt.f)")
-    if any(s < tech.SD_SHARED - 1e-9 for s in sd[1:-1]):
-        raise ValueError(f"shared diffusion under {tech.SD_SHARED} um (2 Cnt.f + Cnt.a)")
+    # A shared column without contacts needs only the GatPoly spacing
+    for i, width in enumerate(sd[1:-1], start=1):
+        least = tech.GAT_B if i in skip_contacts else tech.SD_SHARED
+        if width < least - 1e-9:
+            raise ValueError(f"shared diffusion {width} um under {least} um"
+                             + ("" if i in skip_contacts else " (2 Cnt.f + Cnt.a)"))
 
     # Check the GatPoly end caps
     if isinstance(extension[0], (tuple, list)):
@@ -159,6 +163,9 @@ def mos_row(cell, x, y, device, widths, l, sd=None, extension=(tech.GAT_C, tech.
             gates.append((cursor, cursor + l))
             cursor += l
 
+    # Put each device's Activ on the common bottom, or under the common top
+    bottoms = [round(y - w, 3) if top else y for w in widths]
+
     # Draw the Activ at each gate's width
     # Where a gate is wider than its neighbour, the step in the shared column is kept Gat.d
     # from the narrower gate, whose GatPoly runs on past the lower Activ edge.
@@ -169,14 +176,14 @@ def mos_row(cell, x, y, device, widths, l, sd=None, extension=(tech.GAT_C, tech.
             left = gates[i - 1][1] + tech.GAT_D
         if i < gate_count - 1 and widths[i + 1] < w - 1e-9:
             right = gates[i + 1][0] - tech.GAT_D
-        activ_region.insert(db.Box(tech.nm(left), tech.nm(y), tech.nm(right), tech.nm(y + w)))
+        activ_region.insert(db.Box(tech.nm(left), tech.nm(bottoms[i]), tech.nm(right), tech.nm(bottoms[i] + w)))
     activ_region.merge()
     cell.shapes(layer(cell, "ACTIV")).insert(activ_region)
 
     # Draw the gates
     poly_boxes = []
     for i, (g0, g1) in enumerate(gates):
-        poly_boxes.append(box(cell, "GATPOLY", g0, y - extensions[i][0], g1, y + widths[i] + extensions[i][1]))
+        poly_boxes.append(box(cell, "GATPOLY", g0, bottoms[i] - extensions[i][0], g1, bottoms[i] + widths[i] + extensions[i][1]))
 
     # Contact each column
     metal_boxes, cuts = [], []
@@ -186,7 +193,9 @@ def mos_row(cell, x, y, device, widths, l, sd=None, extension=(tech.GAT_C, tech.
             cuts.append([])
             continue
         # A shared column between unequal gates is contacted only where both are
-        height = min(widths[j] for j in (i - 1, i) if 0 <= j < gate_count)
+        neighbours = [j for j in (i - 1, i) if 0 <= j < gate_count]
+        low = max(bottoms[j] for j in neighbours)
+        high = min(bottoms[j] + widths[j] for j in neighbours)
 
         # Keep Cnt.f from the gates and Cnt.c from the Activ ends
         cut_x0 = c0 + (tech.CNT_F if i > 0 else tech.CNT_C)
@@ -198,7 +207,7 @@ def mos_row(cell, x, y, device, widths, l, sd=None, extension=(tech.GAT_C, tech.
         if i == gate_count:
             cut_x0 = max(cut_x0, cut_x1 - tech.CNT_A)
 
-        cut_y0, cut_y1 = y + tech.CNT_C, y + height - tech.CNT_C
+        cut_y0, cut_y1 = low + tech.CNT_C, high - tech.CNT_C
         if windows[i]:
             cut_y0, cut_y1 = max(cut_y0, windows[i][0]), min(cut_y1, windows[i][1])
         column_cuts = contact_boxes(cut_x0, cut_x1, cut_y0, cut_y1)

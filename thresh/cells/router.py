@@ -1,0 +1,317 @@
+# Maze router for Metal1 and GatPoly inside a cell
+import heapq
+import math
+
+import numpy as np
+
+from thresh import tech
+from thresh.pcells import box
+
+GRID = 0.05
+METAL1, POLY, VIA = 0, 1, 2
+LAYER_NAMES = {METAL1: "METAL1", POLY: "GATPOLY"}
+HALF_WIDTH = {METAL1: 0.08, POLY: 0.065}
+SPACE = {METAL1: tech.M1_B, POLY: tech.GAT_B}
+WIDE_SPACE = tech.M1_E               # to the rails, which are wider than 0.3 um
+PAD_HALF = 0.15                      # GatPoly and Metal1 square around a contact
+VIA_TO_ACTIV = round(tech.CNT_E + tech.CNT_A / 2, 3)
+SIDE_SPACE = 0.09                    # half the spacing, so that cells abut
+
+# Costs, in grid steps
+STEP_COST = {METAL1: 1.0, POLY: 2.0}
+VIA_COST = 8.0
+TURN_COST = 0.5
+SHARE_COST = 20.0                    # for each other net on a node, times the round's factor
+ROUNDS = 25
+
+
+class RoutingError(RuntimeError):
+    pass
+
+
+class Router:
+    """Route nets on a grid over fixed shapes, negotiating the nodes that nets contend for.
+
+    A wire centred on a node keeps its spacing when the node lies outside every other net's
+    shapes grown by the spacing and the wire's half width. Nets may share nodes while they
+    negotiate, at a cost that grows each round, until no node is shared.
+    """
+
+    def __init__(self, width, height):
+        self.width, self.height = width, height
+        self.columns = int(round(width / GRID)) + 1
+        self.rows = int(round(height / GRID)) + 1
+        self.shapes = {METAL1: [], POLY: []}
+        self.activ = []
+        self.terminals = {}
+        self.routed = {}
+
+    # Fixed shapes
+
+    def obstacle(self, layer, rect, net=None, space=None):
+        self.shapes[layer].append((tuple(rect), net, space))
+
+    def diffusion(self, rect):
+        self.activ.append(tuple(rect))
+
+    def terminal(self, net, layer, rect):
+        self.obstacle(layer, rect, net)
+        self.terminals.setdefault(net, []).append((layer, tuple(rect)))
+
+    # Grid maps
+
+    def _empty(self):
+        return np.zeros((3, self.rows, self.columns), dtype=np.int16)
+
+    def _mark(self, grid, plane, rect, margin):
+        x0, y0, x1, y1 = rect
+        i0 = max(0, math.floor((x0 - margin) / GRID + 1e-9) + 1)
+        i1 = min(self.columns - 1, math.ceil((x1 + margin) / GRID - 1e-9) - 1)
+        j0 = max(0, math.floor((y0 - margin) / GRID + 1e-9) + 1)
+        j1 = min(self.rows - 1, math.ceil((y1 + margin) / GRID - 1e-9) - 1)
+        if i0 <= i1 and j0 <= j1:
+            grid[plane, j0:j1 + 1, i0:i1 + 1] = 1
+
+    def _footprint(self, shapes):
+        """Nodes that other nets must leave free around these shapes."""
+        grid = self._empty()
+        for layer, rect, space in shapes:
+            if layer == VIA:
+                x, y = rect
+                pad = (x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
+                for plane in (METAL1, POLY):
+                    self._mark(grid, plane, pad, SPACE[plane] + HALF_WIDTH[plane])
+                    self._mark(grid, VIA, pad, SPACE[plane] + PAD_HALF)
+                continue
+            gap = space if space is not None else SPACE[layer]
+            self._mark(grid, layer, rect, gap + HALF_WIDTH[layer])
+            self._mark(grid, VIA, rect, gap + PAD_HALF)
+        return grid
+
+    def _fixed(self):
+        """Footprints of the fixed shapes by owner, and the nodes no net may use."""
+        owners = {}
+        for layer in (METAL1, POLY):
+            for rect, net, space in self.shapes[layer]:
+                owners.setdefault(net, []).append((layer, rect, space))
+        footprints = {net: self._footprint(shapes) for net, shapes in owners.items()}
+        blocked = self._empty()
+        for rect in self.activ:
+            self._mark(blocked, POLY, rect, tech.GAT_D + HALF_WIDTH[POLY])
+            self._mark(blocked, VIA, rect, max(VIA_TO_ACTIV, tech.GAT_D + PAD_HALF))
+        for plane, half in ((METAL1, HALF_WIDTH[METAL1]), (POLY, HALF_WIDTH[POLY]), (VIA, PAD_HALF)):
+            edge = SIDE_SPACE + half
+            left = math.ceil(edge / GRID - 1e-9)
+            right = math.floor((self.width - edge) / GRID + 1e-9)
+            blocked[plane, :, :left] = 1
+            blocked[plane, :, right + 1:] = 1
+        return footprints, blocked
+
+    # Search
+
+    def _terminal_nodes(self, net, hard):
+        groups = []
+        for layer, rect in self.terminals.get(net, []):
+            x0, y0, x1, y1 = rect
+            i0, i1 = max(0, math.ceil(x0 / GRID - 1e-9)), min(self.columns - 1, math.floor(x1 / GRID + 1e-9))
+            j0, j1 = max(0, math.ceil(y0 / GRID - 1e-9)), min(self.rows - 1, math.floor(y1 / GRID + 1e-9))
+            nodes = [(layer, j * self.columns + i) for j in range(j0, j1 + 1) for i in range(i0, i1 + 1)
+                     if not hard[layer][j * self.columns + i]]
+            if not nodes:
+                raise RoutingError(f"net {net}: no free grid node in its terminal {rect} on {LAYER_NAMES[layer]}")
+            groups.append(nodes)
+        if len(groups) < 2:
+            raise RoutingError(f"net {net} has {len(groups)} terminal(s); at least 2 are needed")
+        return groups
+
+    def _search(self, sources, targets, hard, cost):
+        """Cheapest path from any source node to any target node."""
+        target_set = set(targets)
+        columns, rows = self.columns, self.rows
+        xs = [index % columns for _, index in targets]
+        ys = [index // columns for _, index in targets]
+        box_x0, box_x1, box_y0, box_y1 = min(xs), max(xs), min(ys), max(ys)
+
+        def estimate(index):
+            i, j = index % columns, index // columns
+            dx = box_x0 - i if i < box_x0 else (i - box_x1 if i > box_x1 else 0)
+            dy = box_y0 - j if j < box_y0 else (j - box_y1 if j > box_y1 else 0)
+            return dx + dy
+
+        best, came, heap, pushed = {}, {}, [], 0
+        for node in sources:
+            state = (node, "")
+            best[state], came[state] = 0.0, None
+            heap.append((estimate(node[1]), 0.0, pushed, node, ""))
+            pushed += 1
+        heapq.heapify(heap)
+        while heap:
+            _, spent, _, node, direction = heapq.heappop(heap)
+            if spent > best.get((node, direction), math.inf):
+                continue
+            if node in target_set:
+                path, state = [], (node, direction)
+                while state is not None:
+                    path.append(state[0])
+                    state = came[state]
+                return path[::-1]
+            layer, index = node
+            i, j = index % columns, index // columns
+            steps = []
+            if i > 0:
+                steps.append((index - 1, "x"))
+            if i < columns - 1:
+                steps.append((index + 1, "x"))
+            if j > 0:
+                steps.append((index - columns, "y"))
+            if j < rows - 1:
+                steps.append((index + columns, "y"))
+            moves = [((layer, nxt), axis, cost[layer][nxt] + (TURN_COST if direction not in ("", axis) else 0.0))
+                     for nxt, axis in steps if not hard[layer][nxt]]
+            other = POLY if layer == METAL1 else METAL1
+            if not hard[VIA][index] and not hard[other][index]:
+                moves.append(((other, index), "", cost[VIA][index] + cost[other][index]))
+            for target, axis, step in moves:
+                key = (target, axis)
+                total = spent + step
+                if total < best.get(key, math.inf):
+                    best[key] = total
+                    came[key] = (node, direction)
+                    pushed += 1
+                    heapq.heappush(heap, (total + estimate(target[1]), total, pushed, target, axis))
+        return None
+
+    # Routing
+
+    def _route_net(self, net, hard, cost):
+        groups = self._terminal_nodes(net, hard)
+        tree = list(groups[0])
+        remaining = groups[1:]
+        nodes, vias = [], []
+        shapes = []
+        while remaining:
+            remaining.sort(key=lambda group: self._gap(group, tree))
+            sources = remaining.pop(0)
+            path = self._search(sources, tree, hard, cost)
+            if path is None:
+                raise RoutingError(f"net {net}: no path to its terminal near {self._where(sources[0])}")
+            shapes.extend(self._shapes(path))
+
+            # A terminal is one piece of metal or GatPoly, so all of it joins the tree
+            tree.extend(path)
+            tree.extend(sources)
+            nodes.extend(path)
+            vias.extend(b[1] for a, b in zip(path, path[1:]) if a[0] != b[0])
+        return shapes, nodes, vias
+
+    def route(self, order):
+        """Route the nets, and return a message for each that could not be routed cleanly."""
+        footprints, blocked = self._fixed()
+        fixed_total = sum(footprints.values(), self._empty())
+        history = np.zeros((3, self.rows, self.columns))
+        routes = {}
+        current = {net: self._empty() for net in order}
+        pending = list(order)
+        for round_number in range(ROUNDS):
+            factor = 1.15 ** round_number
+            for net in order:
+                own_fixed = footprints.get(net, self._empty())
+                hard = ((fixed_total - own_fixed) > 0) | (blocked > 0)
+                others = sum((grid for other, grid in current.items() if other != net), self._empty())
+                cost = np.stack([
+                    STEP_COST[METAL1] * (1 + history[METAL1]) + SHARE_COST * factor * others[METAL1],
+                    STEP_COST[POLY] * (1 + history[POLY]) + SHARE_COST * factor * others[POLY],
+                    VIA_COST * (1 + history[VIA]) + SHARE_COST * factor * others[VIA],
+                ]).reshape(3, -1).tolist()
+                flat_hard = hard.reshape(3, -1).tolist()
+                try:
+                    shapes, nodes, vias = self._route_net(net, flat_hard, cost)
+                except RoutingError as error:
+                    return [str(error)]
+                routes[net] = (shapes, nodes, vias)
+                current[net] = self._footprint([(layer, rect, None) for layer, rect in shapes])
+
+            # Find the nodes that two nets still share
+            pending = []
+            for net in order:
+                others = sum((grid for other, grid in current.items() if other != net), self._empty())
+                shapes, nodes, vias = routes[net]
+                shared = [(layer, index) for layer, index in nodes if others[layer].flat[index]]
+                shared += [(VIA, index) for index in vias if others[VIA].flat[index]]
+                if shared:
+                    pending.append(net)
+                    for plane, index in shared:
+                        history[plane].flat[index] += 1
+            print(f"router: round {round_number + 1}, {len(pending)} nets share nodes", flush=True)
+            self.routed = {net: routes[net][0] for net in order}
+            self.shared = {}
+            for net in pending:
+                shapes, nodes, vias = routes[net]
+                for other, grid in current.items():
+                    if other == net:
+                        continue
+                    hits = [self._where((layer, index)) for layer, index in nodes if grid[layer].flat[index]]
+                    hits += [self._where((METAL1, index)) + " via" for index in vias if grid[VIA].flat[index]]
+                    if hits:
+                        self.shared.setdefault(net, []).append((other, hits[:3], len(hits)))
+            if not pending:
+                return []
+        return [f"nets {', '.join(pending)} still share nodes after {ROUNDS} rounds"]
+
+    def _gap(self, group, tree):
+        columns = self.columns
+        a = group[0][1]
+        sample = tree[::7] or tree
+        return min(abs(a % columns - b % columns) + abs(a // columns - b // columns) for _, b in sample)
+
+    def _where(self, node):
+        layer, index = node
+        return f"({index % self.columns * GRID:.2f}, {index // self.columns * GRID:.2f}) on {LAYER_NAMES[layer]}"
+
+    def _shapes(self, path):
+        """Rectangles and vias along a path."""
+        shapes = []
+        segment = [path[0]]
+        for previous, node in zip(path, path[1:]):
+            if node[0] != previous[0]:
+                shapes.append(self._rect(segment))
+                shapes.append((VIA, self._xy(node)))
+                segment = [node]
+                continue
+
+            # Start a new run at the corner, so that the two overlap there
+            if len(segment) >= 2 and not self._straight(segment + [node]):
+                shapes.append(self._rect(segment))
+                segment = [previous]
+            segment.append(node)
+        shapes.append(self._rect(segment))
+        return shapes
+
+    def _xy(self, node):
+        index = node[1]
+        return round(index % self.columns * GRID, 3), round(index // self.columns * GRID, 3)
+
+    def _rect(self, segment):
+        layer = segment[0][0]
+        points = [self._xy(node) for node in segment]
+        half = HALF_WIDTH[layer]
+        xs, ys = [x for x, _ in points], [y for _, y in points]
+        return layer, (round(min(xs) - half, 3), round(min(ys) - half, 3),
+                       round(max(xs) + half, 3), round(max(ys) + half, 3))
+
+    def _straight(self, run):
+        columns = self.columns
+        xs = {index % columns for _, index in run}
+        ys = {index // columns for _, index in run}
+        return len(xs) == 1 or len(ys) == 1
+
+    def draw(self, cell):
+        for net, shapes in self.routed.items():
+            for layer, rect in shapes:
+                if layer == VIA:
+                    x, y = rect
+                    box(cell, "GATPOLY", x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
+                    box(cell, "METAL1", x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
+                    box(cell, "CONT", x - tech.CNT_A / 2, y - tech.CNT_A / 2, x + tech.CNT_A / 2, y + tech.CNT_A / 2)
+                else:
+                    box(cell, LAYER_NAMES[layer], *rect)

@@ -1,0 +1,329 @@
+# Schmitt D flip-flop tc_schdfrbp_1
+import klayout.db as db
+
+from thresh import library, tech
+from thresh.cells import core
+from thresh.cells.router import METAL1, POLY, WIDE_SPACE, Router, RoutingError
+from thresh.pcells import NMOS, PMOS, box, frame, label, mos_row, pin, poly_contact
+
+NAME = "tc_schdfrbp_1"
+SITES = 29
+X0 = core.STRAP_LEFT
+
+# Heights, um
+UPPER_PMOS_Y = 4.26          # upper PMOS bottom, at the edge of the band (NW.c)
+UPPER_NMOS_TOP = 7.08        # upper NMOS top, 0.30 from the tap's pSD (pSD.j)
+LOWER_NMOS_Y = 0.48          # lower NMOS bottom, 0.30 from the tap's pSD (pSD.j)
+LOWER_PMOS_TOP = 3.30        # lower PMOS top, at the edge of the band (NW.c)
+UPPER_N1_Y = 6.34            # n4 inverter NMOS bottom, under the core's n3 column
+STUB = 1.20                  # GatPoly run into the channel from a gate of one device, most of its height
+D_CONTACT_Y = 4.40           # D contact on the core's input column, as in tc_schinv_1
+PIN_HEIGHT = 0.29
+PIN_LENGTH = 1.05            # a Via1 landing at two Metal2 tracks in each of the 7 phases
+CLOCK_N, CLOCK_P = 0.52, 0.78  # clock inverter widths
+
+# Columns, um (left edges of the gates). Master and slave lie side by side in the upper
+# half, each with its latch node (m1, s1) between its clock lines. Their clock and reset
+# lines run down into the lower half, where the clock inverters drive them.
+GAP = 1.00                   # latch node between the clock lines: a GatPoly link and three tracks
+OPEN = 0.40                  # a node without contacts beside a gate of one device
+ON_GAP = 0.36                # devices on the clock lines, narrow to leave room for the tracks
+MASTER_X = 3.83              # master's left diffusion edge
+MASTER_CLKN_X = MASTER_X + tech.SD_END + 0.13 + OPEN
+SLAVE_CLKN_X = 9.39
+NAND_X = 12.07               # slave NAND's RESET_B gate; its s1 gate follows
+NAND_VDD = 0.45
+CLOCKS_X = 7.15              # clock inverters, lower half
+Q_X = 10.85                  # Q inverter, lower half
+PIN_OVER_PMOS = (3.07, 3.23)  # VDD contacts beside an output pin that lies over the lower PMOS
+PIN_ROW_Y = 2.52             # bottom of an output pin over the lower PMOS
+DB_TOP_Y = (6.32, 6.48)      # db along the top of the upper channel
+DB_TRACK_Y = 5.30            # db and m2 across the master
+M2_TRACK_Y = 5.70
+LINK_TO_PAD = 0.31           # from a latch node's contact to its GatPoly link's contact (Cnt.e to the Activ)
+LINE_FOOT = 1.40             # where a line from the upper half ends in the lower channel
+
+# GatPoly crossings of the VDD tap for the nets of both halves, clear of PMOS in both
+CROSSINGS = {"RESET_B": 3.55}
+CROSSING_Y = (1.60, 5.65)    # from the lower channel to the upper one
+
+# Pins, as (x0, y0); each is PIN_LENGTH by PIN_HEIGHT
+PINS = {
+    "D": (2.45, 4.255),
+    "RESET_B": (2.40, 5.75),
+    "CLK": (3.85, 1.55),
+    "Q": (10.45, PIN_ROW_Y),
+    "Q_N": (12.78, 1.55),
+}
+
+# Signal nets in routing order, longest first
+ROUTED = ["m2", "RESET_B", "db", "m1", "s1", "s2", "clkn", "clkp", "q1", "n4", "CLK", "Q", "Q_N"]
+
+POWER = ("VDD", "VSS")
+RAIL_Y = {"VDD": tech.ROW_HEIGHT}
+
+
+class Drawing:
+    """The cell being drawn, with the net of every shape that is known to belong to one."""
+
+    def __init__(self, cell, width):
+        self.cell = cell
+        self.width = width
+        self.owned = []
+        self.terminals = []
+
+    def own(self, layer, rect, net, terminal=False):
+        self.owned.append((layer, tuple(rect), net))
+        if terminal:
+            self.terminals.append((net, layer, tuple(rect)))
+
+    def row(self, x, y, device, widths, gates, nodes, half, sd=None, top=False, windows=None):
+        """A diffusion of gates, with its sources and drains strapped to a rail or offered to the router."""
+        skip = [i for i, net in enumerate(nodes) if net is None]
+        if sd is None:
+            sd = [tech.SD_END] + [tech.SD_SHARED] * (len(widths) - 1) + [tech.SD_END]
+        drawn = mos_row(self.cell, x, y, device, widths, library.GATE_LENGTH, sd=sd, skip_contacts=skip, top=top,
+                        windows=windows)
+        rail_below = (half == "upper") == (device == PMOS)
+        for net, pad in zip(nodes, drawn["m1"]):
+            if net is None:
+                continue
+            if net in POWER:
+                rail = RAIL_Y.get(net, 0.0 if half == "lower" else tech.CELL_HEIGHT)
+                strap = (pad[0], rail, pad[2], pad[3]) if rail_below else (pad[0], pad[1], pad[2], rail)
+                box(self.cell, "METAL1", *strap)
+                self.own(METAL1, strap, net)
+            else:
+                self.own(METAL1, pad, net, terminal=True)
+        for net, poly in zip(gates, drawn["poly"]):
+            if net is not None:
+                self.own(POLY, poly, net)
+        return drawn
+
+    def line(self, net, gate, y0, y1):
+        """A GatPoly line on a gate column, shared by the devices it crosses."""
+        rect = box(self.cell, "GATPOLY", gate[0], y0, gate[1], y1)
+        self.own(POLY, rect, net, terminal=True)
+        return rect
+
+    def stub(self, net, gate, edge, towards):
+        """A GatPoly run from a single gate into the channel."""
+        rect = box(self.cell, "GATPOLY", gate[0], edge, gate[1], edge + towards * STUB)
+        self.own(POLY, rect, net, terminal=True)
+
+    def link(self, net, p_pad, n_pad):
+        """Join the PMOS and NMOS contacts of a latch node by GatPoly under the channel's tracks."""
+        x = round((p_pad[0] + p_pad[2]) / 2, 3)
+        ends = (round(p_pad[3] + LINK_TO_PAD, 3), round(n_pad[1] - LINK_TO_PAD, 3))
+        half = tech.POLY_PAD / 2
+        for y, pad in zip(ends, (p_pad, n_pad)):
+            poly_contact(self.cell, x, y, metal=None)
+            square = box(self.cell, "METAL1", x - half, y - half, x + half, y + half)
+            self.own(METAL1, square, net, terminal=True)
+            stub = box(self.cell, "METAL1", pad[0], min(y, pad[1]), pad[2], max(y, pad[3]))
+            self.own(METAL1, stub, net)
+            self.own(POLY, (x - half, y - half, x + half, y + half), net)
+        rect = box(self.cell, "GATPOLY", x - tech.GAT_A / 2, ends[0], x + tech.GAT_A / 2, ends[1])
+        self.own(POLY, rect, net)
+
+    def pin(self, net):
+        x0, y0 = PINS[net]
+        rect = (x0, y0, x0 + PIN_LENGTH, y0 + PIN_HEIGHT)
+        pin(self.cell, net, *rect)
+        self.own(METAL1, rect, net, terminal=True)
+
+
+def _rectangles(region):
+    for polygon in region.each():
+        for piece in polygon.decompose_trapezoids():
+            bounds = piece.bbox()
+            yield (bounds.left * tech.DBU, bounds.bottom * tech.DBU, bounds.right * tech.DBU, bounds.top * tech.DBU)
+
+
+def build_router(drawing):
+    """A router loaded with every shape of the cell, each owned by its net where that is known."""
+    cell, layout = drawing.cell, drawing.cell.layout()
+    router = Router(drawing.width, tech.CELL_HEIGHT)
+    for rect in _rectangles(db.Region(cell.shapes(layout.layer(*tech.ACTIV))).merged()):
+        router.diffusion(rect)
+
+    for layer, name in ((METAL1, tech.METAL1), (POLY, tech.GATPOLY)):
+        owned = [(db.Box(*(tech.nm(round(v / tech.GRID) * tech.GRID) for v in rect)), net)
+                 for rect_layer, rect, net in drawing.owned if rect_layer == layer]
+        for polygon in db.Region(cell.shapes(layout.layer(*name))).merged().each():
+            nets = {net for shape, net in owned if polygon.bbox().overlaps(shape) and
+                    not (db.Region(polygon) & db.Region(shape)).is_empty()}
+            if len(nets) > 1:
+                raise RoutingError(f"{', '.join(sorted(nets))} touch on {name} before routing")
+            owner = nets.pop() if nets else None
+            for rect in _rectangles(db.Region(polygon)):
+                wide = rect[2] - rect[0] > 1.0 and rect[3] - rect[1] > 0.3
+                router.obstacle(layer, rect, owner, WIDE_SPACE if layer == METAL1 and wide else None)
+    for net, layer, rect in drawing.terminals:
+        router.terminals.setdefault(net, []).append((layer, rect))
+    return router
+
+
+def draw_schdfrbp(cell, sizes=None):
+    sizes = sizes or library.CORE
+    l = library.GATE_LENGTH
+    small = 0.42
+
+    def column(x):
+        return (x, x + l)
+
+    # Columns of the latches and the lines that reach the lower half
+    master_p_x = MASTER_CLKN_X + l + GAP
+    keeper_m2_x = master_p_x + l + OPEN
+    reset_x = master_p_x + l + tech.SD_END + tech.ACT_B + tech.SD_END
+    inverter_x = reset_x + l + tech.SD_SHARED
+    slave_p_x = SLAVE_CLKN_X + l + GAP
+    nand_s1_x = NAND_X + l + NAND_VDD
+    down = {"clkn": [MASTER_CLKN_X, SLAVE_CLKN_X], "clkp": [master_p_x, slave_p_x],
+            "RESET_B": [reset_x, NAND_X], "s1": [nand_s1_x]}
+
+    # Draw the core, then the frame with a tap gap at every GatPoly crossing
+    schmitt = core.schmitt_core(cell, X0, sizes, l)
+    core.mn0_n1_link(cell, schmitt)
+    n3_col, d_col = schmitt["n3_col"], schmitt["a_col"]
+    crossings = {net: column(x - l / 2) for net, x in CROSSINGS.items()}
+    lines = [column(x) for xs in down.values() for x in xs]
+    width = frame(cell, SITES, gaps=[n3_col, d_col, *lines, *crossings.values()])
+    drawing = Drawing(cell, width)
+    drawing.own(METAL1, (0, -tech.RAIL_HALF, width, tech.RAIL_HALF), "VSS")
+    drawing.own(METAL1, (0, tech.CELL_HEIGHT - tech.RAIL_HALF, width, tech.CELL_HEIGHT + tech.RAIL_HALF), "VSS")
+    drawing.own(METAL1, (0, tech.ROW_HEIGHT - tech.RAIL_HALF, width, tech.ROW_HEIGHT + tech.RAIL_HALF), "VDD")
+    upper = dict(half="upper")
+    lower = dict(half="lower")
+    upper_p = dict(y=UPPER_PMOS_Y, device=PMOS, **upper)
+    upper_n = dict(y=UPPER_NMOS_TOP, device=NMOS, top=True, **upper)
+    lower_p = dict(y=LOWER_PMOS_TOP, device=PMOS, top=True, **lower)
+    lower_n = dict(y=LOWER_NMOS_Y, device=NMOS, **lower)
+    upper_channel = (UPPER_PMOS_Y, UPPER_NMOS_TOP)
+    lower_channel = (LOWER_NMOS_Y, LOWER_PMOS_TOP)
+
+    # Input stage over the core: n4 = !n3, db = NAND(n4, RESET_B)
+    x = n3_col[0] - tech.SD_END
+    stage_p = drawing.row(x, widths=[1.12, small, small], gates=[None, "n4", "RESET_B"],
+                          nodes=["n4", "VDD", "db", "VDD"], **upper_p)
+    stage_n = drawing.row(x, widths=[0.74, small, small], gates=[None, "n4", "RESET_B"],
+                          nodes=["n4", "VSS", None, "db"], **upper_n)
+    n3_top = UPPER_NMOS_TOP + tech.GAT_C
+    box(cell, "GATPOLY", n3_col[0], schmitt["top"], n3_col[1], n3_top)
+    drawing.own(POLY, (n3_col[0], schmitt["top"], n3_col[1], n3_top), "n3")
+    for net, gate in (("n4", stage_p["gates"][1]), ("RESET_B", stage_p["gates"][2])):
+        drawing.line(net, gate, *upper_channel)
+
+    # D column up to its pin
+    box(cell, "GATPOLY", d_col[0], core.A_BAR[1], d_col[1], D_CONTACT_Y)
+    drawing.own(POLY, (d_col[0], core.A_BAR[1], d_col[1], D_CONTACT_Y), "D")
+    d_x = (d_col[0] + d_col[1]) / 2
+    poly_contact(cell, d_x, D_CONTACT_Y, metal=None)
+    drawing.own(POLY, (d_x - tech.POLY_PAD / 2, D_CONTACT_Y - tech.POLY_PAD / 2,
+                       d_x + tech.POLY_PAD / 2, D_CONTACT_Y + tech.POLY_PAD / 2), "D")
+    x0, y0 = PINS["D"]
+    pin(cell, "D", x0, y0, x0 + PIN_LENGTH, y0 + PIN_HEIGHT)
+    drawing.own(METAL1, (x0, y0, x0 + PIN_LENGTH, y0 + PIN_HEIGHT), "D")
+
+    # Master in the upper half: TG and keeper on the clock lines, then the keeper stack and m2 = !m1
+    m5_gap = reset_x - (keeper_m2_x + l)
+    master_n = drawing.row(MASTER_CLKN_X - tech.SD_END, widths=[ON_GAP, ON_GAP, small, small, CLOCK_N],
+                gates=["clkn", "clkp", "m2", "RESET_B", "m1"], nodes=["db", "m1", None, None, "VSS", "m2"],
+                sd=[tech.SD_END, GAP, OPEN, m5_gap, tech.SD_SHARED, tech.SD_END], **upper_n)
+    master_p = drawing.row(MASTER_X, widths=[small, ON_GAP, ON_GAP], gates=["m2", "clkn", "clkp"],
+                           nodes=["VDD", None, "m1", "db"], sd=[tech.SD_END, OPEN, GAP, tech.SD_END], **upper_p)
+    drawing.link("m1", master_p["m1"][2], master_n["m1"][1])
+    drawing.row(reset_x - tech.SD_END, widths=[small, CLOCK_P], gates=["RESET_B", "m1"], nodes=["m1", "VDD", "m2"],
+                **upper_p)
+    drawing.line("m1", column(inverter_x), *upper_channel)
+    drawing.stub("m2", column(MASTER_CLKN_X - l - OPEN), UPPER_PMOS_Y + small + tech.GAT_C, 1)
+    drawing.stub("m2", column(keeper_m2_x), UPPER_NMOS_TOP - small - tech.GAT_C, -1)
+
+    # Lay db and m2 across the master on fixed tracks, db below m2, because db leaves through its
+    # PMOS contact right of the clkp line and m2 reaches the keeper's PMOS left of the clkn line.
+    db_pad = stage_p["m1"][2]
+    for net, x0, x1, y in (("db", db_pad[0], master_p["m1"][3][2], DB_TRACK_Y),
+                           ("m2", MASTER_CLKN_X - l - OPEN, reset_x + 2 * l + tech.SD_SHARED + tech.SD_END, M2_TRACK_Y)):
+        rect = box(cell, "METAL1", x0, y - 0.08, x1, y + 0.08)
+        drawing.own(METAL1, rect, net, terminal=True)
+
+    # Join the two NMOS db contacts along the top of the channel. The router takes db's PMOS
+    # contacts under the latch's nets, so that db does not cross m2 at the master's clock lines.
+    start, end = stage_n["m1"][-1], master_n["m1"][0]
+    for pad in (start, end):
+        rect = box(cell, "METAL1", pad[0], DB_TOP_Y[0], pad[2], pad[3])
+        drawing.own(METAL1, rect, "db")
+    rect = box(cell, "METAL1", start[0], DB_TOP_Y[0], end[2], DB_TOP_Y[1])
+    drawing.own(METAL1, rect, "db")
+    drawing.terminals = [t for t in drawing.terminals if not (t[0] == "db" and t[2] == end)]
+
+    # Slave in the upper half, right of the master: TG and keeper on its clock lines
+    slave_n = drawing.row(SLAVE_CLKN_X - l - OPEN - tech.SD_END, widths=[small, ON_GAP, ON_GAP],
+                          gates=["s2", "clkn", "clkp"], nodes=["VSS", None, "s1", "m2"],
+                          sd=[tech.SD_END, OPEN, GAP, tech.SD_END], **upper_n)
+    slave_p = drawing.row(SLAVE_CLKN_X - tech.SD_END, widths=[ON_GAP, ON_GAP, small], gates=["clkn", "clkp", "s2"],
+                          nodes=["m2", "s1", None, "VDD"], sd=[tech.SD_END, GAP, OPEN, tech.SD_END], **upper_p)
+    drawing.link("s1", slave_p["m1"][1], slave_n["m1"][2])
+    drawing.stub("s2", column(SLAVE_CLKN_X - l - OPEN), UPPER_NMOS_TOP - small - tech.GAT_C, -1)
+    drawing.stub("s2", column(slave_p_x + l + OPEN), UPPER_PMOS_Y + small + tech.GAT_C, 1)
+
+    # Slave NAND in the upper half: s2 = NAND(s1, RESET_B)
+    drawing.row(NAND_X - tech.SD_END, widths=[small, small], gates=["RESET_B", "s1"], nodes=["s2", "VDD", "s2"],
+                sd=[tech.SD_END, NAND_VDD, tech.SD_END], **upper_p)
+    drawing.row(NAND_X - tech.SD_END, widths=[small, small], gates=["RESET_B", "s1"], nodes=["VSS", None, "s2"],
+                sd=[tech.SD_END, NAND_VDD, tech.SD_END], **upper_n)
+
+    # Lines from the upper half down into the lower channel
+    foot = LINE_FOOT
+    # They are connected in the lower channel only, except the s1 line, which the slave reaches
+    # above. The tap gap splits a line's grid nodes in two, so the upper part is drawn apart.
+    for net, xs in down.items():
+        for x in xs:
+            drawing.line(net, column(x), foot, tech.ROW_HEIGHT)
+            rect = box(cell, "GATPOLY", x, tech.ROW_HEIGHT, x + l, UPPER_NMOS_TOP)
+            drawing.own(POLY, rect, net, terminal=net == "s1")
+
+    # Clock inverters in the lower half, each with its supply contact on its left: clkn = !CLK, clkp = !clkn
+    second_clock_x = CLOCKS_X + 2 * tech.SD_END + l + tech.ACT_B
+    for x, net, out in ((CLOCKS_X, "CLK", "clkn"), (second_clock_x, "clkn", "clkp")):
+        clock = drawing.row(x, widths=[CLOCK_P], gates=[net], nodes=["VDD", out], **lower_p)
+        drawing.row(x, widths=[CLOCK_N], gates=[net], nodes=["VSS", out], **lower_n)
+        drawing.line(net, clock["gates"][0], *lower_channel)
+
+    # q1 and Q_N inverters in the lower half, the first on the NAND's s1 line
+    drawing.row(nand_s1_x - tech.SD_END, widths=[1.12, 1.12], gates=["s1", "s1"], nodes=["q1", "VDD", "Q_N"],
+                windows=[None, PIN_OVER_PMOS, None], **lower_p)
+    outputs = drawing.row(nand_s1_x - tech.SD_END, widths=[0.74, 0.74], gates=["s1", "s1"],
+                          nodes=["q1", "VSS", "Q_N"], **lower_n)
+    drawing.line("s1", outputs["gates"][1], *lower_channel)
+    drawing.line("s1", column(nand_s1_x), LOWER_NMOS_Y, foot)
+
+    # Q inverter in the lower half; the output pins lie over the PMOS beside the VDD contacts
+    drawing.row(Q_X, widths=[1.12], gates=["q1"], nodes=["Q", "VDD"], windows=[None, PIN_OVER_PMOS], **lower_p)
+    q_n = drawing.row(Q_X, widths=[0.74], gates=["q1"], nodes=["Q", "VSS"], **lower_n)
+    drawing.line("q1", q_n["gates"][0], *lower_channel)
+
+    # Nets that cross between the halves
+    for net, columns in crossings.items():
+        drawing.line(net, columns, *CROSSING_Y)
+
+    # Pins and the n3 label
+    for net in ("RESET_B", "CLK", "Q", "Q_N"):
+        drawing.pin(net)
+    label(cell, "n3", *schmitt["n3_label"])
+
+    # Route every signal net
+    router = build_router(drawing)
+    failures = router.route(ROUTED)
+    if failures:
+        raise RoutingError("; ".join(failures))
+    router.draw(cell)
+    return width
+
+
+def build(layout=None):
+    layout = layout or db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell(NAME)
+    draw_schdfrbp(cell)
+    return layout, cell
