@@ -7,7 +7,7 @@ from thresh.cells.router import METAL1, POLY, WIDE_SPACE, Router, RoutingError
 from thresh.pcells import NMOS, PMOS, box, frame, label, mos_row, pin, poly_contact
 
 NAME = "tc_schdfrbp_1"
-SITES = 29
+SITES = 31
 X0 = core.STRAP_LEFT
 
 # Heights, um
@@ -33,15 +33,18 @@ MASTER_CLKN_X = MASTER_X + tech.SD_END + 0.13 + OPEN
 SLAVE_CLKN_X = 9.39
 NAND_X = 12.07               # slave NAND's RESET_B gate; its s1 gate follows
 NAND_VDD = 0.45
-CLOCKS_X = 7.15              # clock inverters, lower half
-Q_X = 10.85                  # Q inverter, lower half
-PIN_OVER_PMOS = (3.07, 3.23)  # VDD contacts beside an output pin that lies over the lower PMOS
-PIN_ROW_Y = 2.52             # bottom of an output pin over the lower PMOS
+CLOCKS_X = 7.15              # first clock inverter, lower half
+Q_DRAIN = 0.46               # Q inverter's drain column, its contact kept clear of the q1 via on its gate
+Q_VSS_WINDOW = (0.55, 1.05)  # Q inverter's VSS contacts, low enough for the q1 wire over them
+PIN_ROW_Y = 1.78             # bottom of the output pins in the lower channel, over the RESET_B and q1 wires
 DB_TOP_Y = (6.32, 6.48)      # db along the top of the upper channel
 DB_TRACK_Y = 5.30            # db and m2 across the master
 M2_TRACK_Y = 5.70
 LINK_TO_PAD = 0.31           # from a latch node's contact to its GatPoly link's contact (Cnt.e to the Activ)
 LINE_FOOT = 1.40             # where a line from the upper half ends in the lower channel
+LINK_FOOT = 1.05             # a line that also links its net's NMOS and PMOS drains below
+CLK_CONTACT = (4.00, 0.70)   # CLK pin's GatPoly contact, right of Mn0
+CLK_BAR_Y = (0.22, 0.41)     # CLK GatPoly under the line feet, Gat.d from the VSS tap and the NMOS
 
 # GatPoly crossings of the VDD tap for the nets of both halves, clear of PMOS in both
 CROSSINGS = {"RESET_B": 3.55}
@@ -51,13 +54,13 @@ CROSSING_Y = (1.60, 5.65)    # from the lower channel to the upper one
 PINS = {
     "D": (2.45, 4.255),
     "RESET_B": (2.40, 5.75),
-    "CLK": (3.85, 1.55),
-    "Q": (10.45, PIN_ROW_Y),
-    "Q_N": (12.78, 1.55),
+    "CLK": (3.85, 0.555),
+    "Q": (13.74, PIN_ROW_Y),
+    "Q_N": (11.49, PIN_ROW_Y),
 }
 
 # Signal nets in routing order, longest first
-ROUTED = ["m2", "RESET_B", "db", "m1", "s1", "s2", "clkn", "clkp", "q1", "n4", "CLK", "Q", "Q_N"]
+ROUTED = ["m2", "RESET_B", "db", "m1", "s1", "s2", "clkn", "clkp", "q1", "n4", "Q", "Q_N"]
 
 POWER = ("VDD", "VSS")
 RAIL_Y = {"VDD": tech.ROW_HEIGHT}
@@ -274,33 +277,46 @@ def draw_schdfrbp(cell, sizes=None):
                 sd=[tech.SD_END, NAND_VDD, tech.SD_END], **upper_n)
 
     # Lines from the upper half down into the lower channel
-    foot = LINE_FOOT
     # They are connected in the lower channel only, except the s1 line, which the slave reaches
     # above. The tap gap splits a line's grid nodes in two, so the upper part is drawn apart.
+    # The slave's clkn line runs on down as the gate of the second clock inverter.
+    feet = {MASTER_CLKN_X: LINK_FOOT, slave_p_x: LINK_FOOT, SLAVE_CLKN_X: LOWER_NMOS_Y - tech.GAT_C}
     for net, xs in down.items():
         for x in xs:
-            drawing.line(net, column(x), foot, tech.ROW_HEIGHT)
+            drawing.line(net, column(x), feet.get(x, LINE_FOOT), tech.ROW_HEIGHT)
             rect = box(cell, "GATPOLY", x, tech.ROW_HEIGHT, x + l, UPPER_NMOS_TOP)
             drawing.own(POLY, rect, net, terminal=net == "s1")
 
     # Clock inverters in the lower half, each with its supply contact on its left: clkn = !CLK, clkp = !clkn
-    second_clock_x = CLOCKS_X + 2 * tech.SD_END + l + tech.ACT_B
-    for x, net, out in ((CLOCKS_X, "CLK", "clkn"), (second_clock_x, "clkn", "clkp")):
-        clock = drawing.row(x, widths=[CLOCK_P], gates=[net], nodes=["VDD", out], **lower_p)
-        drawing.row(x, widths=[CLOCK_N], gates=[net], nodes=["VSS", out], **lower_n)
-        drawing.line(net, clock["gates"][0], *lower_channel)
+    for x, net, out in ((CLOCKS_X, "CLK", "clkn"), (SLAVE_CLKN_X - tech.SD_END, "clkn", "clkp")):
+        drawing.row(x, widths=[CLOCK_P], gates=[net], nodes=["VDD", out], **lower_p)
+        clock = drawing.row(x, widths=[CLOCK_N], gates=[net], nodes=["VSS", out], **lower_n)
+        if net == "CLK":
+            clk_gate = clock["gates"][0]
 
-    # q1 and Q_N inverters in the lower half, the first on the NAND's s1 line
-    drawing.row(nand_s1_x - tech.SD_END, widths=[1.12, 1.12], gates=["s1", "s1"], nodes=["q1", "VDD", "Q_N"],
-                windows=[None, PIN_OVER_PMOS, None], **lower_p)
+    # Bring CLK from its pin to the first clock inverter's gate in GatPoly under the NMOS, because
+    # the channel over it is full with clkn, clkp and RESET_B
+    x, y = CLK_CONTACT
+    half = tech.POLY_PAD / 2
+    poly_contact(cell, x, y, metal=None)
+    for rect in ((x - half, CLK_BAR_Y[0], x + half, y + half), (x - half, CLK_BAR_Y[0], clk_gate[1], CLK_BAR_Y[1]),
+                 (clk_gate[0], CLK_BAR_Y[0], clk_gate[1], LOWER_NMOS_Y)):
+        drawing.own(POLY, box(cell, "GATPOLY", *rect), "CLK")
+
+    # Q_N and q1 inverters in the lower half, the first on the NAND's s1 line
+    # Q_N takes the left end, so that q1 reaches the Q inverter on the right without a crossing.
+    outputs_p = drawing.row(nand_s1_x - tech.SD_END, widths=[1.12, 1.12], gates=["s1", "s1"],
+                            nodes=["Q_N", "VDD", "q1"], **lower_p)
     outputs = drawing.row(nand_s1_x - tech.SD_END, widths=[0.74, 0.74], gates=["s1", "s1"],
-                          nodes=["q1", "VSS", "Q_N"], **lower_n)
+                          nodes=["Q_N", "VSS", "q1"], **lower_n)
     drawing.line("s1", outputs["gates"][1], *lower_channel)
-    drawing.line("s1", column(nand_s1_x), LOWER_NMOS_Y, foot)
+    drawing.line("s1", column(nand_s1_x), LOWER_NMOS_Y, LINE_FOOT)
 
-    # Q inverter in the lower half; the output pins lie over the PMOS beside the VDD contacts
-    drawing.row(Q_X, widths=[1.12], gates=["q1"], nodes=["Q", "VDD"], windows=[None, PIN_OVER_PMOS], **lower_p)
-    q_n = drawing.row(Q_X, widths=[0.74], gates=["q1"], nodes=["Q", "VSS"], **lower_n)
+    # Q inverter at the right end of the lower half
+    q_x = outputs_p["activ"][2] + tech.ACT_B
+    drawing.row(q_x, widths=[1.12], gates=["q1"], nodes=["VDD", "Q"], sd=[tech.SD_END, Q_DRAIN], **lower_p)
+    q_n = drawing.row(q_x, widths=[0.74], gates=["q1"], nodes=["VSS", "Q"],
+                      sd=[tech.SD_END, Q_DRAIN], windows=[Q_VSS_WINDOW, None], **lower_n)
     drawing.line("q1", q_n["gates"][0], *lower_channel)
 
     # Nets that cross between the halves
