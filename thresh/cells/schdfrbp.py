@@ -27,6 +27,7 @@ CLOCK_N, CLOCK_P = 0.52, 0.78  # clock inverter widths
 # lines run down into the lower half, where the clock inverters drive them.
 GAP = 1.00                   # latch node between the clock lines: a GatPoly link and three tracks
 OPEN = 0.40                  # a node without contacts beside a gate of one device
+M2_DRAIN = 0.50             # master inverter's drain column, its contact kept clear of m1's via on the gate
 ON_GAP = 0.36                # devices on the clock lines, narrow to leave room for the tracks
 MASTER_X = 3.83              # master's left diffusion edge
 MASTER_CLKN_X = MASTER_X + tech.SD_END + 0.13 + OPEN
@@ -39,7 +40,7 @@ Q_VSS_WINDOW = (0.55, 1.05)  # Q inverter's VSS contacts, low enough for the q1 
 PIN_ROW_Y = 1.78             # bottom of the output pins in the lower channel, over the RESET_B and q1 wires
 DB_TOP_Y = (6.32, 6.48)      # db along the top of the upper channel
 DB_TRACK_Y = 5.30            # db and m2 across the master
-M2_TRACK_Y = 5.70
+M2_TRACK_Y = 5.75
 LINK_TO_PAD = 0.31           # from a latch node's contact to its GatPoly link's contact (Cnt.e to the Activ)
 LINE_FOOT = 1.40             # where a line from the upper half ends in the lower channel
 LINK_FOOT = 1.05             # a line that also links its net's NMOS and PMOS drains below
@@ -232,11 +233,12 @@ def draw_schdfrbp(cell, sizes=None):
     m5_gap = reset_x - (keeper_m2_x + l)
     master_n = drawing.row(MASTER_CLKN_X - tech.SD_END, widths=[ON_GAP, ON_GAP, small, small, CLOCK_N],
                 gates=["clkn", "clkp", "m2", "RESET_B", "m1"], nodes=["db", "m1", None, None, "VSS", "m2"],
-                sd=[tech.SD_END, GAP, OPEN, m5_gap, tech.SD_SHARED, tech.SD_END], **upper_n)
+                sd=[tech.SD_END, GAP, OPEN, m5_gap, tech.SD_SHARED, M2_DRAIN], **upper_n)
     master_p = drawing.row(MASTER_X, widths=[small, ON_GAP, ON_GAP], gates=["m2", "clkn", "clkp"],
                            nodes=["VDD", None, "m1", "db"], sd=[tech.SD_END, OPEN, GAP, tech.SD_END], **upper_p)
     drawing.link("m1", master_p["m1"][2], master_n["m1"][1])
     drawing.row(reset_x - tech.SD_END, widths=[small, CLOCK_P], gates=["RESET_B", "m1"], nodes=["m1", "VDD", "m2"],
+                sd=[tech.SD_END, tech.SD_SHARED, M2_DRAIN],
                 **upper_p)
     drawing.line("m1", column(inverter_x), *upper_channel)
     drawing.stub("m2", column(MASTER_CLKN_X - l - OPEN), UPPER_PMOS_Y + small + tech.GAT_C, 1)
@@ -246,7 +248,7 @@ def draw_schdfrbp(cell, sizes=None):
     # PMOS contact right of the clkp line and m2 reaches the keeper's PMOS left of the clkn line.
     db_pad = stage_p["m1"][2]
     for net, x0, x1, y in (("db", db_pad[0], master_p["m1"][3][2], DB_TRACK_Y),
-                           ("m2", MASTER_CLKN_X - l - OPEN, reset_x + 2 * l + tech.SD_SHARED + tech.SD_END, M2_TRACK_Y)):
+                           ("m2", MASTER_CLKN_X - l - OPEN, reset_x + 2 * l + tech.SD_SHARED + M2_DRAIN, M2_TRACK_Y)):
         rect = box(cell, "METAL1", x0, y - 0.08, x1, y + 0.08)
         drawing.own(METAL1, rect, net, terminal=True)
 
