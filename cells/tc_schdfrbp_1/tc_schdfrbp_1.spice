@@ -22,28 +22,28 @@ XMp6 clkn CLK VDD VDD sg13_lv_pmos w=0.78u l=0.13u ng=1 m=1
 XMn7 clkp clkn VSS VSS sg13_lv_nmos w=0.52u l=0.13u ng=1 m=1
 XMp7 clkp clkn VDD VDD sg13_lv_pmos w=0.78u l=0.13u ng=1 m=1
 * master, transparent while CLK is low
-XMn8 db clkn m1 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
-XMp8 db clkp m1 VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
-XMn9 m2 m1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-XMp9 m2 m1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMn8 db clkn m1 VSS sg13_lv_nmos w=0.36u l=0.13u ng=1 m=1
+XMp8 db clkp m1 VDD sg13_lv_pmos w=0.36u l=0.13u ng=1 m=1
+XMn9 m2 m1 VSS VSS sg13_lv_nmos w=0.52u l=0.13u ng=1 m=1
+XMp9 m2 m1 VDD VDD sg13_lv_pmos w=0.78u l=0.13u ng=1 m=1
 * master keeper, NAND of m2 and RESET_B, driving m1 while CLK is high
 XMp10 m3 m2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
-XMp11 m1 clkn m3 VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+XMp11 m1 clkn m3 VDD sg13_lv_pmos w=0.36u l=0.13u ng=1 m=1
 XMp12 m1 RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
-XMn10 m1 clkp m4 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+XMn10 m1 clkp m4 VSS sg13_lv_nmos w=0.36u l=0.13u ng=1 m=1
 XMn11 m4 m2 m5 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 XMn12 m5 RESET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 * slave, transparent while CLK is high
-XMn13 m2 clkp s1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-XMp13 m2 clkn s1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMn13 m2 clkp s1 VSS sg13_lv_nmos w=0.36u l=0.13u ng=1 m=1
+XMp13 m2 clkn s1 VDD sg13_lv_pmos w=0.36u l=0.13u ng=1 m=1
 * slave keeper, NAND of s1 and RESET_B, driving s1 back while CLK is low
 XMn14 s2 s1 s3 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 XMn15 s3 RESET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 XMp14 s2 s1 VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 XMp15 s2 RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 XMp16 s4 s2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
-XMp17 s1 clkp s4 VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
-XMn16 s1 clkn s5 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+XMp17 s1 clkp s4 VDD sg13_lv_pmos w=0.36u l=0.13u ng=1 m=1
+XMn16 s1 clkn s5 VSS sg13_lv_nmos w=0.36u l=0.13u ng=1 m=1
 XMn17 s5 s2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 * outputs, sized as sg13g2_inv_1
 XMn18 Q_N s1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1

@@ -295,6 +295,7 @@ def draw_schdfrbp(cell, sizes=None):
         clock = drawing.row(x, widths=[CLOCK_N], gates=[net], nodes=["VSS", out], **lower_n)
         if net == "CLK":
             clk_gate = clock["gates"][0]
+            drawing.line(net, clk_gate, *lower_channel)
 
     # Bring CLK from its pin to the first clock inverter's gate in GatPoly under the NMOS, because
     # the channel over it is full with clkn, clkp and RESET_B
