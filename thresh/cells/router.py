@@ -2,6 +2,7 @@
 import heapq
 import math
 
+import klayout.db as db
 import numpy as np
 
 from thresh import tech
@@ -16,6 +17,7 @@ WIDE_SPACE = tech.M1_E               # to the rails, which are wider than 0.3 um
 PAD_HALF = 0.15                      # GatPoly and Metal1 square around a contact
 VIA_TO_ACTIV = round(tech.CNT_E + tech.CNT_A / 2, 3)
 SIDE_SPACE = 0.09                    # half the spacing, so that cells abut
+CUT_MARGIN = round(tech.CNT_B + tech.CNT_A / 2, 3)
 
 # Costs, in grid steps
 STEP_COST = {METAL1: 1.0, POLY: 2.0}
@@ -43,6 +45,7 @@ class Router:
         self.rows = int(round(height / GRID)) + 1
         self.shapes = {METAL1: [], POLY: []}
         self.activ = []
+        self.cuts = []
         self.terminals = {}
         self.routed = {}
 
@@ -54,9 +57,12 @@ class Router:
     def diffusion(self, rect):
         self.activ.append(tuple(rect))
 
+    def cut(self, rect):
+        self.cuts.append(tuple(rect))
+
     def terminal(self, net, layer, rect):
         self.obstacle(layer, rect, net)
-        self.terminals.setdefault(net, []).append((layer, tuple(rect)))
+        self.terminals.setdefault(net, []).append([(layer, tuple(rect))])
 
     # Grid maps
 
@@ -99,6 +105,8 @@ class Router:
         for rect in self.activ:
             self._mark(blocked, POLY, rect, tech.GAT_D + HALF_WIDTH[POLY])
             self._mark(blocked, VIA, rect, max(VIA_TO_ACTIV, tech.GAT_D + PAD_HALF))
+        for rect in self.cuts:
+            self._mark(blocked, VIA, rect, CUT_MARGIN)
         for plane, half in ((METAL1, HALF_WIDTH[METAL1]), (POLY, HALF_WIDTH[POLY]), (VIA, PAD_HALF)):
             edge = SIDE_SPACE + half
             left = math.ceil(edge / GRID - 1e-9)
@@ -110,15 +118,19 @@ class Router:
     # Search
 
     def _terminal_nodes(self, net, hard):
+        # A group is one or more shapes that fixed wiring already joins
         groups = []
-        for layer, rect in self.terminals.get(net, []):
-            x0, y0, x1, y1 = rect
-            i0, i1 = max(0, math.ceil(x0 / GRID - 1e-9)), min(self.columns - 1, math.floor(x1 / GRID + 1e-9))
-            j0, j1 = max(0, math.ceil(y0 / GRID - 1e-9)), min(self.rows - 1, math.floor(y1 / GRID + 1e-9))
-            nodes = [(layer, j * self.columns + i) for j in range(j0, j1 + 1) for i in range(i0, i1 + 1)
-                     if not hard[layer][j * self.columns + i]]
+        for pieces in self.terminals.get(net, []):
+            nodes = []
+            for layer, rect in pieces:
+                x0, y0, x1, y1 = rect
+                i0, i1 = max(0, math.ceil(x0 / GRID - 1e-9)), min(self.columns - 1, math.floor(x1 / GRID + 1e-9))
+                j0, j1 = max(0, math.ceil(y0 / GRID - 1e-9)), min(self.rows - 1, math.floor(y1 / GRID + 1e-9))
+                nodes += [(layer, j * self.columns + i) for j in range(j0, j1 + 1) for i in range(i0, i1 + 1)
+                          if not hard[layer][j * self.columns + i]]
             if not nodes:
-                raise RoutingError(f"net {net}: no free grid node in its terminal {rect} on {LAYER_NAMES[layer]}")
+                raise RoutingError(f"net {net}: no free grid node in its terminal {pieces[0][1]} "
+                                   f"on {LAYER_NAMES[pieces[0][0]]}")
             groups.append(nodes)
         if len(groups) < 2:
             raise RoutingError(f"net {net} has {len(groups)} terminal(s); at least 2 are needed")
@@ -305,13 +317,55 @@ class Router:
         ys = {index // columns for _, index in run}
         return len(xs) == 1 or len(ys) == 1
 
+    def _wiring(self, net, layer):
+        """A net's routed shapes on one layer, with their joints to fixed shapes and their notches filled."""
+        wires = [rect for shape_layer, rect in self.routed[net] if shape_layer == layer]
+        pads = [(x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
+                for shape_layer, (x, y) in ((shape_layer, rect) for shape_layer, rect in self.routed[net]
+                                            if shape_layer == VIA)]
+        fixed = [rect for rect, owner, _ in self.shapes[layer] if owner == net]
+
+        # Widen a fixed shape across a wire that joins it off centre, so that the step between them
+        # leaves no neck under the minimum width. Via pads are centred and need none.
+        # The joint runs on into the fixed shape by a wire's width past the wire's end.
+        reach = 2 * HALF_WIDTH[layer]
+        joints = []
+        for wire in wires:
+            vertical = wire[3] - wire[1] > wire[2] - wire[0] + 1e-6
+            for shape in fixed:
+                if not (wire[0] < shape[2] and shape[0] < wire[2] and wire[1] < shape[3] and shape[1] < wire[3]):
+                    continue
+                if vertical:
+                    y0, y1 = max(shape[1], wire[1] - reach), min(shape[3], wire[3] + reach)
+                    joints.append((min(shape[0], wire[0]), y0, max(shape[2], wire[2]), y1))
+                else:
+                    x0, x1 = max(shape[0], wire[0] - reach), min(shape[2], wire[2] + reach)
+                    joints.append((x0, min(shape[1], wire[1]), x1, max(shape[3], wire[3])))
+        routed = wires + pads
+
+        def region(rects):
+            result = db.Region()
+            for rect in rects:
+                result.insert(db.Box(*(tech.nm(round(v / tech.GRID) * tech.GRID) for v in rect)))
+            return result.merged()
+
+        # Keep the additions off the gates
+        keep_out = region(self.activ).sized(tech.nm(tech.GAT_D)) if layer == POLY else db.Region()
+        drawn = (region(routed) + (region(joints) - keep_out)).merged()
+
+        # Fill the gaps under the spacing between this net's own shapes (notches)
+        whole = (drawn + region(fixed)).merged()
+        gaps = db.Region()
+        for pair in whole.space_check(tech.nm(SPACE[layer]), False, db.Metrics.Projection).each():
+            gaps.insert(pair.bbox())
+        return (drawn + (gaps.interacting(drawn) - keep_out)).merged()
+
     def draw(self, cell):
+        layers = {layer: cell.layout().layer(*getattr(tech, name)) for layer, name in LAYER_NAMES.items()}
         for net, shapes in self.routed.items():
+            for layer, index in layers.items():
+                cell.shapes(index).insert(self._wiring(net, layer))
             for layer, rect in shapes:
                 if layer == VIA:
                     x, y = rect
-                    box(cell, "GATPOLY", x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
-                    box(cell, "METAL1", x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
                     box(cell, "CONT", x - tech.CNT_A / 2, y - tech.CNT_A / 2, x + tech.CNT_A / 2, y + tech.CNT_A / 2)
-                else:
-                    box(cell, LAYER_NAMES[layer], *rect)

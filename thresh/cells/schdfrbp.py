@@ -48,7 +48,7 @@ CLK_CONTACT = (4.00, 0.70)   # CLK pin's GatPoly contact, right of Mn0
 CLK_BAR_Y = (0.22, 0.41)     # CLK GatPoly under the line feet, Gat.d from the VSS tap and the NMOS
 
 # GatPoly crossings of the VDD tap for the nets of both halves, clear of PMOS in both
-CROSSINGS = {"RESET_B": 3.55}
+CROSSINGS = {"RESET_B": 3.63}
 CROSSING_Y = (1.60, 5.65)    # from the lower channel to the upper one
 
 # Pins, as (x0, y0); each is PIN_LENGTH by PIN_HEIGHT
@@ -75,6 +75,7 @@ class Drawing:
         self.width = width
         self.owned = []
         self.terminals = []
+        self.joined = []
 
     def own(self, layer, rect, net, terminal=False):
         self.owned.append((layer, tuple(rect), net))
@@ -120,15 +121,18 @@ class Drawing:
         x = round((p_pad[0] + p_pad[2]) / 2, 3)
         ends = (round(p_pad[3] + LINK_TO_PAD, 3), round(n_pad[1] - LINK_TO_PAD, 3))
         half = tech.POLY_PAD / 2
+        pieces = [tuple(p_pad), tuple(n_pad)]
         for y, pad in zip(ends, (p_pad, n_pad)):
             poly_contact(self.cell, x, y, metal=None)
             square = box(self.cell, "METAL1", x - half, y - half, x + half, y + half)
             self.own(METAL1, square, net, terminal=True)
+            pieces.append(tuple(square))
             stub = box(self.cell, "METAL1", pad[0], min(y, pad[1]), pad[2], max(y, pad[3]))
             self.own(METAL1, stub, net)
             self.own(POLY, (x - half, y - half, x + half, y + half), net)
         rect = box(self.cell, "GATPOLY", x - tech.GAT_A / 2, ends[0], x + tech.GAT_A / 2, ends[1])
         self.own(POLY, rect, net)
+        self.joined.append((net, pieces))
 
     def pin(self, net):
         x0, y0 = PINS[net]
@@ -150,6 +154,8 @@ def build_router(drawing):
     router = Router(drawing.width, tech.CELL_HEIGHT)
     for rect in _rectangles(db.Region(cell.shapes(layout.layer(*tech.ACTIV))).merged()):
         router.diffusion(rect)
+    for rect in _rectangles(db.Region(cell.shapes(layout.layer(*tech.CONT)))):
+        router.cut(rect)
 
     for layer, name in ((METAL1, tech.METAL1), (POLY, tech.GATPOLY)):
         owned = [(db.Box(*(tech.nm(round(v / tech.GRID) * tech.GRID) for v in rect)), net)
@@ -163,8 +169,14 @@ def build_router(drawing):
             for rect in _rectangles(db.Region(polygon)):
                 wide = rect[2] - rect[0] > 1.0 and rect[3] - rect[1] > 0.3
                 router.obstacle(layer, rect, owner, WIDE_SPACE if layer == METAL1 and wide else None)
+    # Make one terminal of the shapes that a fixed link already joins
+    groups = {}
     for net, layer, rect in drawing.terminals:
-        router.terminals.setdefault(net, []).append((layer, rect))
+        groups.setdefault(net, []).append([(layer, rect)])
+    for net, pieces in drawing.joined:
+        joined = [group for group in groups[net] if any(rect in pieces for _, rect in group)]
+        groups[net] = [group for group in groups[net] if group not in joined] + [sum(joined, [])]
+    router.terminals.update(groups)
     return router
 
 
