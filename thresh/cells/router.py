@@ -325,9 +325,9 @@ class Router:
                                             if shape_layer == VIA)]
         fixed = [rect for rect, owner, _ in self.shapes[layer] if owner == net]
 
-        # Widen a fixed shape across a wire that joins it off centre, so that the step between them
-        # leaves no neck under the minimum width. Via pads are centred and need none.
-        # The joint runs on into the fixed shape by a wire's width past the wire's end.
+        # Widen a fixed shape across a wire that joins it off centre, over their overlap and one wire
+        # width on, so that the step between them leaves no neck under the minimum width. Via pads
+        # are centred on their node and need none.
         reach = 2 * HALF_WIDTH[layer]
         joints = []
         for wire in wires:

@@ -27,7 +27,7 @@ CLOCK_N, CLOCK_P = 0.52, 0.78  # clock inverter widths
 # lines run down into the lower half, where the clock inverters drive them.
 GAP = 1.00                   # latch node between the clock lines: a GatPoly link and three tracks
 OPEN = 0.40                  # a node without contacts beside a gate of one device
-M2_DRAIN = 0.50             # master inverter's drain column, its contact kept clear of m1's via on the gate
+M2_DRAIN = 0.50              # master inverter's drain column, its contact kept clear of m1's via on the gate
 ON_GAP = 0.36                # devices on the clock lines, narrow to leave room for the tracks
 MASTER_X = 3.83              # master's left diffusion edge
 MASTER_CLKN_X = MASTER_X + tech.SD_END + 0.13 + OPEN
