@@ -19,7 +19,10 @@ read V_TH 60.79 % of VDD at tt, 25 C and 1.2 V in the bench
 against 61.57 % for the extracted cell in a single-cell sweep
 (``python -m thresh.study.single_sweep``). The old core gave V_TH 65.24 % at
 sf, -40 C and 1.08 V in the sizing sweep run that ``doc/core_sizing.rst``
-names.
+names. F4 came with tc_schdfrbp_1: a whole ``signoff run`` at commit 6fa2071,
+with the flip-flop's schematic in the bench and its layout left out, gave no
+value for ``hyst_3sigma`` in any of the 100 samples, because ``hyst_pct`` was
+printed twice in each.
 
 .. list-table::
    :header-rows: 1
@@ -74,8 +77,14 @@ names.
        pull-up (82 uA at tt).
      - medium
      - Reset and set gate the master input as the kit's input NAND does.
-     - The bench ``static`` and the row ``static_current``, pending until
-       tc_schdfrbp_1 exists.
+       tc_schdfrbp_1 takes the first form: n3 drives an inverter, whose
+       output meets RESET_B in a NAND in front of the master.
+     - The bench ``static`` and the row ``static_current`` on the extracted
+       tc_schdfrbp_1 (14 states). ``tests/test_benches.py`` runs the bench on
+       a flip-flop whose core drives the master directly and requires
+       microamps in that state (81.9 uA at tt), and on stand-in cells with a
+       known current in each state. The Liberty leakage states come with the
+       characteriser.
    * - R6
      - The planned core (Wp = 3 um) does not fit 1.25 times the area of
        sg13g2_dfrbp_1.
@@ -85,16 +94,22 @@ names.
        to Wn 1.2, Wn0 0.54, Wp 1.5 and Wp0 0.8 um, still 8 sites in
        tc_schinv_1.
      - The sizing sweep ``python -m thresh.study.sizing`` with
-       ``tests/test_sizing.py`` and its report ``doc/core_sizing.rst``, for
-       the core and tc_schinv_1. The flip-flops' width and the goals
-       ``dfrbp_area_ratio`` and ``sdfrbp_area_ratio`` are pending until the
-       flip-flops exist.
+       ``tests/test_sizing.py`` and its report ``doc/core_sizing.rst``, which
+       gives the sites of tc_schinv_1 and tc_schdfrbp_1 for each candidate.
+       The goal ``dfrbp_area_ratio`` is not met: tc_schdfrbp_1 is 31 sites,
+       2.14 times sg13g2_dfrbp_1, and the row in ``signoff/pending`` says what
+       would close it. ``sdfrbp_area_ratio`` waits for the scan cell.
    * - R7
      - A ramp that starts at 0 V makes tc_schdfsbp_1 report two edges.
      - medium
      - Each flip-flop is released from its async reset or set at its idle
        level, and edges are counted after two stable clocks.
-     - The bench ``noisy_edge``, pending until the flip-flops exist.
+     - The bench ``noisy_edge`` and the row ``single_capture`` at all five
+       corners, with tc_schdfrbp_1 released at 60 ns and its edges counted
+       from 100 ns. ``tests/test_benches.py`` checks the count on stand-in
+       outputs with edges just inside and outside each window, and on a
+       comparator whose crossings it counts itself. The set flip-flop
+       tc_schdfsbp_1 is not drawn yet.
    * - R8
      - A bounce inside a capture flop's setup and hold window turns a channel
        to X under a notifier, or is never reached without timing checks.
@@ -115,9 +130,10 @@ names.
        and run the block flow again inside the sign-off stage.
      - low
      - A fault's build regenerates only the GDS and the extraction.
-     - The fault ``cut_mn0`` rebuilds only the GDS (``make gds``), and signoff
-       extracts the copy itself. Its time is part of the signoff stage time
-       that ``.ci/run`` prints.
+     - The fault ``cut_mn0`` cuts Mn0 from n1 in the core generator, which
+       every cell uses, and in both schematics. Its build is ``make gds``,
+       signoff extracts the copy itself, and its time is part of the signoff
+       stage time that ``.ci/run`` prints.
    * - C1
      - OpenROAD-flow-scripts buffers input ports by default
        (``DONT_BUFFER_PORTS`` is 0 in this installation), so each ``pin[i]``
@@ -166,3 +182,17 @@ names.
        worst sample and the ``signoff sim`` command that made it. The mismatch
        study, which will rerun these points with seeds of its own, is
        pending.
+   * - F4
+     - With two cells in the bench ``hysteresis``, each mismatch sample printed
+       ``hyst_pct`` twice, and signoff refused the row ``hyst_3sigma``: a
+       statistic takes one value a sample.
+     - medium
+     - In a mismatch sample the bench runner prints the worst cell of each
+       figure (greatest V_TH, least V_TL, least hysteresis). For two cells
+       with the same spread, mean less three sigma of the worst is about
+       mean less 3.04 sigma of either cell, so the row is no easier. Corner
+       points still print every cell.
+     - ``tests/test_bench_runner.py`` (the worst picked in either order, a
+       figure without a direction refused, one value in a sample and every
+       value at a corner point) and the row ``hyst_3sigma`` in every
+       ``signoff run``.

@@ -47,6 +47,34 @@ When you change `library.CORE`, give every cell's schematic the same widths,
 run `make update-views` and commit the LEF. The fault `cut_mn0` quotes the
 schematic's core lines, so regenerate it in the same commit.
 
+## Routed cells
+
+tc_schinv_1 is wired by hand. tc_schdfrbp_1 places its devices and GatPoly
+lines by hand in `thresh/cells/schdfrbp.py` and leaves the signal wiring to
+`thresh/cells/router.py`. The router works on a 0.05 um grid in Metal1 and
+GatPoly, with contacts between them, and keeps every rule it knows by
+blocking grid nodes near other nets' shapes, Activ and the cell sides. Nets
+negotiate shared nodes over rounds (it prints each round) and the generator
+stops with a `RoutingError` when any node is still shared.
+
+The floorplan decides whether the router succeeds, so read it before you move
+a device:
+
+| region | contents |
+| --- | --- |
+| upper half, over the core | the n4 inverter and the input NAND (db) |
+| upper half, right | master and slave side by side, each latch node (m1, s1) on a wide diffusion between its clkn and clkp lines, joined by a fixed GatPoly link; then the slave NAND |
+| lower half, right of the core | the clock inverters, the q1 and Q_N inverters and the Q inverter, with the clock, reset and s1 lines brought down from the upper half |
+
+Two nets whose contacts alternate along one diffusion edge must cross, and a
+crossing needs a GatPoly link with about 0.7 um between the gate lines on
+either side. Where the router could not find the order of the tracks by
+itself, the generator fixes it (db's branch along the top of the upper
+channel and the db and m2 tracks across the master). A pin or a drain strip
+that spans a channel blocks every net along it. To see a result, write the
+GDS with `python -m thresh.cells --out DIR tc_schdfrbp_1` and open it in
+KLayout.
+
 ## Benches
 
 Each bench holds every cell that it applies to, and prints its figure once for
