@@ -4,12 +4,13 @@ import re
 import subprocess
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from thresh import library
+from thresh import library, tech
 from thresh.study import sizing
 from thresh.study.single_sweep import Thresholds
-from thresh.study.sizing import Bound, Candidate, Point, Result, SizingError, Specification
+from thresh.study.sizing import AreaGoal, Bound, Candidate, Point, Result, SizingError, Specification
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -17,6 +18,29 @@ COLD_SF = Point("sf", -40.0, 1.08)
 HOT_FF = Point("ff", 125.0, 1.32)
 SAMPLES = [Point("tt", 25.0, 1.2, seed) for seed in (1001, 1002, 1003)]
 TOLERANCE = 0.25
+CORE = Candidate(library.CORE["Mn1"], library.CORE["Mn0"], library.CORE["Mp1"], library.CORE["Mp0"])
+SITES = {"tc_schinv_1": 8, "tc_schdfrbp_1": 31}
+GOAL = AreaGoal("dfrbp_area_ratio", "tc_schdfrbp_1", 52.6176, 1.35)
+
+
+@pytest.fixture(scope="module")
+def drawn_core():
+    """The sweep's sites for the chosen core, with the outline of every cell it drew."""
+    outlines = {}
+    draw = sizing.draw
+
+    # Read each outline while its layout is still alive
+    def keep_outline(name, candidate):
+        layout, sites = draw(name, candidate)
+        shapes = layout.cell(name).shapes(layout.layer(*tech.PRBOUNDARY))
+        outlines[name] = db.Region(shapes).bbox().to_dtype(layout.dbu)
+        return layout, sites
+
+    print(f"drawing {', '.join(sizing.DRAWN)} with {CORE.label}")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(sizing, "draw", keep_outline)
+        sites, reasons = sizing.cell_sites(CORE)
+    return sites, reasons, outlines
 
 
 def small_specification():
@@ -117,24 +141,28 @@ def test_missing_point_fails_the_judgement():
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_best_takes_the_largest_smallest_margin(order):
     specification = small_specification()
-    thin = Result(Candidate(1.0, 0.5, 1.5, 0.75), 8, values(cold_sf=(64.9, 36.0)))
-    wide = Result(Candidate(1.2, 0.55, 1.5, 0.8), 8, values(cold_sf=(64.0, 36.0)))
+    thin = Result(Candidate(1.0, 0.5, 1.5, 0.75), SITES, values(cold_sf=(64.9, 36.0)))
+    wide = Result(Candidate(1.2, 0.55, 1.5, 0.8), SITES, values(cold_sf=(64.0, 36.0)))
     results = [(thin, wide)[i] for i in order]
     assert sizing.best(results, specification) is wide
 
 
 def test_best_passes_over_a_layout_that_does_not_fit_and_a_failed_sweep():
     specification = small_specification()
-    unfit = Result(Candidate(1.2, 0.55, 1.5, 0.8), None, values(cold_sf=(63.0, 36.5)), ["layout: too wide"])
+    unfit = Result(Candidate(1.2, 0.55, 1.5, 0.8), {"tc_schinv_1": None, "tc_schdfrbp_1": None},
+                   values(cold_sf=(63.0, 36.5)), ["layout of tc_schinv_1: too wide"])
+    unrouted = Result(Candidate(1.2, 0.56, 1.5, 0.8), {"tc_schinv_1": 8, "tc_schdfrbp_1": None},
+                      values(cold_sf=(62.5, 37.0)), ["layout of tc_schdfrbp_1: nets m1 still share nodes"])
     partial = values(cold_sf=(62.0, 37.0))
     del partial[SAMPLES[0]]
-    failed = Result(Candidate(1.3, 0.6, 1.5, 0.8), 8, partial, ["tt sample 1001: missing crossing"])
-    fits = Result(Candidate(1.0, 0.5, 1.5, 0.75), 8, values(cold_sf=(64.9, 36.0)))
-    assert sizing.best([unfit, failed, fits], specification) is fits
-    lines = sizing.table([unfit, failed, fits], specification)
+    failed = Result(Candidate(1.3, 0.6, 1.5, 0.8), SITES, partial, ["tt sample 1001: missing crossing"])
+    fits = Result(Candidate(1.0, 0.5, 1.5, 0.75), SITES, values(cold_sf=(64.9, 36.0)))
+    assert sizing.best([unfit, unrouted, failed, fits], specification) is fits
+    lines = sizing.table([unfit, unrouted, failed, fits], specification, GOAL)
     print("\n".join(lines))
-    assert "failed: tt sample 1001: missing crossing" in lines[2]
-    assert lines[3].split()[8] == "8"
+    assert lines[1].split()[8:10] == ["-", "-"] and lines[2].split()[8:11] == ["8", "-", "-"]
+    assert "failed: tt sample 1001: missing crossing" in lines[3]
+    assert lines[4].split()[8:12] == ["8", "31", "2.138", "over"]
 
 
 def test_netlist_takes_the_candidate_widths(tmp_path):
@@ -152,13 +180,68 @@ def test_netlist_without_mn0_fails(tmp_path):
         sizing.write_netlist(CASES / "cell_without_mn0.spice", Candidate(1, 0.5, 1.5, 0.75), tmp_path / "c.spice")
 
 
-def test_sites_come_from_the_generator():
-    sites, reason = sizing.cell_sites(Candidate(**{"wn": library.CORE["Mn1"], "wn0": library.CORE["Mn0"],
-                                                   "wp": library.CORE["Mp1"], "wp0": library.CORE["Mp0"]}))
-    assert (sites, reason) == (8, "")
-    sites, reason = sizing.cell_sites(Candidate(3.0, 0.5, 1.5, 0.75))
-    print(reason)
-    assert sites is None and "Mn1 = 3.0 um is outside" in reason
+def test_sites_come_from_the_generators(drawn_core):
+    sites, reasons, outlines = drawn_core
+    print(f"sites {sites}, outlines {outlines}")
+    assert reasons == {} and set(sites) == set(sizing.DRAWN) == set(SITES)
+    for name, outline in outlines.items():
+        assert (outline.left, outline.bottom) == (0, 0)
+        assert outline.height() == pytest.approx(tech.CELL_HEIGHT)
+        assert sites[name] == round(outline.width() / tech.SITE_WIDTH)
+        assert sites[name] * tech.SITE_WIDTH == pytest.approx(outline.width())
+    assert sites == SITES
+
+
+def test_a_size_outside_the_range_is_refused_by_every_generator():
+    sites, reasons = sizing.cell_sites(Candidate(3.0, 0.5, 1.5, 0.75))
+    print(reasons)
+    assert sites == {name: None for name in sizing.DRAWN}
+    assert all("Mn1 = 3.0 um is outside" in reasons[name] for name in sizing.DRAWN)
+
+
+def test_goal_is_read_from_the_specification():
+    goal = sizing.read_goal(ROOT / "signoff" / "thresh.limits.toml")
+    print(goal)
+    assert goal == GOAL
+
+
+@pytest.mark.parametrize("figure, within", [("just_inside", True), ("just_past", False)])
+def test_ratio_just_inside_and_just_past_the_goal(drawn_core, figure, within):
+    sites = drawn_core[0]["tc_schdfrbp_1"]
+    goal = sizing.read_goal(CASES / "spec_area_goals.toml", figure)
+    print(f"{figure}: {sites} sites, ratio {goal.ratio(sites):.5f} against {goal.maximum}")
+    assert abs(goal.ratio(sites) - 1.35) < 2e-4
+    assert goal.within(sites) is within
+    row = Result(CORE, drawn_core[0], values())
+    assert sizing.area_column(row, goal).split()[1] == ("within" if within else "over")
+
+
+@pytest.mark.parametrize("figure, message", [
+    ("dfrbp_area_ratio", "not CELL.area_um2 / NUMBER"),
+    ("width_not_area", "not CELL.area_um2 / NUMBER"),
+    ("by_zero", "not a positive area"),
+    ("not_drawn", "names tc_schsdfrbp_1, which the sweep does not draw"),
+    ("no_max", "max = None, not a number"),
+    ("twice", "2 goals have figure"),
+    ("missing", r"no \[\[goal\]\] with figure = 'missing'"),
+])
+def test_bad_goal_fails(figure, message):
+    print(f"reading goal {figure}")
+    with pytest.raises(SizingError, match=message):
+        sizing.read_goal(CASES / "spec_area_goals.toml", figure)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("spec_area_goals.toml", r"has value 'tc_schdfrbp_1.area_um2 \* 52.6176'"),
+    ("spec_one_point.toml", r"no \[\[goal\]\] with figure = 'dfrbp_area_ratio'"),
+])
+def test_command_fails_on_a_garbled_or_missing_goal(capsys, tmp_path, case, message):
+    code = sizing.main(["--wn", "1.2", "--wn0", "0.54", "--wp", "1.5", "--wp0", "0.8",
+                        "--spec", str(CASES / case), "--out", str(tmp_path)])
+    error = capsys.readouterr().err
+    print(error)
+    assert code == 1 and re.search(message, error)
+    assert not (tmp_path / "candidate_1.spice").exists()
 
 
 def test_command_refuses_bad_widths(capsys):
@@ -181,15 +264,17 @@ def inverter_figures(log, vdd):
     return 100 * float(figures["vth_v_inv"]) / vdd, 100 * float(figures["vtl_v_inv"]) / vdd
 
 
-def test_sweep_agrees_with_the_bench(tmp_path):
+def test_sweep_agrees_with_the_bench(tmp_path, monkeypatch, drawn_core):
     # The sweep's DC figures against signoff's transient bench on the same schematic, at a corner
     # point and at mismatch samples 1 and 2, whose seeds the two runs share. The bench's ramp lags
     # the static threshold on both edges (V_TL by 0.08 % of VDD at sf, -40 C, 1.08 V), so the
     # tolerance is 0.25 %, far below a factor of 2 or a swapped edge.
+
+    # Take the sites from the fixture, which has drawn the flip-flop already
+    monkeypatch.setattr(sizing, "cell_sites", lambda candidate: drawn_core[:2])
     specification = sizing.read_specification(CASES / "spec_one_point.toml", first_seed=1)
-    core = Candidate(library.CORE["Mn1"], library.CORE["Mn0"], library.CORE["Mp1"], library.CORE["Mp0"])
-    (result,) = sizing.evaluate([core], specification, ROOT / sizing.SCHEMATIC, tmp_path / "sizing", 3)
-    assert result.failures == []
+    (result,) = sizing.evaluate([CORE], specification, ROOT / sizing.SCHEMATIC, tmp_path / "sizing", 3)
+    assert result.failures == [] and result.sites == SITES
 
     runs = [
         (["--corner", "sf", "--samples", "0", "--at", "temp=-40", "--at", "vdd=1.08"], "sf_temp_-40.0_vdd_1.08", COLD_SF),

@@ -13,7 +13,8 @@ from pathlib import Path
 import klayout.db as db
 
 from thresh import tech
-from thresh.cells import schinv
+from thresh.cells import schdfrbp, schinv
+from thresh.cells.router import RoutingError
 from thresh.study import single_sweep, specification
 from thresh.study.specification import SPECIFICATION
 
@@ -27,6 +28,15 @@ FIRST_SEED = 1001
 
 # Each candidate width sets these schematic instances
 DEVICES = {"XMn1": "wn", "XMn2": "wn", "XMn0": "wn0", "XMp1": "wp", "XMp2": "wp", "XMp0": "wp0"}
+
+# Cells drawn with every candidate core, by generator
+DRAWN = {
+    schinv.NAME: schinv.draw_schinv,
+    schdfrbp.NAME: schdfrbp.draw_schdfrbp,
+}
+
+AREA_GOAL = "dfrbp_area_ratio"
+AREA_FORMULA = re.compile(r"^\s*(\w+)\.area_um2\s*/\s*(\d+(?:\.\d*)?|\.\d+)\s*$")
 
 
 class SizingError(RuntimeError):
@@ -84,6 +94,20 @@ class Bound:
         return min(margins)
 
 
+@dataclass(frozen=True)
+class AreaGoal:
+    figure: str
+    cell: str
+    reference: float
+    maximum: float
+
+    def ratio(self, sites):
+        return sites * tech.SITE_WIDTH * tech.CELL_HEIGHT / self.reference
+
+    def within(self, sites):
+        return self.ratio(sites) <= self.maximum
+
+
 @dataclass
 class Specification:
     corners: list
@@ -94,7 +118,7 @@ class Specification:
 @dataclass
 class Result:
     candidate: Candidate
-    sites: int | None
+    sites: dict
     values: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
 
@@ -167,6 +191,36 @@ def read_specification(path=SPECIFICATION, first_seed=FIRST_SEED):
     return Specification(ordered, samples, bounds)
 
 
+def read_goal(path=SPECIFICATION, figure=AREA_GOAL):
+    """The area goal named figure, whose value is CELL.area_um2 / NUMBER."""
+    try:
+        text, _ = specification.read(path)
+    except specification.SpecificationError as error:
+        raise SizingError(str(error)) from None
+    found = [goal for goal in text.get("goal", []) if goal.get("figure") == figure]
+    if not found:
+        raise SizingError(f"{path}: no [[goal]] with figure = {figure!r}")
+    if len(found) > 1:
+        raise SizingError(f"{path}: {len(found)} goals have figure = {figure!r}")
+    (goal,) = found
+
+    # Check the formula, the cell and the bound
+    value = goal.get("value")
+    match = AREA_FORMULA.match(value) if isinstance(value, str) else None
+    if match is None:
+        raise SizingError(f"{path}: goal {figure} has value {value!r}, not CELL.area_um2 / NUMBER")
+    cell, reference = match.group(1), float(match.group(2))
+    if reference <= 0:
+        raise SizingError(f"{path}: goal {figure} divides by {match.group(2)}, which is not a positive area")
+    if cell not in DRAWN:
+        raise SizingError(f"{path}: goal {figure} names {cell}, which the sweep does not draw "
+                          f"(it draws {', '.join(DRAWN)})")
+    maximum = goal.get("max")
+    if not isinstance(maximum, (int, float)) or isinstance(maximum, bool):
+        raise SizingError(f"{path}: goal {figure} has max = {maximum!r}, not a number")
+    return AreaGoal(figure, cell, reference, float(maximum))
+
+
 def write_netlist(schematic, candidate, path):
     """The schematic with the core's widths replaced and every other device as it stands."""
     schematic = Path(schematic)
@@ -190,16 +244,25 @@ def write_netlist(schematic, candidate, path):
     return Path(path)
 
 
-def cell_sites(candidate):
-    """Sites of tc_schinv_1 drawn with the candidate core, or None where it cannot be drawn."""
+def draw(name, candidate):
+    """A layout of the cell drawn with the candidate core, and the cell's width in sites."""
     layout = db.Layout()
     layout.dbu = tech.DBU
-    cell = layout.create_cell(CELL)
-    try:
-        width = schinv.draw_schinv(cell, candidate.sizes)
-    except ValueError as error:
-        return None, str(error)
-    return round(width / tech.SITE_WIDTH), ""
+    cell = layout.create_cell(name)
+    width = DRAWN[name](cell, candidate.sizes)
+    return layout, round(width / tech.SITE_WIDTH)
+
+
+def cell_sites(candidate):
+    """Sites of every drawn cell, None where the candidate cannot be drawn, and the reasons."""
+    sites, reasons = {}, {}
+    for name in DRAWN:
+        try:
+            _, sites[name] = draw(name, candidate)
+        except (ValueError, RoutingError) as error:
+            sites[name] = None
+            reasons[name] = str(error)
+    return sites, reasons
 
 
 def _sweep_point(task):
@@ -266,13 +329,14 @@ def evaluate(candidates, specification, schematic, folder, workers):
     results = []
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for number, candidate in enumerate(candidates, start=1):
-            result = Result(candidate, None)
-            result.sites, reason = cell_sites(candidate)
-            if result.sites is None:
-                result.failures.append(f"layout: {reason}")
-            netlist = write_netlist(schematic, candidate, folder / f"candidate_{number}.spice")
             print(f"candidate {number} of {len(candidates)}: {candidate.label}, "
-                  f"{len(points)} sweeps", flush=True)
+                  f"drawing {', '.join(DRAWN)}", flush=True)
+            sites, reasons = cell_sites(candidate)
+            result = Result(candidate, sites)
+            result.failures.extend(f"layout of {name}: {reason}" for name, reason in reasons.items())
+            netlist = write_netlist(schematic, candidate, folder / f"candidate_{number}.spice")
+            counts = ", ".join(f"{name} {count if count is not None else 'refused'}" for name, count in sites.items())
+            print(f"candidate {number} of {len(candidates)}: sites {counts}, {len(points)} sweeps", flush=True)
             tasks = [(str(netlist.resolve()), point) for point in points]
             for point, (thresholds, error) in zip(points, pool.map(_sweep_point, tasks)):
                 if error:
@@ -298,32 +362,49 @@ def summary(result, specification):
     }
 
 
+def drawn(result):
+    return all(result.sites.get(name) is not None for name in DRAWN)
+
+
 def best(results, specification):
-    """The candidate with the largest smallest margin that the layout fits."""
+    """The candidate with the largest smallest margin among those that every generator draws."""
     ranked = []
     for result in results:
         row = summary(result, specification)
-        if row is not None and result.sites is not None:
+        if row is not None and drawn(result):
             ranked.append((row["worst"].margin, result))
     if not ranked:
         return None
     return max(ranked, key=lambda item: item[0])[1]
 
 
-def table(results, specification):
-    lines = [
-        "candidate (um)                      sites  V_TH max (point)              "
-        "V_TL min (point)              hyst min (point)              smallest margin (row)",
-    ]
+def area_column(result, goal):
+    sites = result.sites.get(goal.cell)
+    if sites is None:
+        return "-"
+    return f"{goal.ratio(sites):.3f} {'within' if goal.within(sites) else 'over'}"
+
+
+def table(results, specification, goal):
+    header = f"{'candidate (um)':<35}"
+    for name in DRAWN:
+        header += f" {name:>{len(name)}}"
+    header += f"  {goal.figure:<16}  {'V_TH max (point)':<29} {'V_TL min (point)':<29} " \
+              f"{'hyst min (point)':<29} smallest margin (row)"
+    lines = [header]
     for result in results:
+        line = f"{result.candidate.label:<35}"
+        for name in DRAWN:
+            sites = result.sites.get(name)
+            line += f" {sites if sites is not None else '-':>{len(name)}}"
+        line += f"  {area_column(result, goal):<16}  "
         row = summary(result, specification)
-        sites = f"{result.sites}" if result.sites is not None else "-"
         if row is None:
-            lines.append(f"{result.candidate.label:<35} {sites:>5}  failed: {result.failures[0]}")
+            lines.append(f"{line}failed: {result.failures[0]}")
             continue
         cells = [f"{value:6.2f} ({where})" for value, where in (row["vth"], row["vtl"], row["hyst"])]
         worst = row["worst"]
-        lines.append(f"{result.candidate.label:<35} {sites:>5}  {cells[0]:<29} {cells[1]:<29} {cells[2]:<29} "
+        lines.append(f"{line}{cells[0]:<29} {cells[1]:<29} {cells[2]:<29} "
                      f"{worst.margin:6.2f} ({worst.bound.row})")
     return lines
 
@@ -355,6 +436,7 @@ def main(argv=None):
 
     try:
         specification = read_specification(arguments.spec)
+        goal = read_goal(arguments.spec)
         candidates = [Candidate(*sizes) for sizes in
                       itertools.product(arguments.wn, arguments.wn0, arguments.wp, arguments.wp0)]
         print(f"sizing: {len(candidates)} candidates, {len(specification.corners)} corner points and "
@@ -365,14 +447,16 @@ def main(argv=None):
         return 1
 
     # Print the table and the pick
-    print("\n".join(table(results, specification)))
+    print("\n".join(table(results, specification, goal)))
+    print(f"{goal.figure} is {goal.cell} area / {goal.reference:g} um2, at most {goal.maximum:g}, "
+          f"from sites of {tech.SITE_WIDTH:g} um and a cell height of {tech.CELL_HEIGHT:g} um")
     failed = [result for result in results if result.failures]
     for result in failed:
         for failure in result.failures:
             print(f"{result.candidate.label}: {failure}", file=sys.stderr)
     pick = best(results, specification)
     if pick is None:
-        print("sizing: no candidate was swept at every point and fits the layout", file=sys.stderr)
+        print("sizing: no candidate was swept at every point and drawn as every cell", file=sys.stderr)
         return 1
     margin = summary(pick, specification)["worst"]
     print(f"largest smallest margin: {pick.candidate.label}, {margin.margin:.2f} % of VDD on {margin.bound.row}")
