@@ -10,13 +10,13 @@ narrows the hysteresis.
 Over the specification's 45 corner points (five process corners, -40, 25 and
 125 C, 1.08, 1.2 and 1.32 V) three points bind the window:
 
-=================  =====================  ===========================
-bound              point                  why it binds there
-=================  =====================  ===========================
-V_TH at most 65 %  sf, -40 C, 1.08 V      slow NMOS against fast PMOS
-V_TL at least 35 % fs, -40 C, 1.08 V      slow PMOS against fast NMOS
-hysteresis 15 %    ff, 125 C, 1.32 V      weakest feedback
-=================  =====================  ===========================
+==================  =====================  ===========================
+bound               point                  why it binds there
+==================  =====================  ===========================
+V_TH at most 65 %   sf, -40 C, 1.08 V      slow NMOS against fast PMOS
+V_TL at least 35 %  fs, -40 C, 1.08 V      slow PMOS against fast NMOS
+hysteresis 15 %     ff, 125 C, 1.32 V      weakest feedback
+==================  =====================  ===========================
 
 Lowering V_TH to gain margin at sf costs hysteresis at ff, so the three
 margins trade against each other. The first core (Wn 1, Wn0 0.5, Wp 1.5,
@@ -53,14 +53,23 @@ evaluates every combination. For each candidate it:
 
 * writes tc_schinv_1's schematic with the core's widths replaced, keeping each
   device's fingers as the schematic states them;
-* draws tc_schinv_1 with the generator and counts its sites, and reports a
-  size that the layout refuses;
+* draws every cell that has a generator taking the core's sizes (tc_schinv_1
+  and tc_schdfrbp_1) and counts its sites, and reports a size that a layout
+  refuses;
 * sweeps the cell alone in ngspice, up and then down from 25 % to 75 % of VDD
   in 2,000 steps (0.025 % of VDD), at every corner point of the window rows and
   at 100 mismatch samples at tt, 25 C and 1.2 V;
 * reads the bounds from the specification and prints the greatest V_TH, the
   least V_TL and the least hysteresis with the point where each occurs, and
-  the smallest margin over every row, mean less three sigma included.
+  the smallest margin over every row, mean less three sigma included;
+* gives the flip-flop's area ratio against the goal ``dfrbp_area_ratio``.
+
+The goal is read from the specification, whose value must have the form
+``CELL.area_um2 / NUMBER`` and which must give a max. The area is the cell's
+sites times 0.48 um by the cell height of 7.56 um. A missing goal, or one of
+another form, stops the sweep with exit status 1 before any cell is drawn. The
+pick is the candidate with the largest smallest margin among those that every
+generator draws, and the area ratio does not enter it.
 
 The mismatch samples use the kit's mismatch models with seeds 1001 to 1100.
 signoff uses seeds 1 to 100, so the core was not picked on the samples that
@@ -145,13 +154,68 @@ the second command, and the last line is the first command's pick.
    Wn 1.25 Wn0 0.56 Wp 1.55 Wp0 0.82       8   64.46 (sf -40 C 1.08 V)       35.51 (fs -40 C 1.08 V)       15.42 (ff 125 C 1.32 V)        0.42 (hyst_min)
    largest smallest margin: Wn 1.2 Wn0 0.54 Wp 1.5 Wp0 0.8, 0.49 % of VDD on vth_max
 
-The 100 mismatch samples at tt set the smallest margin of no candidate.
+The 100 mismatch samples at tt set the smallest margin of no candidate. This
+run predates the flip-flop, so its table has one column of sites.
+
+The flip-flop
+-------------
+
+tc_schdfrbp_1 takes D into the same core as tc_schinv_1 and resets in front
+of the master. The core's output n3 drives an inverter sized as the first
+inverter of tc_schinv_1 (Mn3 0.74 um, Mp3 1.12 um), and a NAND of that
+inverter's output n4 with RESET_B drives the master input db. No reset device
+is placed in the core's stacks, and n3 carries the same load in both cells, so
+the thresholds that the sweep finds for tc_schinv_1 hold for the flip-flop.
+The other form, a reset device in series inside the core's stacks, would
+raise V_TH and need a sweep of its own.
+
+The bench ``hysteresis`` measures both cells on the schematic. At commit
+390aba3, ``signoff sim signoff/thresh.toml hysteresis --schematic --corner C
+--samples 0 --at temp=T --at vdd=V`` gave these thresholds, in percent of VDD:
+
+=================  =============  ==========  ==========
+point              cell           V_TH        V_TL
+=================  =============  ==========  ==========
+tt, 25 C, 1.2 V    tc_schinv_1    60.682      39.103
+tt, 25 C, 1.2 V    tc_schdfrbp_1  60.681      39.086
+sf, -40 C, 1.08 V  tc_schinv_1    64.526      40.331
+sf, -40 C, 1.08 V  tc_schdfrbp_1  64.525      40.324
+=================  =============  ==========  ==========
+
+The sweep below ran at commit 390aba3 with 4 workers and took 8 minutes for
+its 8 candidates:
+
+.. code-block:: sh
+
+   python -m thresh.study.sizing --wn 1.0,1.2 --wn0 0.5,0.54 --wp 1.5 --wp0 0.75,0.8 --workers 4
+
+===============================  ===========  =============  ================  =====================
+candidate (um)                   tc_schinv_1  tc_schdfrbp_1  dfrbp_area_ratio  smallest margin (row)
+===============================  ===========  =============  ================  =====================
+Wn 1 Wn0 0.5 Wp 1.5 Wp0 0.75     8            31             2.138, over       -0.24 (vth_max)
+Wn 1 Wn0 0.5 Wp 1.5 Wp0 0.8      8            31             2.138, over       -0.24 (vth_max)
+Wn 1 Wn0 0.54 Wp 1.5 Wp0 0.75    8            31             2.138, over       -0.54 (vth_max)
+Wn 1 Wn0 0.54 Wp 1.5 Wp0 0.8     8            31             2.138, over       -0.54 (vth_max)
+Wn 1.2 Wn0 0.5 Wp 1.5 Wp0 0.75   8            31             2.138, over       -0.35 (hyst_min)
+Wn 1.2 Wn0 0.5 Wp 1.5 Wp0 0.8    8            31             2.138, over        0.02 (hyst_min)
+Wn 1.2 Wn0 0.54 Wp 1.5 Wp0 0.75  8            31             2.138, over        0.15 (hyst_min)
+Wn 1.2 Wn0 0.54 Wp 1.5 Wp0 0.8   8            31             2.138, over        0.49 (vth_max)
+===============================  ===========  =============  ================  =====================
+
+The first line is the starting point of the design and the last is the chosen
+core, which is again the pick, with the same thresholds as in the run above.
+The margins are in percent of VDD.
+
+The generator draws the flip-flop in a frame of 31 sites, so no core in the
+drawn range changes its width. At 14.88 um wide the cell covers 112.49 um2,
+2.138 times the 52.6176 um2 of sg13g2_dfrbp_1, and misses the goal of 1.35.
+The goal needs 19 sites or fewer (1.310), because 20 sites give 1.379.
 
 What the sweep does not cover
 -----------------------------
 
-The sweep sizes the core of tc_schinv_1 only. The flip-flops' width in sites
-and their reset form (a NAND after an inverter, or the reset device inside the
-core's stacks, where the series device raises V_TH) come with tc_schdfrbp_1 and
-stay open in ``signoff/pending``. Mismatch at the extreme corners is reported
-in the thresholds report of tc_schinv_1, not by the sweep.
+The sweep simulates the schematic of tc_schinv_1 only, which holds for
+tc_schdfrbp_1 through its reset form. tc_schsdfrbp_1 and its goal
+``sdfrbp_area_ratio`` join the sweep when that cell has a generator. Mismatch at
+the extreme corners is reported in the thresholds report of tc_schinv_1, not by
+the sweep.

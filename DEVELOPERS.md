@@ -40,7 +40,12 @@ and running DRC and LVS again at its new corners.
 Pick a new size with the sizing sweep, for example
 `python -m thresh.study.sizing --wn 1.2,1.25 --wn0 0.54,0.55 --wp 1.5 --wp0 0.8`,
 which prints each candidate's worst thresholds over the specification's corner
-points and 100 mismatch samples (about half a minute a candidate on 5 cores).
+points and 100 mismatch samples (about a minute a candidate with 4 workers, of
+which drawing the flip-flop takes 5 s).
+It also prints the sites of every cell in `sizing.DRAWN` (tc_schinv_1 and
+tc_schdfrbp_1) and the flip-flop's ratio against the goal `dfrbp_area_ratio`.
+The ratio is reported only and never changes the pick or the exit status. When
+a new cell's generator takes the core's sizes, add it to `sizing.DRAWN`.
 `doc/core_sizing.rst` gives the run behind the present core.
 
 When you change `library.CORE`, give every cell's schematic the same widths,
