@@ -143,7 +143,7 @@ printed twice in each.
      - high
      - The block sets ``DONT_BUFFER_PORTS = 1``, marks the ``pin`` and
        ``rst_n`` nets dont_touch, and a check on the final netlist requires
-       each of these ports to drive only a tc_ Schmitt input.
+       each of these ports to drive only a ``tc_`` Schmitt input.
      - Not built yet. The block and that netlist check are pending.
    * - F1
      - The schematic gave Mn1, Mn2, Mp1 and Mp2 one finger each while the

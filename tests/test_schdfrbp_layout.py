@@ -1,0 +1,92 @@
+# tc_schdfrbp_1 layout tests
+import klayout.db as db
+import pytest
+
+from thresh import tech
+from thresh.cells import schdfrbp
+from layout_helpers import nm, region
+from test_schinv_layout import PHASES, labels, tracks_reaching
+
+SIGNALS = ("Q", "Q_N", "CLK", "D", "RESET_B")
+
+
+@pytest.fixture(scope="module")
+def built():
+    print("drawing tc_schdfrbp_1 with its router")
+    layout, cell = schdfrbp.build()
+    yield layout, cell
+
+
+def test_outline(built):
+    layout, cell = built
+    boundary = region(cell, tech.PRBOUNDARY)
+    w = boundary.bbox().width() * layout.dbu
+    print(f"tc_schdfrbp_1: {w:.2f} um = {w / tech.SITE_WIDTH:.0f} sites")
+    assert boundary.count() == 1 and boundary.bbox().left == 0 and boundary.bbox().bottom == 0
+    assert boundary.bbox().height() == nm(tech.CELL_HEIGHT)
+    assert boundary.bbox().width() == nm(schdfrbp.SITES * tech.SITE_WIDTH)
+
+
+def test_pins_and_labels(built):
+    layout, cell = built
+    found = labels(cell)
+    print("labels", {name: len(points) for name, points in found.items()})
+    assert set(found) == {*SIGNALS, "VDD", "VSS", "n3"}
+    pins, m1 = region(cell, tech.METAL1_PIN), region(cell, tech.METAL1)
+    assert (pins - m1).is_empty()
+    for name in (*SIGNALS, "VDD", "VSS"):
+        for point in found[name]:
+            assert pins.interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1, name
+
+    # Check that n3 is on Metal1 with no pin shape
+    (n3_point,) = found["n3"]
+    probe = db.Region(db.Box(n3_point, n3_point).enlarged(1))
+    assert not m1.interacting(probe).is_empty()
+    assert pins.interacting(probe).is_empty()
+
+
+@pytest.mark.parametrize("phase", PHASES)
+def test_pin_access_every_phase(built, phase):
+    layout, cell = built
+    pins, found = region(cell, tech.METAL1_PIN), labels(cell)
+    width = schdfrbp.SITES * tech.SITE_WIDTH
+    for name in SIGNALS:
+        pin = pins.interacting(db.Region(db.Box(found[name][0], found[name][0]).enlarged(1)))
+        xs = tracks_reaching(pin, width, phase)
+        print(f"phase {phase}: {name} reached by tracks at {[x / 1000 for x in xs]}")
+        assert len(xs) >= 2, f"{name} has {len(xs)} Metal2 tracks in phase {phase}"
+
+
+def test_nothing_but_power_crosses_the_vdd_rail(built):
+    """Signals cross the middle rail in GatPoly only (design review, R1)."""
+    layout, cell = built
+    m1 = region(cell, tech.METAL1)
+    rail = m1.interacting(db.Region(db.Box(0, nm(tech.ROW_HEIGHT) - 1, 1, nm(tech.ROW_HEIGHT) + 1)))
+    assert rail.count() == 1
+    found = labels(cell)
+    for name in (*SIGNALS, "n3"):
+        point = found[name][0]
+        assert rail.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty(), name
+
+
+def test_metal_clear_of_the_sides(built):
+    """Only the rails reach the cell's sides, so that cells abut."""
+    layout, cell = built
+    w = nm(schdfrbp.SITES * tech.SITE_WIDTH)
+    m1 = region(cell, tech.METAL1)
+    rails = db.Region()
+    for yc in (0.0, tech.ROW_HEIGHT, tech.CELL_HEIGHT):
+        rails.insert(db.Box(-1000, nm(yc - tech.RAIL_HALF), w + 1000, nm(yc + tech.RAIL_HALF)))
+    inner = db.Region(db.Box(nm(tech.M1_B / 2), -1000, w - nm(tech.M1_B / 2), nm(tech.CELL_HEIGHT) + 1000))
+    outside = (m1 - rails) - inner
+    print(f"{outside.count()} Metal1 shapes off the rails within {tech.M1_B / 2} um of a side")
+    assert outside.is_empty()
+
+
+def test_two_builds_are_equal(built):
+    print("drawing the cell again, to check that the router is deterministic")
+    layout, cell = built
+    again_layout, again = schdfrbp.build()
+    for layer in (tech.ACTIV, tech.GATPOLY, tech.CONT, tech.METAL1):
+        difference = region(cell, layer) ^ region(again, layer)
+        assert difference.is_empty(), layer
