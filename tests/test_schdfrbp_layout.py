@@ -4,8 +4,8 @@ import pytest
 
 from thresh import tech
 from thresh.cells import schdfrbp
-from layout_helpers import nm, region
-from test_schinv_layout import PHASES, labels, tracks_reaching
+from layout_helpers import check_pins_and_labels, labels, nm, region
+from test_schinv_layout import PHASES, tracks_reaching
 
 SIGNALS = ("Q", "Q_N", "CLK", "D", "RESET_B")
 
@@ -29,20 +29,7 @@ def test_outline(built):
 
 def test_pins_and_labels(built):
     layout, cell = built
-    found = labels(cell)
-    print("labels", {name: len(points) for name, points in found.items()})
-    assert set(found) == {*SIGNALS, "VDD", "VSS", "n3"}
-    pins, m1 = region(cell, tech.METAL1_PIN), region(cell, tech.METAL1)
-    assert (pins - m1).is_empty()
-    for name in (*SIGNALS, "VDD", "VSS"):
-        for point in found[name]:
-            assert pins.interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1, name
-
-    # Check that n3 is on Metal1 with no pin shape
-    (n3_point,) = found["n3"]
-    probe = db.Region(db.Box(n3_point, n3_point).enlarged(1))
-    assert not m1.interacting(probe).is_empty()
-    assert pins.interacting(probe).is_empty()
+    check_pins_and_labels(cell, (*SIGNALS, "VDD", "VSS"))
 
 
 @pytest.mark.parametrize("phase", PHASES)

@@ -5,7 +5,7 @@ import pytest
 from thresh import tech
 from thresh.cells import schinv
 from thresh.cells.__main__ import main
-from layout_helpers import nm, region
+from layout_helpers import check_pins_and_labels, labels, nm, region
 
 TRACK_PITCH = 0.42
 PHASES = [round(0.06 * i, 2) for i in range(7)]
@@ -16,15 +16,6 @@ LANDING = (0.21, 0.29)
 def built():
     layout, cell = schinv.build()
     yield layout, cell
-
-
-def labels(cell):
-    index = cell.layout().find_layer(*tech.METAL1_TEXT)
-    found = {}
-    for shape in cell.shapes(index).each():
-        if shape.is_text():
-            found.setdefault(shape.text.string, []).append(db.Point(shape.text.x, shape.text.y))
-    return found
 
 
 def test_outline(built):
@@ -41,20 +32,7 @@ def test_outline(built):
 
 def test_pins_and_labels(built):
     layout, cell = built
-    found = labels(cell)
-    print("labels", {name: len(points) for name, points in found.items()})
-    assert set(found) == {"A", "Y", "VDD", "VSS", "n3"}
-    pins, m1 = region(cell, tech.METAL1_PIN), region(cell, tech.METAL1)
-    assert (pins - m1).is_empty()
-    for name in ("A", "Y", "VDD", "VSS"):
-        for point in found[name]:
-            assert pins.interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1, name
-
-    # Check that n3 is on Metal1 with no pin shape
-    (n3_point,) = found["n3"]
-    probe = db.Region(db.Box(n3_point, n3_point).enlarged(1))
-    assert not m1.interacting(probe).is_empty()
-    assert pins.interacting(probe).is_empty()
+    check_pins_and_labels(cell, ("A", "Y", "VDD", "VSS"))
 
 
 def signal_pin_shapes(cell):

@@ -54,8 +54,9 @@ schematic's core lines, so regenerate it in the same commit.
 
 ## Routed cells
 
-tc_schinv_1 is wired by hand. tc_schdfrbp_1 places its devices and GatPoly
-lines by hand in `thresh/cells/schdfrbp.py` and leaves the signal wiring to
+The generator of tc_schinv_1 draws every wire at fixed coordinates. The one
+of tc_schdfrbp_1, `thresh/cells/schdfrbp.py`, places its devices and GatPoly
+lines at fixed coordinates and leaves the signal wiring to
 `thresh/cells/router.py`. The router works on a 0.05 um grid in Metal1 and
 GatPoly, with contacts between them, and keeps every rule it knows by
 blocking grid nodes near other nets' shapes, Activ and the cell sides. Nets
