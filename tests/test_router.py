@@ -75,3 +75,12 @@ def test_net_with_one_terminal_fails():
     failures = router.route(["a"])
     print(failures)
     assert failures and "terminal" in failures[0]
+
+
+def test_nets_that_must_cross_in_metal_report_where():
+    print("routing two crossing nets over diffusion, where no GatPoly or contact may go")
+    router = two_nets()
+    router.diffusion((0.0, 0.0, 3.0, 2.0))
+    failures = router.route(["a", "b"])
+    print(failures)
+    assert failures and all("shares" in failure for failure in failures)

@@ -256,19 +256,18 @@ class Router:
                         history[plane].flat[index] += 1
             print(f"router: round {round_number + 1}, {len(pending)} nets share nodes", flush=True)
             self.routed = {net: routes[net][0] for net in order}
-            self.shared = {}
-            for net in pending:
-                shapes, nodes, vias = routes[net]
-                for other, grid in current.items():
-                    if other == net:
-                        continue
-                    hits = [self._where((layer, index)) for layer, index in nodes if grid[layer].flat[index]]
-                    hits += [self._where((METAL1, index)) + " via" for index in vias if grid[VIA].flat[index]]
-                    if hits:
-                        self.shared.setdefault(net, []).append((other, hits[:3], len(hits)))
             if not pending:
                 return []
-        return [f"nets {', '.join(pending)} still share nodes after {ROUNDS} rounds"]
+
+        # Say where each net still meets another, so that the floorplan can be mended
+        messages = []
+        for net in pending:
+            shapes, nodes, vias = routes[net]
+            for other, grid in current.items():
+                hits = [node for node in nodes if other != net and grid[node[0]].flat[node[1]]]
+                if hits:
+                    messages.append(f"net {net} shares {len(hits)} nodes with {other}, first at {self._where(hits[0])}")
+        return messages or [f"nets {', '.join(pending)} still share nodes after {ROUNDS} rounds"]
 
     def _gap(self, group, tree):
         columns = self.columns

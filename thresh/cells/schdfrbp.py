@@ -15,7 +15,6 @@ UPPER_PMOS_Y = 4.26          # upper PMOS bottom, at the edge of the band (NW.c)
 UPPER_NMOS_TOP = 7.08        # upper NMOS top, 0.30 from the tap's pSD (pSD.j)
 LOWER_NMOS_Y = 0.48          # lower NMOS bottom, 0.30 from the tap's pSD (pSD.j)
 LOWER_PMOS_TOP = 3.30        # lower PMOS top, at the edge of the band (NW.c)
-UPPER_N1_Y = 6.34            # n4 inverter NMOS bottom, under the core's n3 column
 STUB = 1.20                  # GatPoly run into the channel from a gate of one device, most of its height
 D_CONTACT_Y = 4.40           # D contact on the core's input column, as in tc_schinv_1
 PIN_HEIGHT = 0.29
