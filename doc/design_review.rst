@@ -82,7 +82,9 @@ printed twice in each.
      - The bench ``static`` and the row ``static_current`` on the extracted
        tc_schdfrbp_1 (14 states). ``tests/test_benches.py`` runs the bench on
        a flip-flop whose core drives the master directly and requires
-       microamps in that state (81.9 uA at tt), and on stand-in cells with a
+       microamps in that state (81.9 uA at tt, printed by
+       ``pytest -s tests/test_benches.py -k fight`` at commit 08a9812), and on
+       stand-in cells with a
        known current in each state. The Liberty leakage states come with the
        characteriser.
    * - R6

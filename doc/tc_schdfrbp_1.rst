@@ -59,7 +59,7 @@ architecture allows. A core that drove the master directly would leave n3
 fighting the master's reset pull-up while RESET_B is low and D high. The bench
 ``static`` catches that case: ``tests/test_benches.py`` runs it on such a
 flip-flop (``tests/cases/static_fight_dfrbp.spice``) and reads 81.9 uA in that
-state at tt. The NAND keeps n3 out of the master, and n3 drives one inverter
+state at tt (``pytest -s tests/test_benches.py -k fight`` at commit 08a9812). The NAND keeps n3 out of the master, and n3 drives one inverter
 sized as the first inverter of tc_schinv_1, so the core carries the same load
 in both cells.
 
