@@ -80,13 +80,12 @@ printed twice in each.
        tc_schdfrbp_1 takes the first form: n3 drives an inverter, whose
        output meets RESET_B in a NAND in front of the master.
      - The bench ``static`` and the row ``static_current`` on the extracted
-       tc_schdfrbp_1 (14 states). ``tests/test_benches.py`` runs the bench on
-       a flip-flop whose core drives the master directly and requires
-       microamps in that state (81.9 uA at tt, printed by
-       ``pytest -s tests/test_benches.py -k fight`` at commit 08a9812), and on
-       stand-in cells with a
-       known current in each state. The Liberty leakage states come with the
-       characteriser.
+       tc_schdfrbp_1 (its 12 static states in 14 slots).
+       ``tests/test_benches.py`` runs the bench on a flip-flop whose core
+       drives the master directly and requires microamps in that state
+       (81.9 uA at tt, printed by ``pytest -s tests/test_benches.py -k fight``
+       at commit 08a9812), and on stand-in cells with a known current in each
+       state. The Liberty leakage states come with the characteriser.
    * - R6
      - The planned core (Wp = 3 um) does not fit 1.25 times the area of
        sg13g2_dfrbp_1.
