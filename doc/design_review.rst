@@ -19,10 +19,15 @@ read V_TH 60.79 % of VDD at tt, 25 C and 1.2 V in the bench
 against 61.57 % for the extracted cell in a single-cell sweep
 (``python -m thresh.study.single_sweep``). The old core gave V_TH 65.24 % at
 sf, -40 C and 1.08 V in the sizing sweep run that ``doc/core_sizing.rst``
-names. F4 came with tc_schdfrbp_1: a whole ``signoff run`` at commit 6fa2071,
-with the flip-flop's schematic in the bench and its layout left out, gave no
-value for ``hyst_3sigma`` in any of the 100 samples, because ``hyst_pct`` was
-printed twice in each.
+names. With the specification's present limits copied onto commit a8a94fe,
+the extracted cell read V_TH 65.23 % at sf, -40 C and 1.08 V
+(``signoff sim signoff/thresh.toml hysteresis --corner sf --at temp=-40 --at vdd=1.08 --samples 0``),
+and 200 samples at ss, -40 C and 1.08 V (the same command with
+``--corner ss`` and ``--samples 200``) put 4 above 65 %, with mean 63.49 %,
+sigma 0.65 % and at most 65.41 %. F4 came with tc_schdfrbp_1: a whole
+``signoff run`` at commit 6fa2071, with the flip-flop's schematic in the bench
+and its layout left out, gave no value for ``hyst_3sigma`` in any of the 100
+samples, because ``hyst_pct`` was printed twice in each.
 
 .. list-table::
    :header-rows: 1
@@ -159,18 +164,21 @@ printed twice in each.
        requires them to agree within 0.1 % of VDD. ``tests/test_sizing.py``
        checks that the sweep's netlists keep ng=2.
    * - F2
-     - The extracted cell gave V_TH = 65.25 % at sf, -40 C and 1.08 V, above
+     - The extracted cell gave V_TH = 65.23 % at sf, -40 C and 1.08 V, above
        V_IH(min), while the specification held only tt and ss. Hysteresis is
        least at ff, 125 C and 1.32 V and V_TL at fs, -40 C and 1.08 V.
      - high
      - The specification holds every window row at the ff, sf and fs corners
        too. The sizing sweep over the 45 corner points picked Wn 1.2, Wn0
        0.54, Wp 1.5 and Wp0 0.8 um, with a smallest margin of 0.49 % of VDD
-       before layout and 0.40 % after extraction.
+       before layout and 0.40 % after extraction (tc_schinv_1 alone, the
+       clean-clone run of a6e50c0). With tc_schdfrbp_1 in the bench, the
+       smallest margin is 0.39 %, on hysteresis at ff, 125 C and 1.32 V (the
+       clean-clone run of d1a97d8).
      - The window rows at all five corners in every ``signoff run``, and the
        sizing sweep's report ``doc/core_sizing.rst``.
    * - F3
-     - 200 mismatch samples at ss, -40 C and 1.08 V put 3 samples of the
+     - 200 mismatch samples at ss, -40 C and 1.08 V put 4 samples of the
        first core above 65 %. The specification judges mismatch at tt only.
      - medium
      - None found. With the resized core, 200 samples at each extreme point
@@ -178,7 +186,8 @@ printed twice in each.
        1.08 V on V_TH, 17 at fs, -40 C, 1.08 V on V_TL, 23 at ff, 125 C,
        1.32 V on hysteresis), because the corner margin of 0.4 % of VDD is
        far smaller than three sigma of each figure there (1.1 % for V_TL,
-       1.6 % for hysteresis and 1.9 % for V_TH).
+       1.6 % for hysteresis and 1.9 % for V_TH, from the samples at commit
+       5ed7933 that the thresholds report of tc_schinv_1 lists).
      - Four ``miss:mismatch`` rows in ``signoff/pending``, each with its count,
        worst sample and the ``signoff sim`` command that made it. The mismatch
        study, which will rerun these points with seeds of its own, is
