@@ -40,8 +40,8 @@ and running DRC and LVS again at its new corners.
 Pick a new size with the sizing sweep, for example
 `python -m thresh.study.sizing --wn 1.2,1.25 --wn0 0.54,0.55 --wp 1.5 --wp0 0.8`,
 which prints each candidate's worst thresholds over the specification's corner
-points and 100 mismatch samples (about a minute a candidate with 4 workers, of
-which drawing the flip-flop takes 5 s).
+points and 100 mismatch samples (its run at commit 390aba3, which
+`doc/core_sizing.rst` gives, took 8 minutes for 8 candidates with 4 workers).
 It also prints the sites of every cell in `sizing.DRAWN` (tc_schinv_1 and
 tc_schdfrbp_1) and the flip-flop's ratio against the goal `dfrbp_area_ratio`.
 The ratio is reported only and never changes the pick or the exit status. When
