@@ -236,9 +236,7 @@ def draw_schdfrbp(cell, sizes=None):
     poly_contact(cell, d_x, D_CONTACT_Y, metal=None)
     drawing.own(POLY, (d_x - tech.POLY_PAD / 2, D_CONTACT_Y - tech.POLY_PAD / 2,
                        d_x + tech.POLY_PAD / 2, D_CONTACT_Y + tech.POLY_PAD / 2), "D")
-    x0, y0 = PINS["D"]
-    pin(cell, "D", x0, y0, x0 + PIN_LENGTH, y0 + PIN_HEIGHT)
-    drawing.own(METAL1, (x0, y0, x0 + PIN_LENGTH, y0 + PIN_HEIGHT), "D")
+    drawing.pin("D")
 
     # Master in the upper half: TG and keeper on the clock lines, then the keeper stack and m2 = !m1
     m5_gap = reset_x - (keeper_m2_x + l)
