@@ -83,6 +83,7 @@ class Drawing:
 
     def row(self, x, y, device, widths, gates, nodes, half, sd=None, top=False, windows=None):
         """A diffusion of gates, with its sources and drains strapped to a rail or offered to the router."""
+        # A column whose node is None is drawn without contacts (an internal node of a stack)
         skip = [i for i, net in enumerate(nodes) if net is None]
         if sd is None:
             sd = [tech.SD_END] + [tech.SD_SHARED] * (len(widths) - 1) + [tech.SD_END]
