@@ -4,6 +4,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/thresh.toml
+FLOW_HOME ?= /opt/orfs/flow
+
 
 # Import the package from this checkout, so that a copy with a planted fault runs its own code
 export PYTHONPATH := $(CURDIR)
@@ -11,9 +13,9 @@ export PYTHONPATH := $(CURDIR)
 # Print how long a stage took
 stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds lef extract update-views test signoff check clean
+.PHONY: all venv gds lef extract block update-views test signoff check clean
 
-all: gds lef extract
+all: gds lef extract block
 
 venv: $(VENV)/.done
 
@@ -30,6 +32,10 @@ lef: gds
 
 extract: gds
 	@$(call stage,extract,signoff extract $(CONFIG))
+
+# Place and route capture16 with the stand-in Liberty
+block: gds lef
+	@$(call stage,block,PYTHON=$(PYTHON) FLOW_HOME=$(FLOW_HOME) block/flow.sh)
 
 # Copy rebuilt views over the committed ones
 update-views: lef

@@ -1,0 +1,32 @@
+#!/usr/bin/env bash
+# capture16 place and route
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+python=${PYTHON:-python3}
+flow_home=${FLOW_HOME:-/opt/orfs/flow}
+work=build/block
+results=$work/results/ihp-sg13g2/capture16/base
+
+# Start from a clean folder, because the flow's own make would keep stale stages
+rm -rf "$work"
+mkdir -p "$work"
+
+# Write the stand-in Liberty from the committed LEF
+lefs=$(ls lef/tc_*.lef | grep -v tc_sites.lef)
+"$python" -m thresh.views.standin_lib --lef $lefs --out "$work/tc_standin.lib"
+
+# Run the flow, keeping its output in the log
+echo "flow: running OpenROAD-flow-scripts into $work (log in $work/flow.log)"
+if ! make --no-print-directory -f "$flow_home/Makefile" DESIGN_CONFIG="$PWD/block/config.mk" \
+        WORK_HOME="$PWD/$work" > "$work/flow.log" 2>&1; then
+    tail -40 "$work/flow.log"
+    echo "flow: failed"
+    exit 1
+fi
+sed -n '/^Log *Elapsed/,$p' "$work/flow.log"
+
+# Write the final DEF for the placement report
+BLOCK_ODB=$results/6_final.odb BLOCK_DEF=$work/capture16.def \
+    openroad -exit -no_init -no_splash block/write_def.tcl > "$work/write_def.log" 2>&1
+echo "flow: wrote $results/6_final.odb, $results/6_final.gds and $work/capture16.def"
