@@ -28,6 +28,11 @@ xdfrbp q_dfrbp qn_dfrbp vss a vdd vdd vss tc_schdfrbp_1
 cdfrbp q_dfrbp 0 2f
 cdfrbpn qn_dfrbp 0 2f
 
+* The scan flip-flop likewise, with SCE low so that D is selected
+xsdfrbp q_sdfrbp qn_sdfrbp vss a vdd vss vss vdd vss tc_schsdfrbp_1
+csdfrbp q_sdfrbp 0 2f
+csdfrbpn qn_sdfrbp 0 2f
+
 * The runner sets retry_scale below 1 only to rerun a transient that stopped
 .tran 1u {2*t_ramp} 0 {retry_scale*0.002/slope}
 
@@ -43,6 +48,12 @@ cdfrbpn qn_dfrbp 0 2f
 .meas tran vth_pct param='100*vth_v_dfrbp/vdd'
 .meas tran vtl_pct param='100*vtl_v_dfrbp/vdd'
 .meas tran hyst_pct param='100*(vth_v_dfrbp-vtl_v_dfrbp)/vdd'
+
+.meas tran vth_v_sdfrbp find v(a) when v(xsdfrbp.n3)={vdd/2} fall=1 from=0 to={t_ramp}
+.meas tran vtl_v_sdfrbp find v(a) when v(xsdfrbp.n3)={vdd/2} rise=1 from={t_ramp} to={2*t_ramp}
+.meas tran vth_pct param='100*vth_v_sdfrbp/vdd'
+.meas tran vtl_pct param='100*vtl_v_sdfrbp/vdd'
+.meas tran hyst_pct param='100*(vth_v_sdfrbp-vtl_v_sdfrbp)/vdd'
 
 .control
 set num_threads=1

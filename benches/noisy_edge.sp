@@ -29,6 +29,9 @@ cinv y_inv 0 2f
 xdfrbp q_dfrbp qn_dfrbp clk in reset_b vdd vss tc_schdfrbp_1
 cdfrbp q_dfrbp 0 2f
 cdfrbpn qn_dfrbp 0 2f
+xsdfrbp q_sdfrbp qn_sdfrbp clk in reset_b vss vss vdd vss tc_schsdfrbp_1
+csdfrbp q_sdfrbp 0 2f
+csdfrbpn qn_sdfrbp 0 2f
 
 .tran 1n {t_end} 0 1n
 
@@ -43,7 +46,7 @@ let points = length(time)
 let stamp = time[1, points - 1]
 let rising = (stamp ge 100n) and (stamp lt 5.2u)
 let falling = stamp ge 5.2u
-foreach node y_inv q_dfrbp
+foreach node y_inv q_dfrbp q_sdfrbp
   let above = v($node) gt half
   let change = abs(above[1, points - 1] - above[0, points - 2])
   let up = mean(change * rising) * length(change)

@@ -49,12 +49,27 @@ def run_bench(folder, bench, cells, models=False):
     return figures
 
 
+# Flip-flop inputs in each slot of the static bench, from its state table
+RESET_B = [0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1]
+CLOCK = [0, 0, 1, 1, 1, 0, 0, 1, 1, 0, 0, 0, 1, 1]
+DATA = [0, 1, 1, 0, 0, 0, 1, 1, 0, 0, 1, 0, 0, 1]
+
+# The scan flip-flop's eight further slots, with SCE high and D = !SCD
+SCAN_RESET_B = RESET_B + [1, 1, 1, 1, 1, 1, 0, 0]
+SCAN_CLOCK = CLOCK + [0, 1, 1, 0, 1, 1, 1, 0]
+SCAN_SCD = [1 - bit for bit in DATA] + [1, 1, 0, 0, 0, 1, 1, 1]
+SCAN_SCE = [0] * 14 + [1] * 8
+
+
 def slot_current(slot):
-    """The stand-in flip-flop's current in a slot of the static bench, from its state table."""
-    reset_b = [0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1]
-    clock = [0, 0, 1, 1, 1, 0, 0, 1, 1, 0, 0, 0, 1, 1]
-    data = [0, 1, 1, 0, 0, 0, 1, 1, 0, 0, 1, 0, 0, 1]
-    return 1 + data[slot] + 2 * clock[slot] + 4 * reset_b[slot]
+    """The stand-in flip-flop's current in a slot of the static bench."""
+    return 1 + DATA[slot] + 2 * CLOCK[slot] + 4 * RESET_B[slot]
+
+
+def scan_slot_current(slot):
+    """The stand-in scan flip-flop's current in a slot of the static bench."""
+    scd, sce = SCAN_SCD[slot], SCAN_SCE[slot]
+    return 1 + (1 - scd) + 2 * SCAN_CLOCK[slot] + 4 * SCAN_RESET_B[slot] + 8 * sce + 16 * scd
 
 
 def test_static_reads_each_slot_in_nanoamps(tmp_path):
@@ -62,15 +77,16 @@ def test_static_reads_each_slot_in_nanoamps(tmp_path):
     figures = run_bench(tmp_path, "static.sp", [CASES / "static_state_cells.spice"])
     currents = figures["idd_na"]
     print(currents)
-    expected = [1, 2] + [slot_current(slot) for slot in range(14)]
+    expected = [1, 2] + [slot_current(slot) for slot in range(14)] + [scan_slot_current(slot) for slot in range(22)]
     assert currents == pytest.approx(expected, rel=1e-3)
 
 
 def test_static_sees_the_reset_fight(tmp_path):
     print("running the static bench on a flip-flop whose core drives the master directly")
-    cells = [ROOT / "cells" / "tc_schinv_1" / "tc_schinv_1.spice", CASES / "static_fight_dfrbp.spice"]
+    cells = [ROOT / "cells" / name / f"{name}.spice" for name in ("tc_schinv_1", "tc_schsdfrbp_1")]
+    cells.append(CASES / "static_fight_dfrbp.spice")
     currents = run_bench(tmp_path, "static.sp", cells, models=True)["idd_na"]
-    flip_flop = currents[2:]
+    flip_flop = currents[2:16]
     print(flip_flop)
     assert flip_flop[1] > 1000, "RESET_B low with D high must draw microamps in this flip-flop"
     assert max(flip_flop[:1] + flip_flop[2:]) < 5
@@ -80,7 +96,7 @@ def test_noisy_edge_counts_inside_each_window(tmp_path):
     print("running the noisy_edge bench on outputs that switch at set times")
     edges = run_bench(tmp_path, "noisy_edge.sp", [CASES / "noisy_edge_timed_cells.spice"])["edges"]
     print(edges)
-    assert edges == [1, 0, 1, 3]
+    assert edges == [1, 0, 1, 3, 1, 1]
 
 
 def crossings(start, stop):
@@ -99,7 +115,7 @@ def test_noisy_edge_counts_every_crossing_of_a_comparator(tmp_path):
     expected = [crossings(100e-9, 5.2e-6), crossings(5.2e-6, 10.2e-6)]
     print(edges, expected)
     assert expected[0] > 1 and expected[1] > 1
-    assert edges == expected * 2
+    assert edges == expected * 3
 
 
 @pytest.mark.parametrize("bench", ["static.sp", "noisy_edge.sp"])

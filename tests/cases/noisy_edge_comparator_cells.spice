@@ -8,3 +8,7 @@ by Y VSS v = 0.6 * (1 - tanh(1e4 * (v(A, VSS) - 0.6)))
 bq Q VSS v = 0.6 * (1 + tanh(1e4 * (v(D, VSS) - 0.6)))
 rqn Q_N VSS 1meg
 .ends tc_schdfrbp_1
+.subckt tc_schsdfrbp_1 Q Q_N CLK D RESET_B SCD SCE VDD VSS
+bq Q VSS v = 0.6 * (1 + tanh(1e4 * (v(D, VSS) - 0.6)))
+rqn Q_N VSS 1meg
+.ends tc_schsdfrbp_1
