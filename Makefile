@@ -4,6 +4,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/thresh.toml
+BLOCK_RTL ?= block/rtl/capture16.v
+BLOCK_SIM := build/block-sim
+SEED ?= 1
 
 # Import the package from this checkout, so that a copy with a planted fault runs its own code
 export PYTHONPATH := $(CURDIR)
@@ -11,7 +14,7 @@ export PYTHONPATH := $(CURDIR)
 # Print how long a stage took
 stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds lef extract update-views test signoff check clean
+.PHONY: all venv gds lef extract update-views test block-sim signoff check clean
 
 all: gds lef extract
 
@@ -37,6 +40,11 @@ update-views: lef
 
 test: venv
 	@$(call stage,unit tests,$(PYTHON) -m pytest -q)
+
+# Run the capture block's testbench
+block-sim: $(BLOCK_RTL) block/tb/capture16_tb.v
+	@mkdir -p $(BLOCK_SIM)
+	@$(call stage,block-sim,iverilog -g2012 -Wall -s capture16_tb -o $(BLOCK_SIM)/capture16_tb.vvp block/tb/capture16_tb.v $(BLOCK_RTL) verilog/*.v && vvp -n -l $(BLOCK_SIM)/capture16_tb.log $(BLOCK_SIM)/capture16_tb.vvp +seed=$(SEED))
 
 signoff:
 	@$(call stage,signoff,signoff run $(CONFIG))
