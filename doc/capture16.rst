@@ -3,8 +3,64 @@ The capture block
 
 capture16 brings 16 noisy pins into the clock domain. Each channel is a Schmitt
 capture flop, a second synchroniser stage and an edge detector with a sticky
-event flag. The block is not built yet, and ``signoff/pending`` keeps its rows
-open.
+event flag. The RTL is ``block/rtl/capture16.v``. The block has no flow yet,
+and ``signoff/pending`` keeps its rows open.
+
+Ports
+-----
+
+========  =========  =====  ==================================================
+port      direction  width  description
+========  =========  =====  ==================================================
+clk       input      1      system clock
+rst_n     input      1      asynchronous reset, active low
+pin       input      16     noisy inputs, one channel each
+sample    input      1      debounce sampling enable
+scan_en   input      1      scan shift enable
+scan_in   input      1      scan chain input
+scan_out  output     1      scan chain output
+level     output     16     debounced level of each channel
+event     output     16     sticky edge flags
+clear     input      16     clears the event flags
+irq       output     1      OR of the event flags
+========  =========  =====  ==================================================
+
+``event`` is a Verilog keyword, so the RTL declares the port as the escaped
+identifier ``\event`` (with a space after it). Connect it as ``.\event (...)``.
+
+Channels
+--------
+
+The capture flop takes ``pin[i]`` on D and feeds a generic flop, which
+completes the two-stage synchroniser. The debounced level register takes the
+synchroniser's output only in a cycle where ``sample`` is high, and an edge is
+a change between two samples. You must pulse ``sample`` slower than the
+longest bounce burst, so that at most one sample falls inside a burst and
+every edge is flagged once. ``level`` is the debounced register, so it agrees
+with the flags.
+
+An edge sets ``event[i]``, which holds until ``clear[i]`` is high at a clock
+edge. When an edge and a clear arrive in the same cycle, the edge wins and the
+flag stays set, so no edge is lost to a clear. ``irq`` is high while any flag
+is set.
+
+The parameter ``SCAN_CHANNELS`` picks the capture cell of each channel. Bit i
+set gives tc_schsdfrbp_1, clear gives tc_schdfrbp_1. The default 16'h5555
+puts the scan flop on the even channels. Each capture flop is named
+``channel[i].schmitt.capture`` in the hierarchy.
+
+Reset and scan
+--------------
+
+``rst_n`` drives A of a tc_schinv_1, whose inverted output resets a two-flop
+synchroniser. Reset is asserted at once and released on the second rising
+clock edge, and the synchroniser's output resets every other flop, the
+capture flops' RESET_B included.
+
+The scan chain runs from ``scan_in`` through the scan capture flops in
+channel order to ``scan_out``, with SCE driven by ``scan_en``. A chain of n
+flops shows a bit at ``scan_out`` n clocks after it was shifted in. With no
+scan channel, ``scan_out`` is ``scan_in``.
 
 Input path
 ----------
@@ -24,3 +80,33 @@ configuration must follow these rules:
 * A check on the final netlist requires each of these ports to drive exactly
   one load, the Schmitt input (D of a capture flop, or A of tc_schinv_1 for
   ``rst_n``), and fails otherwise.
+
+Testbench
+---------
+
+``make block-sim`` compiles ``block/tb/capture16_tb.v`` with Icarus Verilog
+against the RTL and the cells in ``verilog/``, runs it, and leaves the log in
+``build/block-sim/``. Give ``SEED=n`` to draw other bounces (the default is
+1). The testbench ends with a summary line and ``PASS`` or ``FAIL``, and a
+failing run exits non-zero.
+
+The clock runs at 50 MHz and ``sample`` is high for one clock in 16. Every
+channel takes 12 bouncing edges, alternately rising and falling. Each edge
+starts with up to 4 bounces whose widths are drawn between 0.5 and 25 ns, so a
+burst lasts at most 200 ns, shorter than the 320 ns sample period. The
+testbench counts the rising edges of each flag between clears, compares them
+with the edges driven and checks the level after each edge.
+
+The cell models have no timing checks, so the testbench applies the capture
+flops' setup and hold window itself. Until the library has its own Liberty,
+the window is that of sg13g2_dfrbp_1 in the kit's
+``sg13g2_stdcell_typ_1p20V_25C.lib``, whose largest D setup and hold (0.606
+and 0.210 ns) are rounded up to 0.7 and 0.3 ns. When a pin changes inside the
+window, the flop's ``state`` is written with 0 or 1 from the seed after the
+hold time. Directed edges inside the window on one channel of each capture
+cell are forced once to the old value and once to the new, and each must
+still be flagged once.
+
+``tests/test_capture16_tb.py`` runs the testbench with two seeds and with no
+scan channel, and checks that broken copies of the RTL in ``tests/cases/``
+fail it.

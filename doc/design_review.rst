@@ -122,7 +122,8 @@ samples, because ``hyst_pct`` was printed twice in each.
      - medium
      - A violation resolves to 0 or 1 from a fixed seed, and directed edges in
        the window check both outcomes.
-     - The block testbench, pending until the block exists.
+     - ``block/tb/capture16_tb.v`` (``make block-sim``) and
+       ``tests/test_capture16_tb.py``.
    * - R9
      - Metal2 tracks lie at 0.42 um and sites at 0.48 um, so a cell sits in
        one of 7 track phases, and a pin reached in one phase may not be in

@@ -17,12 +17,13 @@ the 16-input capture block are not drawn yet. `signoff/pending` lists every part
 
 ## Commands
 
-You need two commands, run from the top of a clone:
+You need these commands, run from the top of a clone:
 
 | command | what it does |
 | --- | --- |
 | `make` | sets up a Python environment in `build/venv`, draws every cell into `build/gds/`, writes LEF into `build/lef/` and extracts each cell into `build/extracted/` |
 | `make check` | runs `make`, the unit tests and then `signoff run signoff/thresh.toml` |
+| `make block-sim` | runs the capture block's testbench in Icarus Verilog, leaving its log in `build/block-sim/` |
 
 `make update-views` copies the rebuilt LEF over the committed files in `lef/`.
 Commit them with the change that moved them, because sign-off compares the two.
@@ -47,6 +48,7 @@ finds them on the path:
 | KLayout and the kit's DRC deck | DRC, run by `signoff` |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 | ngspice 45 with the kit's models | benches and characterisation |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the capture block's testbench |
 | `signoff` | sign-off |
 | pytest (installed from PyPI into `build/venv`) | unit tests |
 
@@ -60,7 +62,7 @@ The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 | `doc/tc_schdfrbp_1.rst` | the flip-flop: function, circuit, floorplan and its sign-off figures |
 | `doc/tc_schinv_1_thresholds.rst` | V_TH, V_TL and hysteresis of tc_schinv_1 at the five process corners and over mismatch, schematic against layout |
 | `doc/design_review.rst` | the failing cases found in the plan, their fixes and what covers them |
-| `doc/capture16.rst` | the rules for the capture block's input path |
+| `doc/capture16.rst` | the capture block: ports, channels, input path and testbench |
 
 ## Layout
 
@@ -69,6 +71,7 @@ The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 | `thresh/` | the Python package: `tech.py`, `library.py`, `pcells/`, `cells/`, `views/`, `study/` |
 | `cells/CELL/` | SPICE schematic of each cell, written apart from the layout |
 | `lef/`, `verilog/` | committed views |
+| `block/` | the capture block's RTL (`rtl/`) and testbench (`tb/`) |
 | `benches/` | ngspice benches that `signoff` runs |
 | `signoff/` | `thresh.toml`, the locked `thresh.limits.toml`, and `pending` |
 | `tests/` | unit tests, with `cases/`, `fixtures/` and `faults/` |
