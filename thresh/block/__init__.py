@@ -1,0 +1,1 @@
+# Checks of the placed and routed block
