@@ -18,6 +18,10 @@ A cell needs five places, and a new one is not done until all of them agree:
 Then run `make update-views`, commit the LEF, and drop the cell's row from
 `signoff/pending`.
 
+A cell with a Schmitt input also needs that pin in `SCHMITT_INPUTS` of
+`thresh/block/unbuffered.py`, or the block's netlist check refuses it as a
+load of a noisy port.
+
 ## Sizing the Schmitt core
 
 Every cell draws the core from `library.CORE` through `core.schmitt_core`. The

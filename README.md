@@ -49,6 +49,7 @@ finds them on the path:
 | ngspice 45 with the kit's models | benches and characterisation |
 | `signoff` | sign-off |
 | pytest (installed from PyPI into `build/venv`) | unit tests |
+| Yosys | reading the capture block's final netlist in `thresh.block.unbuffered` |
 
 The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 
@@ -60,13 +61,13 @@ The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 | `doc/tc_schdfrbp_1.rst` | the flip-flop: function, circuit, floorplan and its sign-off figures |
 | `doc/tc_schinv_1_thresholds.rst` | V_TH, V_TL and hysteresis of tc_schinv_1 at the five process corners and over mismatch, schematic against layout |
 | `doc/design_review.rst` | the failing cases found in the plan, their fixes and what covers them |
-| `doc/capture16.rst` | the rules for the capture block's input path |
+| `doc/capture16.rst` | the rules for the capture block's input path and the checks on its final netlist and DEF |
 
 ## Layout
 
 | path | contents |
 | --- | --- |
-| `thresh/` | the Python package: `tech.py`, `library.py`, `pcells/`, `cells/`, `views/`, `study/` |
+| `thresh/` | the Python package: `tech.py`, `library.py`, `pcells/`, `cells/`, `views/`, `study/`, `block/` |
 | `cells/CELL/` | SPICE schematic of each cell, written apart from the layout |
 | `lef/`, `verilog/` | committed views |
 | `benches/` | ngspice benches that `signoff` runs |
