@@ -30,3 +30,8 @@ sed -n '/^Log *Elapsed/,$p' "$work/flow.log"
 BLOCK_ODB=$results/6_final.odb BLOCK_DEF=$work/capture16.def \
     openroad -exit -no_init -no_splash block/write_def.tcl > "$work/write_def.log" 2>&1
 echo "flow: wrote $results/6_final.odb, $results/6_final.gds and $work/capture16.def"
+
+# Check the noisy inputs, then report where the tc_ cells went
+"$python" -m thresh.block.unbuffered "$results/6_final.v"
+"$python" -m thresh.block.placement "$work/capture16.def" --rst "$work/placement.rst"
+"$python" -m thresh.block.picture "$results/6_final.gds" "$work/capture16.png"
