@@ -55,6 +55,7 @@ signoff:
 	@$(call stage,signoff,signoff run $(CONFIG))
 
 check: all
+	@$(MAKE) --no-print-directory block-sim
 	@$(MAKE) --no-print-directory test
 	@$(MAKE) --no-print-directory signoff
 

@@ -75,7 +75,9 @@ def test_rst_file_holds_the_printed_tables(capsys, tmp_path):
     output = tmp_path / "placement.rst"
     code, out, _ = command([PLACED, "--rst", output], capsys)
     assert code == 0
-    assert output.read_text() == out
+    header, blank, *tables = output.read_text().splitlines(keepends=True)
+    assert header == f".. Written by python -m thresh.block.placement from {PLACED.name}\n"
+    assert blank == "\n" and "".join(tables) == out
 
 
 def test_cell_on_an_odd_row_fails(capsys):

@@ -194,7 +194,8 @@ def main(argv=None):
         placed = place(design, arguments.def_file)
         lines = report(design, placed)
         if arguments.rst:
-            Path(arguments.rst).write_text("\n".join(lines) + "\n")
+            header = [f".. Written by python -m thresh.block.placement from {Path(arguments.def_file).name}", ""]
+            Path(arguments.rst).write_text("\n".join(header + lines) + "\n")
     except (PlacementError, OSError) as error:
         for line in str(error).splitlines():
             print(f"placement: error: {line}", file=sys.stderr)
