@@ -32,7 +32,7 @@ export POST_FLOORPLAN_TCL = $(BLOCK_HOME)/dont_touch.tcl
 # The core origin stays on a multiple of 0.06 um from the die origin, where the
 # cells' pin access against the Metal2 tracks was checked.
 export DIE_AREA = 0 0 144 144
-export CORE_AREA = 20.16 20.16 123.84 123.84
+export CORE_AREA = 20.16 22.68 123.84 120.96
 export PLACE_DENSITY = 0.60
 
 # Fill with fill cells only, because decap cells break M1.b beside some cells

@@ -3,8 +3,9 @@ The capture block
 
 capture16 brings 16 noisy pins into the clock domain. Each channel is a Schmitt
 capture flop, a second synchroniser stage and an edge detector with a sticky
-event flag. The RTL is ``block/rtl/capture16.v``. The block has no flow yet,
-and ``signoff/pending`` keeps its rows open.
+event flag. The RTL is ``block/rtl/capture16.v``, and ``make block`` places
+and routes it with every tc_ row cell, as the section Place and route
+describes.
 
 Ports
 -----
@@ -111,13 +112,60 @@ still be flagged once.
 scan channel, and checks that broken copies of the RTL in ``tests/cases/``
 fail it.
 
+Place and route
+---------------
+
+``make block``, which ``make`` runs, places and routes capture16 with
+OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform. It runs
+``block/flow.sh``, which empties ``build/block/``, writes the stand-in
+Liberty, runs the flow with ``block/config.mk`` and ``block/constraint.sdc``,
+prints the time of each flow step and then checks and reports the result. The
+settings that differ from the platform's are these:
+
+=======================  ========================================================
+setting                  value
+=======================  ========================================================
+``ADDITIONAL_SITES``     ``tc_DoubleSite``
+``ADDITIONAL_LEFS``      ``lef/tc_sites.lef`` and the committed LEF of every cell
+``ADDITIONAL_GDS``       every cell as ``make gds`` draws it, from ``build/gds/``
+``ADDITIONAL_LIBS``      the stand-in Liberty ``build/block/tc_standin.lib``
+``DONT_USE_CELLS``       every tc_ cell, which the RTL instantiates by name
+``DONT_BUFFER_PORTS``    1, with the nets of ``pin[15:0]`` and ``rst_n`` dont_touch
+``DIE_AREA``             0 0 144 144 (um)
+``CORE_AREA``            20.16 22.68 123.84 120.96 (um), 26 rows, 13 row pairs
+``FILL_CELLS``           sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8
+``OR_SEED``              2718
+``NUM_CORES``            what ``nproc`` gives
+=======================  ========================================================
+
+The core origin lies on a multiple of 0.06 um from the die origin, because the
+cells' pin access was checked against the Metal2 tracks in the 7 phases that
+such an origin gives. Fill is limited to fill cells, because the kit's decap
+cells break rule M1.b beside some cells. The clock is 50 MHz, and the paths
+from ``pin[15:0]`` and ``rst_n`` are false paths.
+
+Until the characteriser writes the library's Liberty, the flow reads a
+stand-in that ``python -m thresh.views.standin_lib`` writes into
+``build/block/`` from the committed LEF and the functions in
+``thresh/library.py``. It gives each cell's pins, function and area and no
+timing arcs, so the block's timing reports mean nothing until the
+characterised Liberty replaces it. The stand-in is never committed, and
+``signoff/pending`` keeps a row open for it.
+
+The flow leaves its final database and GDS in
+``build/block/results/ihp-sg13g2/capture16/base/`` (``6_final.odb`` and
+``6_final.gds``), which ``signoff`` reads in its check ``routed``. The
+block's DRC and LVS are that check's, because the flow's own LVS target fails
+as installed.
+
 Checking the placed block
 -------------------------
 
-Two commands check the results of the flow. Run them on the final netlist and
-DEF that OpenROAD-flow-scripts writes (``6_final.v`` and ``6_final.def`` in the
-block's results folder). Each prints its progress and its failures on stderr
-and exits non-zero when a check fails or its input cannot be read.
+``block/flow.sh`` runs two commands on the results of the flow: the netlist
+check on the final netlist (``6_final.v``) and the placement table on the DEF
+that it writes from the final database (``build/block/capture16.def``). The
+flow stage fails when either fails. Each prints its progress and its failures
+on stderr and exits non-zero when a check fails or its input cannot be read.
 
 ``python -m thresh.block.unbuffered 6_final.v`` reads the netlist with Yosys
 and prints one line for each checked port with its net and every load on that
@@ -140,7 +188,7 @@ that count as Schmitt inputs are listed in ``SCHMITT_INPUTS`` at the top of
 ``thresh/block/unbuffered.py``, which already holds the flip-flops, buffer and
 inverter that are not drawn yet.
 
-``python -m thresh.block.placement 6_final.def --rst placement.rst`` prints a
+``python -m thresh.block.placement capture16.def --rst placement.rst`` prints a
 table of every ``tc_`` instance, bottom to top and then left to right, with its
 position in um, its row pair and its orientation, followed by the number of
 instances of each cell. ``--rst`` also writes both tables to a file. The rows
