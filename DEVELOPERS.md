@@ -20,7 +20,11 @@ Then run `make update-views`, commit the LEF, and drop the cell's row from
 
 A cell with a Schmitt input also needs that pin in `SCHMITT_INPUTS` of
 `thresh/block/unbuffered.py`, or the block's netlist check refuses it as a
-load of a noisy port.
+load of a noisy port. Until the characteriser writes the Liberty, the block
+flow needs the cell's logic in `FUNCTIONS` of `thresh/library.py`, from which
+the stand-in Liberty is written. The flow picks up every `lef/tc_sch*.lef` by
+itself, and a new row cell must then appear in capture16, because signoff's
+check `routed` requires the block to use every row cell.
 
 ## Sizing the Schmitt core
 
@@ -172,6 +176,23 @@ or when a corner point or sample lacks one of the three figures. It also exits
 `vtl_min` and `vtl_max`) hold different sets of values, and when a row repeats
 a value at one point. signoff never writes a repeat, so one points to two files
 joined together.
+
+## The capture block
+
+`make block` runs `block/flow.sh`, which places and routes capture16 into
+`build/block/` from a clean folder (about 4 minutes on 2 cores). The flow's
+own log is `build/block/flow.log`, and each step's log is under
+`build/block/logs/`. After the flow the script checks that the noisy ports
+drive only Schmitt inputs, writes the placement table
+`build/block/placement.rst` and draws `build/block/capture16.png`.
+
+The placement is the same on any number of cores for a fixed `OR_SEED`, so
+`doc/capture16_placement.rst` is the table of the last run, and signoff's
+check `rebuilt` compares the two. When the RTL, the floorplan or a cell's
+width moves the placement, copy the new table over the committed one and the
+picture to `doc/capture16_routed.png` in the same commit.
+
+`make block-sim` runs the block's testbench, which `make check` runs too.
 
 ## Planted faults
 
