@@ -203,10 +203,17 @@ class Router:
         shapes = []
         while remaining:
             remaining.sort(key=lambda group: self._gap(group, tree))
-            sources = remaining.pop(0)
-            path = self._search(sources, tree, hard, cost)
-            if path is None:
-                raise RoutingError(f"net {net}: no path to its terminal near {self._where(sources[0])}")
+
+            # Take the nearest terminal that the tree can reach now. A GatPoly line through a
+            # diffusion is one terminal whose two ends no path joins, so a terminal beyond it is
+            # reached only after the line has joined the tree.
+            for index, sources in enumerate(remaining):
+                path = self._search(sources, tree, hard, cost)
+                if path is not None:
+                    break
+            else:
+                raise RoutingError(f"net {net}: no path to its terminal near {self._where(remaining[0][0])}")
+            remaining.pop(index)
             shapes.extend(self._shapes(path))
 
             # A terminal is one piece of metal or GatPoly, so all of it joins the tree

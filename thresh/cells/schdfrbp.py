@@ -65,13 +65,22 @@ ROUTED = ["m2", "RESET_B", "db", "m1", "s1", "s2", "clkn", "clkp", "q1", "n4", "
 POWER = ("VDD", "VSS")
 RAIL_Y = {"VDD": tech.ROW_HEIGHT}
 
+SMALL = 0.42                 # keeper, NAND and input-stage devices
+UPPER_P = dict(y=UPPER_PMOS_Y, device=PMOS, half="upper")
+UPPER_N = dict(y=UPPER_NMOS_TOP, device=NMOS, top=True, half="upper")
+LOWER_P = dict(y=LOWER_PMOS_TOP, device=PMOS, top=True, half="lower")
+LOWER_N = dict(y=LOWER_NMOS_Y, device=NMOS, half="lower")
+UPPER_CHANNEL = (UPPER_PMOS_Y, UPPER_NMOS_TOP)
+LOWER_CHANNEL = (LOWER_NMOS_Y, LOWER_PMOS_TOP)
+
 
 class Drawing:
     """The cell being drawn, with the net of every shape that is known to belong to one."""
 
-    def __init__(self, cell, width):
+    def __init__(self, cell, width, pins=None):
         self.cell = cell
         self.width = width
+        self.pins = pins or PINS
         self.owned = []
         self.terminals = []
         self.joined = []
@@ -135,7 +144,7 @@ class Drawing:
         self.joined.append((net, pieces))
 
     def pin(self, net):
-        x0, y0 = PINS[net]
+        x0, y0 = self.pins[net]
         rect = (x0, y0, x0 + PIN_LENGTH, y0 + PIN_HEIGHT)
         pin(self.cell, net, *rect)
         self.own(METAL1, rect, net, terminal=True)
@@ -180,174 +189,242 @@ def build_router(drawing):
     return router
 
 
-def draw_schdfrbp(cell, sizes=None):
-    sizes = sizes or library.CORE
-    l = library.GATE_LENGTH
-    small = 0.42
+class FlipFlop:
+    """The floorplan of tc_schdfrbp_1, drawn in steps that a variant may replace."""
 
+    sites = SITES
+    shift = 0.0              # x shift of the latches, clock inverters and outputs
+    pins = PINS
+    routed = ROUTED
+    crossings = CROSSINGS
+    clk_contact = CLK_CONTACT
+
+    def __init__(self, cell, sizes=None):
+        self.cell = cell
+        self.sizes = sizes or library.CORE
+        l = library.GATE_LENGTH
+
+        # Columns of the latches and the lines that reach the lower half
+        self.master_x = MASTER_X + self.shift
+        self.master_clkn_x = MASTER_CLKN_X + self.shift
+        self.slave_clkn_x = SLAVE_CLKN_X + self.shift
+        self.nand_x = NAND_X + self.shift
+        self.clocks_x = CLOCKS_X + self.shift
+        self.master_p_x = self.master_clkn_x + l + GAP
+        self.keeper_m2_x = self.master_p_x + l + OPEN
+        self.reset_x = self.master_p_x + l + tech.SD_END + tech.ACT_B + tech.SD_END
+        self.inverter_x = self.reset_x + l + tech.SD_SHARED
+        self.slave_p_x = self.slave_clkn_x + l + GAP
+        self.nand_s1_x = self.nand_x + l + NAND_VDD
+        self.down = {"clkn": [self.master_clkn_x, self.slave_clkn_x], "clkp": [self.master_p_x, self.slave_p_x],
+                     "RESET_B": [self.reset_x, self.nand_x], "s1": [self.nand_s1_x]}
+
+    @staticmethod
     def column(x):
-        return (x, x + l)
+        return (x, x + library.GATE_LENGTH)
 
-    # Columns of the latches and the lines that reach the lower half
-    master_p_x = MASTER_CLKN_X + l + GAP
-    keeper_m2_x = master_p_x + l + OPEN
-    reset_x = master_p_x + l + tech.SD_END + tech.ACT_B + tech.SD_END
-    inverter_x = reset_x + l + tech.SD_SHARED
-    slave_p_x = SLAVE_CLKN_X + l + GAP
-    nand_s1_x = NAND_X + l + NAND_VDD
-    down = {"clkn": [MASTER_CLKN_X, SLAVE_CLKN_X], "clkp": [master_p_x, slave_p_x],
-            "RESET_B": [reset_x, NAND_X], "s1": [nand_s1_x]}
+    def extra_gaps(self):
+        """Tap gaps of a variant's own lines."""
+        return []
 
-    # Draw the core, then the frame with a tap gap at every GatPoly crossing
-    schmitt = core.schmitt_core(cell, X0, sizes, l)
-    core.mn0_n1_link(cell, schmitt)
-    n3_col, d_col = schmitt["n3_col"], schmitt["a_col"]
-    crossings = {net: column(x - l / 2) for net, x in CROSSINGS.items()}
-    lines = [column(x) for xs in down.values() for x in xs]
-    width = frame(cell, SITES, gaps=[n3_col, d_col, *lines, *crossings.values()])
-    drawing = Drawing(cell, width)
-    drawing.own(METAL1, (0, -tech.RAIL_HALF, width, tech.RAIL_HALF), "VSS")
-    drawing.own(METAL1, (0, tech.CELL_HEIGHT - tech.RAIL_HALF, width, tech.CELL_HEIGHT + tech.RAIL_HALF), "VSS")
-    drawing.own(METAL1, (0, tech.ROW_HEIGHT - tech.RAIL_HALF, width, tech.ROW_HEIGHT + tech.RAIL_HALF), "VDD")
-    upper = dict(half="upper")
-    lower = dict(half="lower")
-    upper_p = dict(y=UPPER_PMOS_Y, device=PMOS, **upper)
-    upper_n = dict(y=UPPER_NMOS_TOP, device=NMOS, top=True, **upper)
-    lower_p = dict(y=LOWER_PMOS_TOP, device=PMOS, top=True, **lower)
-    lower_n = dict(y=LOWER_NMOS_Y, device=NMOS, **lower)
-    upper_channel = (UPPER_PMOS_Y, UPPER_NMOS_TOP)
-    lower_channel = (LOWER_NMOS_Y, LOWER_PMOS_TOP)
+    def draw(self):
+        cell, l = self.cell, library.GATE_LENGTH
+        column = self.column
 
-    # Input stage over the core: n4 = !n3, db = NAND(n4, RESET_B)
-    x = n3_col[0] - tech.SD_END
-    stage_p = drawing.row(x, widths=[1.12, small, small], gates=[None, "n4", "RESET_B"],
-                          nodes=["n4", "VDD", "db", "VDD"], **upper_p)
-    stage_n = drawing.row(x, widths=[0.74, small, small], gates=[None, "n4", "RESET_B"],
-                          nodes=["n4", "VSS", None, "db"], **upper_n)
-    n3_top = UPPER_NMOS_TOP + tech.GAT_C
-    box(cell, "GATPOLY", n3_col[0], schmitt["top"], n3_col[1], n3_top)
-    drawing.own(POLY, (n3_col[0], schmitt["top"], n3_col[1], n3_top), "n3")
-    for net, gate in (("n4", stage_p["gates"][1]), ("RESET_B", stage_p["gates"][2])):
-        drawing.line(net, gate, *upper_channel)
+        # Draw the core, then the frame with a tap gap at every GatPoly crossing
+        schmitt = core.schmitt_core(cell, X0, self.sizes, l)
+        core.mn0_n1_link(cell, schmitt)
+        self.schmitt = schmitt
+        n3_col, d_col = schmitt["n3_col"], schmitt["a_col"]
+        crossings = {net: column(x - l / 2) for net, x in self.crossings.items()}
+        lines = [column(x) for xs in self.down.values() for x in xs]
+        width = frame(cell, self.sites, gaps=[n3_col, d_col, *lines, *crossings.values(), *self.extra_gaps()])
+        drawing = Drawing(cell, width, self.pins)
+        drawing.own(METAL1, (0, -tech.RAIL_HALF, width, tech.RAIL_HALF), "VSS")
+        drawing.own(METAL1, (0, tech.CELL_HEIGHT - tech.RAIL_HALF, width, tech.CELL_HEIGHT + tech.RAIL_HALF), "VSS")
+        drawing.own(METAL1, (0, tech.ROW_HEIGHT - tech.RAIL_HALF, width, tech.ROW_HEIGHT + tech.RAIL_HALF), "VDD")
+        self.drawing = drawing
 
-    # D column up to its pin
-    box(cell, "GATPOLY", d_col[0], core.A_BAR[1], d_col[1], D_CONTACT_Y)
-    drawing.own(POLY, (d_col[0], core.A_BAR[1], d_col[1], D_CONTACT_Y), "D")
-    d_x = (d_col[0] + d_col[1]) / 2
-    poly_contact(cell, d_x, D_CONTACT_Y, metal=None)
-    drawing.own(POLY, (d_x - tech.POLY_PAD / 2, D_CONTACT_Y - tech.POLY_PAD / 2,
-                       d_x + tech.POLY_PAD / 2, D_CONTACT_Y + tech.POLY_PAD / 2), "D")
-    drawing.pin("D")
+        self.input_stage()
+        self.d_input()
+        master_n, master_p = self.master()
+        self.master_tracks(master_n, master_p)
+        self.slave()
+        self.lower_half()
 
-    # Master in the upper half: TG and keeper on the clock lines, then the keeper stack and m2 = !m1
-    m5_gap = reset_x - (keeper_m2_x + l)
-    master_n = drawing.row(MASTER_CLKN_X - tech.SD_END, widths=[ON_GAP, ON_GAP, small, small, CLOCK_N],
-                gates=["clkn", "clkp", "m2", "RESET_B", "m1"], nodes=["db", "m1", None, None, "VSS", "m2"],
-                sd=[tech.SD_END, GAP, OPEN, m5_gap, tech.SD_SHARED, M2_DRAIN], **upper_n)
-    master_p = drawing.row(MASTER_X, widths=[small, ON_GAP, ON_GAP], gates=["m2", "clkn", "clkp"],
-                           nodes=["VDD", None, "m1", "db"], sd=[tech.SD_END, OPEN, GAP, tech.SD_END], **upper_p)
-    drawing.link("m1", master_p["m1"][2], master_n["m1"][1])
-    drawing.row(reset_x - tech.SD_END, widths=[small, CLOCK_P], gates=["RESET_B", "m1"], nodes=["m1", "VDD", "m2"],
-                sd=[tech.SD_END, tech.SD_SHARED, M2_DRAIN],
-                **upper_p)
-    drawing.line("m1", column(inverter_x), *upper_channel)
-    drawing.stub("m2", column(MASTER_CLKN_X - l - OPEN), UPPER_PMOS_Y + small + tech.GAT_C, 1)
-    drawing.stub("m2", column(keeper_m2_x), UPPER_NMOS_TOP - small - tech.GAT_C, -1)
+        # Nets that cross between the halves
+        for net, columns in crossings.items():
+            drawing.line(net, columns, *CROSSING_Y)
 
-    # Lay db and m2 across the master on fixed tracks, db below m2, because db leaves through its
-    # PMOS contact right of the clkp line and m2 reaches the keeper's PMOS left of the clkn line.
-    db_pad = stage_p["m1"][2]
-    for net, x0, x1, y in (("db", db_pad[0], master_p["m1"][3][2], DB_TRACK_Y),
-                           ("m2", MASTER_CLKN_X - l - OPEN, reset_x + 2 * l + tech.SD_SHARED + M2_DRAIN, M2_TRACK_Y)):
-        rect = box(cell, "METAL1", x0, y - 0.08, x1, y + 0.08)
-        drawing.own(METAL1, rect, net, terminal=True)
+        # Pins and the n3 label, D's pin having come with its column
+        for net in self.pins:
+            if net != "D":
+                drawing.pin(net)
+        label(cell, "n3", *schmitt["n3_label"])
 
-    # Join the two NMOS db contacts along the top of the channel. The router takes db's PMOS
-    # contacts under the latch's nets, so that db does not cross m2 at the master's clock lines.
-    start, end = stage_n["m1"][-1], master_n["m1"][0]
-    for pad in (start, end):
-        rect = box(cell, "METAL1", pad[0], DB_TOP_Y[0], pad[2], pad[3])
+        # Route every signal net
+        router = build_router(drawing)
+        failures = router.route(self.routed)
+        if failures:
+            raise RoutingError("; ".join(failures))
+        router.draw(cell)
+        return width
+
+    def input_stage(self):
+        """Input stage over the core: n4 = !n3, db = NAND(n4, RESET_B)."""
+        cell, drawing, schmitt = self.cell, self.drawing, self.schmitt
+        n3_col = schmitt["n3_col"]
+        x = n3_col[0] - tech.SD_END
+        self.stage_p = drawing.row(x, widths=[1.12, SMALL, SMALL], gates=[None, "n4", "RESET_B"],
+                                   nodes=["n4", "VDD", "db", "VDD"], **UPPER_P)
+        self.stage_n = drawing.row(x, widths=[0.74, SMALL, SMALL], gates=[None, "n4", "RESET_B"],
+                                   nodes=["n4", "VSS", None, "db"], **UPPER_N)
+        self.n3_line()
+        for net, gate in (("n4", self.stage_p["gates"][1]), ("RESET_B", self.stage_p["gates"][2])):
+            drawing.line(net, gate, *UPPER_CHANNEL)
+
+    def n3_line(self):
+        n3_col = self.schmitt["n3_col"]
+        n3_top = UPPER_NMOS_TOP + tech.GAT_C
+        box(self.cell, "GATPOLY", n3_col[0], self.schmitt["top"], n3_col[1], n3_top)
+        self.drawing.own(POLY, (n3_col[0], self.schmitt["top"], n3_col[1], n3_top), "n3")
+
+    def d_input(self):
+        """D column up to its pin."""
+        cell, drawing = self.cell, self.drawing
+        d_col = self.schmitt["a_col"]
+        box(cell, "GATPOLY", d_col[0], core.A_BAR[1], d_col[1], D_CONTACT_Y)
+        drawing.own(POLY, (d_col[0], core.A_BAR[1], d_col[1], D_CONTACT_Y), "D")
+        d_x = (d_col[0] + d_col[1]) / 2
+        poly_contact(cell, d_x, D_CONTACT_Y, metal=None)
+        drawing.own(POLY, (d_x - tech.POLY_PAD / 2, D_CONTACT_Y - tech.POLY_PAD / 2,
+                           d_x + tech.POLY_PAD / 2, D_CONTACT_Y + tech.POLY_PAD / 2), "D")
+        drawing.pin("D")
+
+    def master_rows(self):
+        """The master's diffusions: its transmission gate and keeper on the clock lines."""
+        drawing, l = self.drawing, library.GATE_LENGTH
+        m5_gap = self.reset_x - (self.keeper_m2_x + l)
+        master_n = drawing.row(self.master_clkn_x - tech.SD_END, widths=[ON_GAP, ON_GAP, SMALL, SMALL, CLOCK_N],
+                               gates=["clkn", "clkp", "m2", "RESET_B", "m1"],
+                               nodes=["db", "m1", None, None, "VSS", "m2"],
+                               sd=[tech.SD_END, GAP, OPEN, m5_gap, tech.SD_SHARED, M2_DRAIN], **UPPER_N)
+        master_p = drawing.row(self.master_x, widths=[SMALL, ON_GAP, ON_GAP], gates=["m2", "clkn", "clkp"],
+                               nodes=["VDD", None, "m1", "db"], sd=[tech.SD_END, OPEN, GAP, tech.SD_END], **UPPER_P)
+        return master_n, master_p
+
+    def master(self):
+        """Master in the upper half: TG and keeper on the clock lines, then the keeper stack and m2 = !m1."""
+        cell, drawing, l = self.cell, self.drawing, library.GATE_LENGTH
+        column = self.column
+        master_n, master_p = self.master_rows()
+        drawing.link("m1", master_p["m1"][2], master_n["m1"][1])
+        drawing.row(self.reset_x - tech.SD_END, widths=[SMALL, CLOCK_P], gates=["RESET_B", "m1"],
+                    nodes=["m1", "VDD", "m2"], sd=[tech.SD_END, tech.SD_SHARED, M2_DRAIN], **UPPER_P)
+        drawing.line("m1", column(self.inverter_x), *UPPER_CHANNEL)
+        drawing.stub("m2", column(self.master_clkn_x - l - OPEN), UPPER_PMOS_Y + SMALL + tech.GAT_C, 1)
+        drawing.stub("m2", column(self.keeper_m2_x), UPPER_NMOS_TOP - SMALL - tech.GAT_C, -1)
+        return master_n, master_p
+
+    def fixed_tracks(self, db_pad, master_p):
+        """Lay db and m2 across the master on fixed tracks, db below m2."""
+        # db leaves through its PMOS contact right of the clkp line and m2 reaches the keeper's PMOS
+        # left of the clkn line.
+        cell, drawing, l = self.cell, self.drawing, library.GATE_LENGTH
+        m2_end = self.reset_x + 2 * l + tech.SD_SHARED + M2_DRAIN
+        for net, x0, x1, y in (("db", db_pad[0], master_p["m1"][3][2], DB_TRACK_Y),
+                               ("m2", self.master_clkn_x - l - OPEN, m2_end, M2_TRACK_Y)):
+            rect = box(cell, "METAL1", x0, y - 0.08, x1, y + 0.08)
+            drawing.own(METAL1, rect, net, terminal=True)
+
+    def master_tracks(self, master_n, master_p):
+        cell, drawing = self.cell, self.drawing
+        self.fixed_tracks(self.stage_p["m1"][2], master_p)
+
+        # Join the two NMOS db contacts along the top of the channel. The router takes db's PMOS
+        # contacts under the latch's nets, so that db does not cross m2 at the master's clock lines.
+        start, end = self.stage_n["m1"][-1], master_n["m1"][0]
+        for pad in (start, end):
+            rect = box(cell, "METAL1", pad[0], DB_TOP_Y[0], pad[2], pad[3])
+            drawing.own(METAL1, rect, "db")
+        rect = box(cell, "METAL1", start[0], DB_TOP_Y[0], end[2], DB_TOP_Y[1])
         drawing.own(METAL1, rect, "db")
-    rect = box(cell, "METAL1", start[0], DB_TOP_Y[0], end[2], DB_TOP_Y[1])
-    drawing.own(METAL1, rect, "db")
-    drawing.terminals = [t for t in drawing.terminals if not (t[0] == "db" and t[2] == end)]
+        drawing.terminals = [t for t in drawing.terminals if not (t[0] == "db" and t[2] == end)]
 
-    # Slave in the upper half, right of the master: TG and keeper on its clock lines
-    slave_n = drawing.row(SLAVE_CLKN_X - l - OPEN - tech.SD_END, widths=[small, ON_GAP, ON_GAP],
-                          gates=["s2", "clkn", "clkp"], nodes=["VSS", None, "s1", "m2"],
-                          sd=[tech.SD_END, OPEN, GAP, tech.SD_END], **upper_n)
-    slave_p = drawing.row(SLAVE_CLKN_X - tech.SD_END, widths=[ON_GAP, ON_GAP, small], gates=["clkn", "clkp", "s2"],
-                          nodes=["m2", "s1", None, "VDD"], sd=[tech.SD_END, GAP, OPEN, tech.SD_END], **upper_p)
-    drawing.link("s1", slave_p["m1"][1], slave_n["m1"][2])
-    drawing.stub("s2", column(SLAVE_CLKN_X - l - OPEN), UPPER_NMOS_TOP - small - tech.GAT_C, -1)
-    drawing.stub("s2", column(slave_p_x + l + OPEN), UPPER_PMOS_Y + small + tech.GAT_C, 1)
+    def slave(self):
+        """Slave in the upper half, right of the master, and its NAND."""
+        cell, drawing, l = self.cell, self.drawing, library.GATE_LENGTH
+        column = self.column
 
-    # Slave NAND in the upper half: s2 = NAND(s1, RESET_B)
-    drawing.row(NAND_X - tech.SD_END, widths=[small, small], gates=["RESET_B", "s1"], nodes=["s2", "VDD", "s2"],
-                sd=[tech.SD_END, NAND_VDD, tech.SD_END], **upper_p)
-    drawing.row(NAND_X - tech.SD_END, widths=[small, small], gates=["RESET_B", "s1"], nodes=["VSS", None, "s2"],
-                sd=[tech.SD_END, NAND_VDD, tech.SD_END], **upper_n)
+        # Transmission gate and keeper on the slave's clock lines
+        slave_n = drawing.row(self.slave_clkn_x - l - OPEN - tech.SD_END, widths=[SMALL, ON_GAP, ON_GAP],
+                              gates=["s2", "clkn", "clkp"], nodes=["VSS", None, "s1", "m2"],
+                              sd=[tech.SD_END, OPEN, GAP, tech.SD_END], **UPPER_N)
+        slave_p = drawing.row(self.slave_clkn_x - tech.SD_END, widths=[ON_GAP, ON_GAP, SMALL],
+                              gates=["clkn", "clkp", "s2"], nodes=["m2", "s1", None, "VDD"],
+                              sd=[tech.SD_END, GAP, OPEN, tech.SD_END], **UPPER_P)
+        drawing.link("s1", slave_p["m1"][1], slave_n["m1"][2])
+        drawing.stub("s2", column(self.slave_clkn_x - l - OPEN), UPPER_NMOS_TOP - SMALL - tech.GAT_C, -1)
+        drawing.stub("s2", column(self.slave_p_x + l + OPEN), UPPER_PMOS_Y + SMALL + tech.GAT_C, 1)
 
-    # Lines from the upper half down into the lower channel
-    # They are connected in the lower channel only, except the s1 line, which the slave reaches
-    # above. The tap gap splits a line's grid nodes in two, so the upper part is drawn apart.
-    # The slave's clkn line runs on down as the gate of the second clock inverter.
-    feet = {MASTER_CLKN_X: LINK_FOOT, slave_p_x: LINK_FOOT, SLAVE_CLKN_X: LOWER_NMOS_Y - tech.GAT_C}
-    for net, xs in down.items():
-        for x in xs:
-            drawing.line(net, column(x), feet.get(x, LINE_FOOT), tech.ROW_HEIGHT)
-            rect = box(cell, "GATPOLY", x, tech.ROW_HEIGHT, x + l, UPPER_NMOS_TOP)
-            drawing.own(POLY, rect, net, terminal=net == "s1")
+        # Slave NAND: s2 = NAND(s1, RESET_B)
+        drawing.row(self.nand_x - tech.SD_END, widths=[SMALL, SMALL], gates=["RESET_B", "s1"],
+                    nodes=["s2", "VDD", "s2"], sd=[tech.SD_END, NAND_VDD, tech.SD_END], **UPPER_P)
+        drawing.row(self.nand_x - tech.SD_END, widths=[SMALL, SMALL], gates=["RESET_B", "s1"],
+                    nodes=["VSS", None, "s2"], sd=[tech.SD_END, NAND_VDD, tech.SD_END], **UPPER_N)
 
-    # Clock inverters in the lower half, each with its supply contact on its left: clkn = !CLK, clkp = !clkn
-    for x, net, out in ((CLOCKS_X, "CLK", "clkn"), (SLAVE_CLKN_X - tech.SD_END, "clkn", "clkp")):
-        drawing.row(x, widths=[CLOCK_P], gates=[net], nodes=["VDD", out], **lower_p)
-        clock = drawing.row(x, widths=[CLOCK_N], gates=[net], nodes=["VSS", out], **lower_n)
-        if net == "CLK":
-            clk_gate = clock["gates"][0]
-            drawing.line(net, clk_gate, *lower_channel)
+    def lower_half(self):
+        """Lines down from the upper half, the clock inverters and the outputs."""
+        cell, drawing, l = self.cell, self.drawing, library.GATE_LENGTH
+        column = self.column
 
-    # Bring CLK from its pin to the first clock inverter's gate in GatPoly under the NMOS, because
-    # the channel over it is full with clkn, clkp and RESET_B
-    x, y = CLK_CONTACT
-    half = tech.POLY_PAD / 2
-    poly_contact(cell, x, y, metal=None)
-    for rect in ((x - half, CLK_BAR_Y[0], x + half, y + half), (x - half, CLK_BAR_Y[0], clk_gate[1], CLK_BAR_Y[1]),
-                 (clk_gate[0], CLK_BAR_Y[0], clk_gate[1], LOWER_NMOS_Y)):
-        drawing.own(POLY, box(cell, "GATPOLY", *rect), "CLK")
+        # Lines from the upper half down into the lower channel
+        # They are connected in the lower channel only, except the s1 line, which the slave reaches
+        # above. The tap gap splits a line's grid nodes in two, so the upper part is drawn apart.
+        # The slave's clkn line runs on down as the gate of the second clock inverter.
+        feet = {self.master_clkn_x: LINK_FOOT, self.slave_p_x: LINK_FOOT, self.slave_clkn_x: LOWER_NMOS_Y - tech.GAT_C}
+        for net, xs in self.down.items():
+            for x in xs:
+                drawing.line(net, column(x), feet.get(x, LINE_FOOT), tech.ROW_HEIGHT)
+                rect = box(cell, "GATPOLY", x, tech.ROW_HEIGHT, x + l, UPPER_NMOS_TOP)
+                drawing.own(POLY, rect, net, terminal=net == "s1")
 
-    # Q_N and q1 inverters in the lower half, the first on the NAND's s1 line
-    # Q_N takes the left end, so that q1 reaches the Q inverter on the right without a crossing.
-    outputs_p = drawing.row(nand_s1_x - tech.SD_END, widths=[1.12, 1.12], gates=["s1", "s1"],
-                            nodes=["Q_N", "VDD", "q1"], **lower_p)
-    outputs = drawing.row(nand_s1_x - tech.SD_END, widths=[0.74, 0.74], gates=["s1", "s1"],
-                          nodes=["Q_N", "VSS", "q1"], **lower_n)
-    drawing.line("s1", outputs["gates"][1], *lower_channel)
-    drawing.line("s1", column(nand_s1_x), LOWER_NMOS_Y, LINE_FOOT)
+        # Clock inverters, each with its supply contact on its left: clkn = !CLK, clkp = !clkn
+        for x, net, out in ((self.clocks_x, "CLK", "clkn"), (self.slave_clkn_x - tech.SD_END, "clkn", "clkp")):
+            drawing.row(x, widths=[CLOCK_P], gates=[net], nodes=["VDD", out], **LOWER_P)
+            clock = drawing.row(x, widths=[CLOCK_N], gates=[net], nodes=["VSS", out], **LOWER_N)
+            if net == "CLK":
+                clk_gate = clock["gates"][0]
+                drawing.line(net, clk_gate, *LOWER_CHANNEL)
 
-    # Q inverter at the right end of the lower half
-    q_x = outputs_p["activ"][2] + tech.ACT_B
-    drawing.row(q_x, widths=[1.12], gates=["q1"], nodes=["VDD", "Q"], sd=[tech.SD_END, Q_DRAIN], **lower_p)
-    q_n = drawing.row(q_x, widths=[0.74], gates=["q1"], nodes=["VSS", "Q"],
-                      sd=[tech.SD_END, Q_DRAIN], windows=[Q_VSS_WINDOW, None], **lower_n)
-    drawing.line("q1", q_n["gates"][0], *lower_channel)
+        # Bring CLK from its pin to the first clock inverter's gate in GatPoly under the NMOS, because
+        # the channel over it is full with clkn, clkp and RESET_B
+        x, y = self.clk_contact
+        half = tech.POLY_PAD / 2
+        poly_contact(cell, x, y, metal=None)
+        for rect in ((x - half, CLK_BAR_Y[0], x + half, y + half), (x - half, CLK_BAR_Y[0], clk_gate[1], CLK_BAR_Y[1]),
+                     (clk_gate[0], CLK_BAR_Y[0], clk_gate[1], LOWER_NMOS_Y)):
+            drawing.own(POLY, box(cell, "GATPOLY", *rect), "CLK")
 
-    # Nets that cross between the halves
-    for net, columns in crossings.items():
-        drawing.line(net, columns, *CROSSING_Y)
+        # Q_N and q1 inverters, the first on the NAND's s1 line
+        # Q_N takes the left end, so that q1 reaches the Q inverter on the right without a crossing.
+        outputs_p = drawing.row(self.nand_s1_x - tech.SD_END, widths=[1.12, 1.12], gates=["s1", "s1"],
+                                nodes=["Q_N", "VDD", "q1"], **LOWER_P)
+        outputs = drawing.row(self.nand_s1_x - tech.SD_END, widths=[0.74, 0.74], gates=["s1", "s1"],
+                              nodes=["Q_N", "VSS", "q1"], **LOWER_N)
+        drawing.line("s1", outputs["gates"][1], *LOWER_CHANNEL)
+        drawing.line("s1", column(self.nand_s1_x), LOWER_NMOS_Y, LINE_FOOT)
 
-    # Pins and the n3 label
-    for net in ("RESET_B", "CLK", "Q", "Q_N"):
-        drawing.pin(net)
-    label(cell, "n3", *schmitt["n3_label"])
+        # Q inverter at the right end of the lower half
+        q_x = outputs_p["activ"][2] + tech.ACT_B
+        drawing.row(q_x, widths=[1.12], gates=["q1"], nodes=["VDD", "Q"], sd=[tech.SD_END, Q_DRAIN], **LOWER_P)
+        q_n = drawing.row(q_x, widths=[0.74], gates=["q1"], nodes=["VSS", "Q"],
+                          sd=[tech.SD_END, Q_DRAIN], windows=[Q_VSS_WINDOW, None], **LOWER_N)
+        drawing.line("q1", q_n["gates"][0], *LOWER_CHANNEL)
 
-    # Route every signal net
-    router = build_router(drawing)
-    failures = router.route(ROUTED)
-    if failures:
-        raise RoutingError("; ".join(failures))
-    router.draw(cell)
-    return width
+
+def draw_schdfrbp(cell, sizes=None):
+    return FlipFlop(cell, sizes).draw()
 
 
 def build(layout=None):
