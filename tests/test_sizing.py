@@ -19,7 +19,7 @@ HOT_FF = Point("ff", 125.0, 1.32)
 SAMPLES = [Point("tt", 25.0, 1.2, seed) for seed in (1001, 1002, 1003)]
 TOLERANCE = 0.25
 CORE = Candidate(library.CORE["Mn1"], library.CORE["Mn0"], library.CORE["Mp1"], library.CORE["Mp0"])
-SITES = {"tc_schinv_1": 8, "tc_schdfrbp_1": 31}
+SITES = {"tc_schinv_1": 8, "tc_schdfrbp_1": 31, "tc_schsdfrbp_1": 35}
 GOAL = AreaGoal("dfrbp_area_ratio", "tc_schdfrbp_1", 52.6176, 1.35)
 
 
@@ -149,9 +149,11 @@ def test_best_takes_the_largest_smallest_margin(order):
 
 def test_best_passes_over_a_layout_that_does_not_fit_and_a_failed_sweep():
     specification = small_specification()
-    unfit = Result(Candidate(1.2, 0.55, 1.5, 0.8), {"tc_schinv_1": None, "tc_schdfrbp_1": None},
+    unfit = Result(Candidate(1.2, 0.55, 1.5, 0.8), {"tc_schinv_1": None, "tc_schdfrbp_1": None,
+                                                    "tc_schsdfrbp_1": None},
                    values(cold_sf=(63.0, 36.5)), ["layout of tc_schinv_1: too wide"])
-    unrouted = Result(Candidate(1.2, 0.56, 1.5, 0.8), {"tc_schinv_1": 8, "tc_schdfrbp_1": None},
+    unrouted = Result(Candidate(1.2, 0.56, 1.5, 0.8), {"tc_schinv_1": 8, "tc_schdfrbp_1": None,
+                                                       "tc_schsdfrbp_1": None},
                       values(cold_sf=(62.5, 37.0)), ["layout of tc_schdfrbp_1: nets m1 still share nodes"])
     partial = values(cold_sf=(62.0, 37.0))
     del partial[SAMPLES[0]]
@@ -160,9 +162,9 @@ def test_best_passes_over_a_layout_that_does_not_fit_and_a_failed_sweep():
     assert sizing.best([unfit, unrouted, failed, fits], specification) is fits
     lines = sizing.table([unfit, unrouted, failed, fits], specification, GOAL)
     print("\n".join(lines))
-    assert lines[1].split()[8:10] == ["-", "-"] and lines[2].split()[8:11] == ["8", "-", "-"]
+    assert lines[1].split()[8:11] == ["-", "-", "-"] and lines[2].split()[8:12] == ["8", "-", "-", "-"]
     assert "failed: tt sample 1001: missing crossing" in lines[3]
-    assert lines[4].split()[8:12] == ["8", "31", "2.138", "over"]
+    assert lines[4].split()[8:13] == ["8", "31", "35", "2.138", "over"]
 
 
 def test_netlist_takes_the_candidate_widths(tmp_path):
@@ -220,7 +222,7 @@ def test_ratio_just_inside_and_just_past_the_goal(drawn_core, figure, within):
     ("dfrbp_area_ratio", "not CELL.area_um2 / NUMBER"),
     ("width_not_area", "not CELL.area_um2 / NUMBER"),
     ("by_zero", "not a positive area"),
-    ("not_drawn", "names tc_schsdfrbp_1, which the sweep does not draw"),
+    ("not_drawn", "names tc_schdfrbp_2, which the sweep does not draw"),
     ("no_max", "max = None, not a number"),
     ("twice", "2 goals have figure"),
     ("missing", r"no \[\[goal\]\] with figure = 'missing'"),

@@ -11,4 +11,4 @@ INV_1 = {"n": 0.74, "p": 1.12}
 
 GATE_LENGTH = 0.13
 
-CELLS = ["tc_schinv_1", "tc_schdfrbp_1"]
+CELLS = ["tc_schinv_1", "tc_schdfrbp_1", "tc_schsdfrbp_1"]

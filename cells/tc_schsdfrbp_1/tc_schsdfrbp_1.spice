@@ -15,11 +15,11 @@ XMp3 n4 n3 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XMn21 sce_n SCE VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 XMp21 sce_n SCE VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 * db = !(RESET_B & (SCE ? SCD : n4)), so that RESET_B low never leaves n3 fighting the master
-XMn4 n5 n4 n6 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
-XMn22 db sce_n n5 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
-XMn23 n7 SCD n6 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
-XMn24 db SCE n7 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
-XMn5 n6 RESET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+XMn5 db RESET_B n6 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+XMn22 n6 sce_n n5 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+XMn4 n5 n4 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+XMn23 n6 SCD n7 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+XMn24 n7 SCE VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 XMp22 p1 SCE VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 XMp23 p1 SCD VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 XMp4 db n4 p1 VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1

@@ -40,7 +40,7 @@ max = 1.35
 
 [[goal]]
 figure = "not_drawn"
-value = "tc_schsdfrbp_1.area_um2 / 68.9472"
+value = "tc_schdfrbp_2.area_um2 / 54.432"
 max = 1.35
 
 [[goal]]

@@ -1,4 +1,4 @@
 # Cell generators
-from thresh.cells import schdfrbp, schinv
+from thresh.cells import schdfrbp, schinv, schsdfrbp
 
-GENERATORS = {schinv.NAME: schinv.build, schdfrbp.NAME: schdfrbp.build}
+GENERATORS = {schinv.NAME: schinv.build, schdfrbp.NAME: schdfrbp.build, schsdfrbp.NAME: schsdfrbp.build}

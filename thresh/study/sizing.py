@@ -13,7 +13,7 @@ from pathlib import Path
 import klayout.db as db
 
 from thresh import tech
-from thresh.cells import schdfrbp, schinv
+from thresh.cells import schdfrbp, schinv, schsdfrbp
 from thresh.cells.router import RoutingError
 from thresh.study import single_sweep, specification
 from thresh.study.specification import SPECIFICATION
@@ -33,6 +33,7 @@ DEVICES = {"XMn1": "wn", "XMn2": "wn", "XMn0": "wn0", "XMp1": "wp", "XMp2": "wp"
 DRAWN = {
     schinv.NAME: schinv.draw_schinv,
     schdfrbp.NAME: schdfrbp.draw_schdfrbp,
+    schsdfrbp.NAME: schsdfrbp.draw_schsdfrbp,
 }
 
 AREA_GOAL = "dfrbp_area_ratio"
