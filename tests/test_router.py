@@ -84,3 +84,21 @@ def test_nets_that_must_cross_in_metal_report_where():
     failures = router.route(["a", "b"])
     print(failures)
     assert failures and all("shares" in failure for failure in failures)
+
+
+def test_terminal_beyond_a_line_is_reached_through_it():
+    print("routing a net whose nearest pad lies past a wall that only one of its GatPoly lines crosses")
+    router = Router(4.0, 2.0)
+    router.terminal("a", METAL1, (0.30, 0.20, 0.60, 0.50))
+    router.terminal("a", METAL1, (0.30, 1.50, 0.60, 1.80))
+    router.terminal("a", POLY, (3.40, 0.20, 3.53, 1.80))
+    router.obstacle(METAL1, (0.0, 0.90, 4.0, 1.10), "wall")
+    router.diffusion((0.0, 0.90, 4.0, 1.10))
+    failures = router.route(["a"])
+    print(failures)
+    assert failures == []
+
+    # Check that the upper pad joins the line above the wall and the lower pad below it
+    vias = [xy for layer, xy in router.routed["a"] if layer == 2]
+    print(f"vias at {vias}")
+    assert any(y > 1.10 for _, y in vias) and any(y < 0.90 for _, y in vias)
