@@ -17,7 +17,9 @@ SCE_PMOS_Y = tech.PMOS_Y[0][0]   # at the bottom of the band, under the SCD cont
 SCE_JOG_Y = (1.55, 1.85)     # GatPoly from the PMOS gate to the NMOS gate, which keeps Act.b from Mn0
 
 # Feet of the scan gate's lines in the lower half, um
+# SCD ends over the SCE inverter's PMOS, which it passes closer than Gat.d, and sce_n over the CLK contact.
 LINE_FEET = {"SCE": SCE_JOG_Y[0], "SCD": 2.90, "sce_n": 1.05, "RESET_B": LINE_FOOT}
+CLK_CONTACT = (5.05, 0.70)   # right of the SCE inverter's NMOS, whose gate would cut the CLK GatPoly
 
 # Pins, as (x0, y0); each is PIN_LENGTH by PIN_HEIGHT
 PINS = {
@@ -43,7 +45,7 @@ class ScanFlipFlop(FlipFlop):
     pins = PINS
     routed = ROUTED
     crossings = {}
-    clk_contact = (5.05, 0.70)
+    clk_contact = CLK_CONTACT
 
     def __init__(self, cell, sizes=None):
         super().__init__(cell, sizes)
@@ -52,11 +54,11 @@ class ScanFlipFlop(FlipFlop):
         # Scan gate columns, leftwards from the VDD column that its PMOS shares with the master
         reset = self.master_x + tech.SD_END - tech.SD_SHARED - l
         pitch = l + tech.SD_SHARED
-        self.mux_gates = {"RESET_B": reset, "sce_n": reset - pitch, "SCD": reset - 2 * pitch,
+        self.scan_gates = {"RESET_B": reset, "sce_n": reset - pitch, "SCD": reset - 2 * pitch,
                           "SCE": reset - 3 * pitch, "n4": reset - 4 * pitch}
 
     def extra_gaps(self):
-        return [self.column(self.mux_gates[net]) for net in LINE_FEET]
+        return [self.column(self.scan_gates[net]) for net in LINE_FEET]
 
     def input_stage(self):
         """n4 = !n3 over the core."""
@@ -72,13 +74,13 @@ class ScanFlipFlop(FlipFlop):
         NMOS: n6 |sce_n| n5 |n4| VSS |SCE| n7 |SCD| n6 |RESET_B| db, then the master.
         """
         drawing, l = self.drawing, library.GATE_LENGTH
-        gates = self.mux_gates
+        gates = self.scan_gates
         column = self.column
 
         # PMOS, its VDD column shared with the master's
         names = ["n4", "SCE", "SCD", "sce_n", "RESET_B"]
         sd = [tech.SD_END] + [tech.SD_SHARED] * 5 + [schdfrbp.OPEN, schdfrbp.GAP, tech.SD_END]
-        self.mux_p = drawing.row(gates["n4"] - tech.SD_END,
+        self.scan_p = drawing.row(gates["n4"] - tech.SD_END,
                                  widths=[SMALL] * 6 + [schdfrbp.ON_GAP, schdfrbp.ON_GAP],
                                  gates=names + ["m2", "clkn", "clkp"],
                                  nodes=["db", "p1", "VDD", "p1", "db", "VDD", None, "m1", "db"], sd=sd, **UPPER_P)
@@ -89,7 +91,7 @@ class ScanFlipFlop(FlipFlop):
         sd = [tech.SD_END, tech.GAT_B, tech.SD_SHARED, gates["SCD"] - gates["SCE"] - l,
               gates["RESET_B"] - gates["SCD"] - l, self.master_clkn_x - gates["RESET_B"] - l,
               schdfrbp.GAP, schdfrbp.OPEN, m5_gap, tech.SD_SHARED, schdfrbp.M2_DRAIN]
-        self.mux_n = drawing.row(sce_n_x - tech.SD_END,
+        self.scan_n = drawing.row(sce_n_x - tech.SD_END,
                                  widths=[SMALL] * 5 + [schdfrbp.ON_GAP, schdfrbp.ON_GAP, SMALL, SMALL,
                                                        schdfrbp.CLOCK_N],
                                  gates=["sce_n", "n4", "SCE", "SCD", "RESET_B", "clkn", "clkp", "m2", "RESET_B", "m1"],
@@ -107,11 +109,11 @@ class ScanFlipFlop(FlipFlop):
         def master(row):
             return {key: row[key][5:] for key in ("gates", "sd", "m1", "poly")}
 
-        return master(self.mux_n), master(self.mux_p)
+        return master(self.scan_n), master(self.scan_p)
 
     def master_tracks(self, master_n, master_p):
         # The scan gate's NMOS db column is the master's, so only the PMOS needs a track
-        self.fixed_tracks(self.mux_p["m1"][4], master_p)
+        self.fixed_tracks(self.scan_p["m1"][4], master_p)
 
     def lower_half(self):
         super().lower_half()
@@ -120,7 +122,7 @@ class ScanFlipFlop(FlipFlop):
     def sce_inverter(self):
         """sce_n = !SCE under the scan gate's lines, its NMOS right of Mn0."""
         cell, drawing, l = self.cell, self.drawing, library.GATE_LENGTH
-        sce_x = self.mux_gates["SCE"]
+        sce_x = self.scan_gates["SCE"]
         pmos = drawing.row(sce_x - tech.SD_END, y=SCE_PMOS_Y, device=PMOS, widths=[SMALL], gates=["SCE"],
                            nodes=["VDD", "sce_n"], half="lower")
         nmos_x = self.schmitt["mn0"]["activ"][2] + tech.ACT_B
