@@ -215,7 +215,7 @@ What the sweep does not cover
 -----------------------------
 
 The sweep simulates the schematic of tc_schinv_1 only, which holds for
-tc_schdfrbp_1 through its reset form. tc_schsdfrbp_1 and its goal
-``sdfrbp_area_ratio`` join the sweep when that cell has a generator. Mismatch at
-the extreme corners is reported in the thresholds report of tc_schinv_1, not by
-the sweep.
+tc_schdfrbp_1 through its reset form. The sweep has also drawn tc_schsdfrbp_1
+since that cell got its generator, after the run above, but it reports no
+ratio against ``sdfrbp_area_ratio``. Mismatch at the extreme corners is
+reported in the thresholds report of tc_schinv_1, not by the sweep.

@@ -104,7 +104,9 @@ samples, because ``hyst_pct`` was printed twice in each.
        gives the sites of tc_schinv_1 and tc_schdfrbp_1 for each candidate.
        The goal ``dfrbp_area_ratio`` is not met: tc_schdfrbp_1 is 31 sites,
        2.14 times sg13g2_dfrbp_1, and the row in ``signoff/pending`` says what
-       would close it. ``sdfrbp_area_ratio`` waits for the scan cell.
+       would close it. ``sdfrbp_area_ratio`` is not met either:
+       tc_schsdfrbp_1 is 35 sites, 1.84 times sg13g2_sdfrbp_1
+       (``doc/tc_schsdfrbp_1.rst``).
    * - R7
      - A ramp that starts at 0 V makes tc_schdfsbp_1 report two edges.
      - medium

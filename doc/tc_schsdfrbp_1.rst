@@ -1,0 +1,107 @@
+tc_schsdfrbp_1
+==============
+
+tc_schsdfrbp_1 is tc_schdfrbp_1 with a scan input. While SCE is high, the
+rising clock edge captures SCD, and while SCE is low it captures D through the
+library's Schmitt core. Its pins and function are those of sg13g2_sdfrbp_1.
+It is 35 sites wide and double height (16.80 by 7.56 um) and sits on
+``tc_DoubleSite``.
+
+Function
+--------
+
+=======  ======  ===  ===  ===  =====  =====
+RESET_B  CLK     SCE  D    SCD  Q      Q_N
+=======  ======  ===  ===  ===  =====  =====
+0        any     any  any  any  0      1
+1        rising  0    0    any  0      1
+1        rising  0    1    any  1      0
+1        rising  1    any  0    0      1
+1        rising  1    any  1    1      0
+1        other   any  any  any  holds  holds
+=======  ======  ===  ===  ===  =====  =====
+
+=======  =========  ====================================================
+pin      direction  description
+=======  =========  ====================================================
+D        input      data, through the Schmitt core (gates only)
+SCD      input      scan data, captured while SCE is high (gates only)
+SCE      input      scan enable, active high (gates only)
+CLK      input      clock, captures on the rising edge
+RESET_B  input      asynchronous reset, active low
+Q        output     stored value
+Q_N      output     inverted stored value
+=======  =========  ====================================================
+
+Only D passes the Schmitt core. SCD and SCE drive plain CMOS gates, so a scan
+chain sees ordinary thresholds on them.
+
+Circuit
+-------
+
+The schematic is ``cells/tc_schsdfrbp_1/tc_schsdfrbp_1.spice`` (50 devices,
+all sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um). It is the schematic of
+tc_schdfrbp_1 with the input NAND replaced by a scan gate and an SCE
+inverter. The core, the n4 inverter, the clock inverters, both latches and the
+outputs are device for device those of tc_schdfrbp_1.
+
+=======================  ========================================  ========================
+stage                    function                                  widths, um (NMOS / PMOS)
+=======================  ========================================  ========================
+Schmitt core             n3 = Schmitt(!D)                          as in tc_schinv_1
+inverter                 n4 = !n3                                  0.74 / 1.12
+SCE inverter             sce_n = !SCE                              0.42 / 0.42
+scan gate                db = !(RESET_B & (SCE ? SCD : n4))        0.42 / 0.42
+clocks, latches, output  as in tc_schdfrbp_1                       as in tc_schdfrbp_1
+=======================  ========================================  ========================
+
+The scan gate takes the place of the NAND of n4 and RESET_B, so RESET_B low
+still forces db high and never leaves n3 fighting the master. In its pull-down
+stack RESET_B is at the top, next to db, with the branch of sce_n and n4 and
+the branch of SCD and SCE in parallel below it. The NMOS diffusion then ends in
+db, which it shares with the master. The pull-up is the RESET_B device in
+parallel with the n4 and sce_n pair in series with the SCE and SCD pair.
+
+Floorplan
+---------
+
+The latches, the clock inverters and the outputs are those of tc_schdfrbp_1,
+moved right by 4 sites (1.92 um). The core sits at the left with the n4
+inverter above it. The scan gate lies on the left ends of the master's
+diffusions. Its PMOS shares the master's VDD column and its NMOS shares the
+master's db column:
+
+==========  =========================================================
+diffusion   columns, left to right
+==========  =========================================================
+PMOS        db, n4, p1, SCE, VDD, SCD, p1, sce_n, db, RESET_B, VDD
+NMOS        n6, sce_n, n5, n4, VSS, SCE, n7, SCD, n6, RESET_B, db
+==========  =========================================================
+
+The SCE, SCD and RESET_B gates and the PMOS sce_n gate are GatPoly lines that
+run down through gaps in the VDD tap into the lower half. There the SCE inverter
+sits under their feet beside the core, with the SCE, SCD, RESET_B and CLK
+pins. In the upper channel only n4, the NMOS sce_n gate and the scan gate's
+own nodes p1, db and n6 are wired. Signals cross between the halves only in
+GatPoly.
+
+The signal wiring is found by ``thresh/cells/router.py``, as in tc_schdfrbp_1.
+
+Size
+----
+
+``python -m thresh.cells --out build/gds tc_schsdfrbp_1`` prints
+``16.80 x 7.56 um (35 sites)``, and the sign-off run below gives
+``tc_schsdfrbp_1.area_um2=127.01``. That is 1.842 times the 68.9472 um2 of
+sg13g2_sdfrbp_1, against the specification's goal ``sdfrbp_area_ratio`` of at
+most 1.35, which needs 25 sites or fewer (25 sites give 1.316, 26 give 1.368).
+The scan gate and the SCE inverter make the cell 4 sites wider than
+tc_schdfrbp_1, which misses its own goal ``dfrbp_area_ratio`` at 31 sites.
+
+Sign-off
+--------
+
+``signoff run signoff/thresh.toml --only drc,lvs,pex,lef,abutment,original -v``
+at commit bb00a21 passes every item for the cell: no DRC violation, 50 devices
+and 9 ports matched, 25.81 fF of wiring capacitance, its LEF and its
+abutment. No bench includes the cell yet, and it has no Liberty.

@@ -42,8 +42,9 @@ Pick a new size with the sizing sweep, for example
 which prints each candidate's worst thresholds over the specification's corner
 points and 100 mismatch samples (its run at commit 390aba3, which
 `doc/core_sizing.rst` gives, took 8 minutes for 8 candidates with 4 workers).
-It also prints the sites of every cell in `sizing.DRAWN` (tc_schinv_1 and
-tc_schdfrbp_1) and the flip-flop's ratio against the goal `dfrbp_area_ratio`.
+It also prints the sites of every cell in `sizing.DRAWN` (tc_schinv_1,
+tc_schdfrbp_1 and tc_schsdfrbp_1) and the flip-flop's ratio against the goal
+`dfrbp_area_ratio`.
 The ratio is reported only and never changes the pick or the exit status. When
 a new cell's generator takes the core's sizes, add it to `sizing.DRAWN`.
 `doc/core_sizing.rst` gives the run behind the present core.
@@ -80,6 +81,27 @@ channel and the db and m2 tracks across the master). A pin or a drain strip
 that spans a channel blocks every net along it. To see a result, write the
 GDS with `python -m thresh.cells --out DIR tc_schdfrbp_1` and open it in
 KLayout.
+
+The scan flip-flop's generator, `thresh/cells/schsdfrbp.py`, draws
+tc_schdfrbp_1 through the class `FlipFlop` of `schdfrbp.py`. It replaces the
+input stage and the master's diffusions and moves the latches, the clock
+inverters and the outputs right by `SHIFT` (4 sites). A change to `FlipFlop`
+must leave the GDS of tc_schdfrbp_1 unchanged, so compare it with the GDS of
+the commit before by `klayout.db.LayoutDiff`.
+
+| region | contents |
+| --- | --- |
+| upper half, over the core | the n4 inverter and the D pin |
+| upper half, left of the master | the scan gate on the left ends of the master's diffusions, sharing the PMOS VDD column and the NMOS db column. Its SCE, SCD and RESET_B gates and the PMOS sce_n gate run down into the lower half as GatPoly lines. n4 has a line in the upper channel |
+| lower half, right of the core | the SCE inverter under the feet of those lines, its NMOS on a GatPoly jog to keep Act.b from Mn0, and the SCE, SCD, RESET_B and CLK pins |
+
+The upper channel over the scan gate is full with p1, db, n6 and sce_n. A
+contact on a line there also blocks the tracks beside it, because its pad is
+0.30 um tall, so the SCE, SCD and RESET_B lines are reached from the lower
+half. With the SCE inverter over the core, SCE needed such a contact and the
+cell did not route. The router takes the nearest terminal that it can reach,
+because a GatPoly line through a diffusion is one terminal whose two ends no
+path joins.
 
 ## Benches
 

@@ -11,9 +11,10 @@ kit's 3.78 um rows beside sg13g2 cells.
 | --- | --- | --- | --- |
 | tc_schinv_1 | Y = !A, Schmitt input | 8 sites, 3.84 by 7.56 um (as `make` prints it) | drawn, DRC and LVS clean, no Liberty yet |
 | tc_schdfrbp_1 | D flip-flop, Schmitt D input, async active-low reset | 31 sites, 14.88 by 7.56 um | drawn, DRC and LVS clean, no Liberty yet, area goal not met |
+| tc_schsdfrbp_1 | scan D flip-flop, Schmitt D input, async active-low reset | 35 sites, 16.80 by 7.56 um | drawn, DRC and LVS clean, no Liberty and no bench yet, area goal not met |
 
-The scan flip-flop, the other flip-flops, the buffer, the larger drives and
-the 16-input capture block are not drawn yet. `signoff/pending` lists every part that is still open.
+The other flip-flops, the buffer, the larger drives and the 16-input capture
+block are not drawn yet. `signoff/pending` lists every part that is still open.
 
 ## Commands
 
@@ -58,6 +59,7 @@ The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 | --- | --- |
 | `doc/core_sizing.rst` | how the Schmitt core was sized over the 45 corner points, from `python -m thresh.study.sizing` |
 | `doc/tc_schdfrbp_1.rst` | the flip-flop: function, circuit, floorplan and its sign-off figures |
+| `doc/tc_schsdfrbp_1.rst` | the scan flip-flop: function, circuit, floorplan and size |
 | `doc/tc_schinv_1_thresholds.rst` | V_TH, V_TL and hysteresis of tc_schinv_1 at the five process corners and over mismatch, schematic against layout |
 | `doc/design_review.rst` | the failing cases found in the plan, their fixes and what covers them |
 | `doc/capture16.rst` | the rules for the capture block's input path |
