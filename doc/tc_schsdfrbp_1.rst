@@ -105,3 +105,9 @@ Sign-off
 at commit bb00a21 passes every item for the cell: no DRC violation, 50 devices
 and 9 ports matched, 25.81 fF of wiring capacitance, its LEF and its
 abutment. No bench includes the cell yet, and it has no Liberty.
+
+The whole run ``signoff run signoff/thresh.toml -j 4`` at commit 4b56107 ends
+in SIGNOFF OPEN, with every failure on the pending list. Its check logic
+simulates the extracted cell at the corners ff, sf and fs, and Q and Q_N agree
+with ``verilog/tc_schsdfrbp_1.v`` in all 225 steps at each. The runs at tt and
+ss wait for the Liberty. The goal ``sdfrbp_area_ratio`` reads 1.8421.
