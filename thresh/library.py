@@ -11,7 +11,7 @@ INV_1 = {"n": 0.74, "p": 1.12}
 
 GATE_LENGTH = 0.13
 
-CELLS = ["tc_schinv_1", "tc_schdfrbp_1"]
+CELLS = ["tc_schinv_1", "tc_schdfrbp_1", "tc_schsdfrbp_1"]
 
 # Logic of each cell, as Liberty writes it; a flip-flop's outputs follow its state IQ
 FLOP_OUTPUTS = {"Q": "IQ", "Q_N": "IQN"}
