@@ -158,6 +158,25 @@ The flow leaves its final database and GDS in
 block's DRC and LVS are that check's, because the flow's own LVS target fails
 as installed.
 
+Placement
+---------
+
+The picture shows the routed block with its tc_ cells marked in orange over
+Metal1 (blue) and Metal2 (grey). ``block/flow.sh`` draws it with
+``python -m thresh.block.picture`` into ``build/block/capture16.png``.
+
+.. image:: capture16_routed.png
+   :width: 600
+
+The flow placed every tc_ cell on a row pair, in N or FS, as the table below
+gives. It is ``build/block/placement.rst`` of the run, written by
+``python -m thresh.block.placement``. The placement does not change with the
+number of cores, and signoff's check ``rebuilt`` compares the committed table
+with the one that each run of ``make check`` builds. Row pair 0 is the lowest
+pair of the core.
+
+.. include:: capture16_placement.rst
+
 Checking the placed block
 -------------------------
 

@@ -168,3 +168,28 @@ def test_command_line():
                                 capture_output=True, text=True, env=environment)
         print(result.stderr)
         assert result.returncode == expected
+
+
+# Final netlist of capture16 from block/flow.sh, copied from build/block/results
+FINAL = Path(__file__).parent / "fixtures" / "capture16_6_final.v"
+
+
+def test_final_netlist_of_the_flow_passes(capsys):
+    code, out, err = command([FINAL], capsys)
+    assert code == 0
+    lines = lines_of(out)
+    assert list(lines) == list(unbuffered.PORTS)
+    assert lines["rst_n"].split()[-2:] == ["reset_input/A", "(tc_schinv_1)"]
+
+
+def test_final_netlist_with_a_port_buffer_fails(capsys, tmp_path):
+    text = FINAL.read_text()
+    old = ".D(pin[3])"
+    assert text.count(old) == 1
+    buffered = text.replace(old, ".D(pin3_buffered)").replace(
+        "endmodule", " wire pin3_buffered;\n sg13g2_buf_1 input_buffer (.A(pin[3]),\n    .X(pin3_buffered));\nendmodule")
+    path = tmp_path / "buffered.v"
+    path.write_text(buffered)
+    code, out, err = command([path], capsys)
+    assert code == 1
+    assert lines_of(out)["pin[3]"].split()[1] == "fail"

@@ -11,23 +11,26 @@ kit's 3.78 um rows beside sg13g2 cells.
 | --- | --- | --- | --- |
 | tc_schinv_1 | Y = !A, Schmitt input | 8 sites, 3.84 by 7.56 um (as `make` prints it) | drawn, DRC and LVS clean, no Liberty yet |
 | tc_schdfrbp_1 | D flip-flop, Schmitt D input, async active-low reset | 31 sites, 14.88 by 7.56 um | drawn, DRC and LVS clean, no Liberty yet, area goal not met |
-| tc_schsdfrbp_1 | scan D flip-flop, Schmitt D input, async active-low reset | 35 sites, 16.80 by 7.56 um | drawn, DRC and LVS clean, no Liberty and no bench yet, area goal not met |
+| tc_schsdfrbp_1 | scan D flip-flop, Schmitt D input, async active-low reset | 35 sites, 16.80 by 7.56 um | drawn, DRC and LVS clean, no Liberty yet, area goal not met |
 
-The other flip-flops, the buffer, the larger drives and the 16-input capture
-block are not drawn yet. `signoff/pending` lists every part that is still open.
+capture16, a 16-input capture block in `block/`, places and routes the three
+cells with OpenROAD-flow-scripts on every run (`doc/capture16.rst`). The other
+flip-flops, the buffer and the larger drives are not drawn yet.
+`signoff/pending` lists every part that is still open.
 
 ## Commands
 
-You need these commands, run from the top of a clone:
+You need two commands, run from the top of a clone:
 
 | command | what it does |
 | --- | --- |
-| `make` | sets up a Python environment in `build/venv`, draws every cell into `build/gds/`, writes LEF into `build/lef/` and extracts each cell into `build/extracted/` |
-| `make check` | runs `make`, the unit tests and then `signoff run signoff/thresh.toml` |
-| `make block-sim` | runs the capture block's testbench in Icarus Verilog, leaving its log in `build/block-sim/` |
+| `make` | sets up a Python environment in `build/venv`, draws every cell into `build/gds/`, writes LEF into `build/lef/`, extracts each cell into `build/extracted/` and places and routes capture16 into `build/block/` |
+| `make check` | runs `make`, the capture block's testbench, the unit tests and then `signoff run signoff/thresh.toml` |
 
 `make update-views` copies the rebuilt LEF over the committed files in `lef/`.
 Commit them with the change that moved them, because sign-off compares the two.
+`make block` runs only the block's flow and `make block-sim` only its
+testbench.
 
 ## Sign-off
 
@@ -50,6 +53,7 @@ finds them on the path:
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 | ngspice 45 with the kit's models | benches and characterisation |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the capture block's testbench |
+| OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow`), with OpenROAD and OpenSTA | placing and routing capture16 |
 | `signoff` | sign-off |
 | pytest (installed from PyPI into `build/venv`) | unit tests |
 | Yosys | reading the capture block's final netlist in `thresh.block.unbuffered` |
