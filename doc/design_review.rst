@@ -47,8 +47,8 @@ samples, because ``hyst_pct`` was printed twice in each.
      - Cells contain no Metal2 or Via1. Signals cross between the two halves
        only in GatPoly, through gaps in the VDD tap strip.
      - ``tests/test_no_metal2.py`` (every generated cell), the LEF writer's
-       refusal of Metal2 and Via1, and later signoff's ``routed`` check on the
-       block (pending until the block exists).
+       refusal of Metal2 and Via1, and signoff's ``routed`` check, whose DRC
+       and LVS of capture16 run on every ``make check``.
    * - R2
      - Ten cells with 4 x 4 constraint tables and bisection need 10,000 to
        11,000 transients a corner, 48 to 94 minutes on 2 cores.
@@ -132,8 +132,8 @@ samples, because ``hyst_pct`` was printed twice in each.
        another.
      - low
      - Every signal pin must be reached by two Metal2 tracks in all 7 phases.
-     - ``tests/test_lef_access.py`` on every committed LEF, and later the
-       routed block.
+     - ``tests/test_lef_access.py`` on every committed LEF, and the routed
+       capture16 in signoff's ``routed`` check.
    * - R10
      - A fault whose build is the full ``make`` would characterise ten cells
        and run the block flow again inside the sign-off stage.
@@ -153,7 +153,10 @@ samples, because ``hyst_pct`` was printed twice in each.
      - The block sets ``DONT_BUFFER_PORTS = 1``, marks the ``pin`` and
        ``rst_n`` nets dont_touch, and a check on the final netlist requires
        each of these ports to drive only a ``tc_`` Schmitt input.
-     - Not built yet. The block and that netlist check are pending.
+     - ``python -m thresh.block.unbuffered`` on the final netlist in
+       ``block/flow.sh``, which fails the block stage of ``make``, and
+       ``tests/test_block_unbuffered.py``, in which a buffer on ``pin[3]`` of
+       the flow's own final netlist fails the check.
    * - F1
      - The schematic gave Mn1, Mn2, Mp1 and Mp2 one finger each while the
        layout draws two. PSP gives narrow fingers a higher threshold voltage,
