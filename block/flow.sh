@@ -24,7 +24,9 @@ if ! make --no-print-directory -f "$flow_home/Makefile" DESIGN_CONFIG="$PWD/bloc
     echo "flow: failed"
     exit 1
 fi
-sed -n '/^Log *Elapsed/,$p' "$work/flow.log"
+
+# Print the flow's table of step times, which it repeats after every step
+tac "$work/flow.log" | sed '/^Log *Elapsed/q' | tac
 
 # Write the final DEF for the placement report
 BLOCK_ODB=$results/6_final.odb BLOCK_DEF=$work/capture16.def \

@@ -152,6 +152,12 @@ timing arcs, so the block's timing reports mean nothing until the
 characterised Liberty replaces it. The stand-in is never committed, and
 ``signoff/pending`` keeps a row open for it.
 
+In ``bash .ci/run`` on a clean clone of commit 99fd9b0, limited to 2 cores,
+the block stage took 398 s. The flow's table of step times adds up to 203 s
+(5_1_grt 93 s and 5_2_route 91 s), and the rest passed between the steps that
+it times, as the times of the step logs show. signoff's check ``routed`` found
+no DRC violation and 3084 devices matching in LVS, over 610 instances.
+
 The flow leaves its final database and GDS in
 ``build/block/results/ihp-sg13g2/capture16/base/`` (``6_final.odb`` and
 ``6_final.gds``), which ``signoff`` reads in its check ``routed``. The
@@ -168,12 +174,13 @@ Metal1 (blue) and Metal2 (grey). ``block/flow.sh`` draws it with
 .. image:: capture16_routed.png
    :width: 600
 
-The flow placed every tc_ cell on a row pair, in N or FS, as the table below
-gives. It is ``build/block/placement.rst`` of the run, written by
-``python -m thresh.block.placement``. The placement does not change with the
-number of cores, and signoff's check ``rebuilt`` compares the committed table
-with the one that each run of ``make check`` builds. Row pair 0 is the lowest
-pair of the core.
+The picture and the table below are those of the same run of 99fd9b0. The
+flow placed every tc_ cell on a row pair, in N or FS. The table is
+``build/block/placement.rst`` of that run, written by
+``python -m thresh.block.placement``. A run of ``make`` with 6 cores gave the
+same table and picture, and signoff's check ``rebuilt`` compares the committed
+table with the one that each run of ``make check`` builds. Row pair 0 is the
+lowest pair of the core.
 
 .. include:: capture16_placement.rst
 

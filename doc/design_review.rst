@@ -180,7 +180,13 @@ samples, because ``hyst_pct`` was printed twice in each.
        before layout and 0.40 % after extraction (tc_schinv_1 alone, the
        clean-clone run of a6e50c0). With tc_schdfrbp_1 in the bench, the
        smallest margin is 0.39 %, on hysteresis at ff, 125 C and 1.32 V (the
-       clean-clone run of d1a97d8).
+       clean-clone run of d1a97d8). With tc_schsdfrbp_1 added, the smallest
+       margin is 0.48 %, on V_TH at sf, -40 C and 1.08 V and on V_TL at fs,
+       -40 C and 1.08 V (the clean-clone run of 99fd9b0). Hysteresis at ff,
+       125 C and 1.32 V then read 15.52 % against 15.39 % before, although
+       no cell changed. The ramp moves by 2 mV each maximum time step, about
+       0.17 % of VDD, and three cells in the deck change the steps that the
+       simulator takes, so margins below that step are not resolved.
      - The window rows at all five corners in every ``signoff run``, and the
        sizing sweep's report ``doc/core_sizing.rst``.
    * - F3

@@ -104,7 +104,24 @@ Sign-off
 ``signoff run signoff/thresh.toml --only drc,lvs,pex,lef,abutment,original -v``
 at commit bb00a21 passes every item for the cell: no DRC violation, 50 devices
 and 9 ports matched, 25.81 fF of wiring capacitance, its LEF and its
-abutment. No bench includes the cell yet, and it has no Liberty.
+abutment. It has no Liberty yet.
+
+The cell is in the three benches. ``hysteresis`` probes its node n3 with SCE
+low, ``static`` holds it in 22 slots (its 14 states with SCE low and SCD = !D,
+then 8 with SCE high) and ``noisy_edge`` counts its output Q with SCE and SCD
+low. In ``bash .ci/run`` on a clean clone of commit 99fd9b0 (2 cores), read
+from the logs of each bench point under ``build/signoff/thresh/spec/``, it
+gave:
+
+======================  ==============  ====================
+figure                  value           point
+======================  ==============  ====================
+V_TH, greatest          64.46 % of VDD  sf, -40 C, 1.08 V
+V_TL, least             35.48 % of VDD  fs, -40 C, 1.08 V
+hysteresis, least       15.52 % of VDD  ff, 125 C, 1.32 V
+static current, most    2.28 nA         tt, over 22 slots
+edges on a noisy ramp   1 and 1         rising and falling, all five corners
+======================  ==============  ====================
 
 The whole run ``signoff run signoff/thresh.toml -j 4`` at commit 4b56107 ends
 in SIGNOFF OPEN, with every failure on the pending list. Its check logic

@@ -202,7 +202,8 @@ joined together.
 ## The capture block
 
 `make block` runs `block/flow.sh`, which places and routes capture16 into
-`build/block/` from a clean folder (about 4 minutes on 2 cores). The flow's
+`build/block/` from a clean folder (398 s on 2 cores in the clean-clone CI run
+of 99fd9b0). The flow's
 own log is `build/block/flow.log`, and each step's log is under
 `build/block/logs/`. After the flow the script checks that the noisy ports
 drive only Schmitt inputs, writes the placement table
