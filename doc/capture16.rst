@@ -109,8 +109,10 @@ cell are forced once to the old value and once to the new, and each must
 still be flagged once.
 
 ``tests/test_capture16_tb.py`` runs the testbench with two seeds and with no
-scan channel, and checks that broken copies of the RTL in ``tests/cases/``
-fail it.
+scan channel, and checks that the testbench fails on copies of the RTL with
+each deliberate bug in ``tests/faults/capture16_*.patch`` applied (an edge
+lost to a clear, a flag that is not sticky and edges flagged without
+sampling).
 
 Place and route
 ---------------

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+FAULTS = ROOT / "tests" / "faults"
 RTL = ROOT / "block" / "rtl" / "capture16.v"
 TESTBENCH = ROOT / "block" / "tb" / "capture16_tb.v"
 CELLS = sorted((ROOT / "verilog").glob("*.v"))
@@ -39,7 +39,7 @@ def run_testbench(folder, rtl=RTL, seed=None, scan_channels=None):
     if scan_channels is not None:
         command.append(f"-Pcapture16_tb.SCAN_CHANNELS={scan_channels}")
     command += [str(TESTBENCH), str(rtl), *map(str, CELLS)]
-    print(f"compiling the testbench against {rtl.relative_to(ROOT)}")
+    print(f"compiling the testbench against {rtl}")
     compiled = subprocess.run(command, capture_output=True, text=True)
     assert compiled.returncode == 0, f"iverilog failed:\n{compiled.stdout}{compiled.stderr}"
 
@@ -97,17 +97,27 @@ def test_block_without_scan_channels_passes_scan_in(tmp_path):
     assert "scan chain of 0 flops" in output
 
 
+def broken_copy(folder, patch):
+    """A copy of the RTL with a deliberate bug from tests/faults applied."""
+    copy = folder / "copy"
+    (copy / "block" / "rtl").mkdir(parents=True)
+    shutil.copy(RTL, copy / "block" / "rtl" / RTL.name)
+    applied = subprocess.run(["git", "apply", str(FAULTS / patch)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, f"{patch} does not apply: {applied.stderr}"
+    return copy / "block" / "rtl" / RTL.name
+
+
 @pytest.mark.parametrize(
-    "case, failure, counted",
+    "patch, failure, counted",
     [
-        ("capture16_unsampled_edges.v", "rose", operator.gt),
-        ("capture16_unsticky_event.v", "fell without a clear", operator.eq),
-        ("capture16_clear_wins.v", "lost an edge to a clear", operator.lt),
+        ("capture16_unsampled_edges.patch", "rose", operator.gt),
+        ("capture16_unsticky_event.patch", "fell without a clear", operator.eq),
+        ("capture16_clear_wins.patch", "lost an edge to a clear", operator.lt),
     ],
 )
-def test_broken_block_fails(tmp_path, case, failure, counted):
-    print(f"running the testbench against the broken copy {case}")
-    returncode, output, summary = run_testbench(tmp_path, rtl=CASES / case)
+def test_broken_block_fails(tmp_path, patch, failure, counted):
+    print(f"running the testbench against the RTL with {patch}")
+    returncode, output, summary = run_testbench(tmp_path, rtl=broken_copy(tmp_path, patch))
     assert returncode != 0
     assert "FAIL" in lines(output) and "PASS" not in lines(output)
     assert summary, f"no summary line in:\n{output}"

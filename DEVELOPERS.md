@@ -225,6 +225,13 @@ that header and restore the files. A patch stops applying when the lines it
 touches change, so regenerate it in the same commit as such a change and run
 `signoff run signoff/thresh.toml --only faults`.
 
+| patch | planted in | caught by |
+| --- | --- | --- |
+| `cut_mn0.patch` | the core generator and every schematic | signoff's spec row `hyst_min`, as the `[[fault]]` entry `cut_mn0` |
+| `capture16_clear_wins.patch` | the capture block's RTL | the block testbench, in `tests/test_capture16_tb.py` |
+| `capture16_unsampled_edges.patch` | the capture block's RTL | the block testbench, in `tests/test_capture16_tb.py` |
+| `capture16_unsticky_event.patch` | the capture block's RTL | the block testbench, in `tests/test_capture16_tb.py` |
+
 ## Open items
 
 `signoff/pending` holds every open item. Rows keyed `thresh:CHECK:ITEM` are
