@@ -1,43 +1,48 @@
-# tc_schdfrbp_1 layout tests
+# Flip-flop layout tests
 import klayout.db as db
 import pytest
 
 from thresh import tech
-from thresh.cells import schdfrbp
+from thresh.cells import schdfrbp, schsdfrbp
 from layout_helpers import check_pins_and_labels, labels, nm, region
 from test_schinv_layout import PHASES, tracks_reaching
 
-SIGNALS = ("Q", "Q_N", "CLK", "D", "RESET_B")
+# Signal pins of each flip-flop's generator
+SIGNALS = {
+    schdfrbp: ("Q", "Q_N", "CLK", "D", "RESET_B"),
+    schsdfrbp: ("Q", "Q_N", "CLK", "D", "RESET_B", "SCD", "SCE"),
+}
 
 
-@pytest.fixture(scope="module")
-def built():
-    print("drawing tc_schdfrbp_1 with its router")
-    layout, cell = schdfrbp.build()
-    yield layout, cell
+@pytest.fixture(scope="module", params=list(SIGNALS), ids=lambda generator: generator.NAME)
+def built(request):
+    generator = request.param
+    print(f"drawing {generator.NAME} with its router")
+    layout, cell = generator.build()
+    yield generator, layout, cell
 
 
 def test_outline(built):
-    layout, cell = built
+    generator, layout, cell = built
     boundary = region(cell, tech.PRBOUNDARY)
     w = boundary.bbox().width() * layout.dbu
-    print(f"tc_schdfrbp_1: {w:.2f} um = {w / tech.SITE_WIDTH:.0f} sites")
+    print(f"{generator.NAME}: {w:.2f} um = {w / tech.SITE_WIDTH:.0f} sites")
     assert boundary.count() == 1 and boundary.bbox().left == 0 and boundary.bbox().bottom == 0
     assert boundary.bbox().height() == nm(tech.CELL_HEIGHT)
-    assert boundary.bbox().width() == nm(schdfrbp.SITES * tech.SITE_WIDTH)
+    assert boundary.bbox().width() == nm(generator.SITES * tech.SITE_WIDTH)
 
 
 def test_pins_and_labels(built):
-    layout, cell = built
-    check_pins_and_labels(cell, (*SIGNALS, "VDD", "VSS"))
+    generator, layout, cell = built
+    check_pins_and_labels(cell, (*SIGNALS[generator], "VDD", "VSS"))
 
 
 @pytest.mark.parametrize("phase", PHASES)
 def test_pin_access_every_phase(built, phase):
-    layout, cell = built
+    generator, layout, cell = built
     pins, found = region(cell, tech.METAL1_PIN), labels(cell)
-    width = schdfrbp.SITES * tech.SITE_WIDTH
-    for name in SIGNALS:
+    width = generator.SITES * tech.SITE_WIDTH
+    for name in SIGNALS[generator]:
         pin = pins.interacting(db.Region(db.Box(found[name][0], found[name][0]).enlarged(1)))
         xs = tracks_reaching(pin, width, phase)
         print(f"phase {phase}: {name} reached by tracks at {[x / 1000 for x in xs]}")
@@ -46,20 +51,20 @@ def test_pin_access_every_phase(built, phase):
 
 def test_nothing_but_power_crosses_the_vdd_rail(built):
     """Signals cross the middle rail in GatPoly only (design review, R1)."""
-    layout, cell = built
+    generator, layout, cell = built
     m1 = region(cell, tech.METAL1)
     rail = m1.interacting(db.Region(db.Box(0, nm(tech.ROW_HEIGHT) - 1, 1, nm(tech.ROW_HEIGHT) + 1)))
     assert rail.count() == 1
     found = labels(cell)
-    for name in (*SIGNALS, "n3"):
+    for name in (*SIGNALS[generator], "n3"):
         point = found[name][0]
         assert rail.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty(), name
 
 
 def test_metal_clear_of_the_sides(built):
     """Only the rails reach the cell's sides, so that cells abut."""
-    layout, cell = built
-    w = nm(schdfrbp.SITES * tech.SITE_WIDTH)
+    generator, layout, cell = built
+    w = nm(generator.SITES * tech.SITE_WIDTH)
     m1 = region(cell, tech.METAL1)
     rails = db.Region()
     for yc in (0.0, tech.ROW_HEIGHT, tech.CELL_HEIGHT):
@@ -72,8 +77,8 @@ def test_metal_clear_of_the_sides(built):
 
 def test_two_builds_are_equal(built):
     print("drawing the cell again, to check that the router is deterministic")
-    layout, cell = built
-    again_layout, again = schdfrbp.build()
+    generator, layout, cell = built
+    again_layout, again = generator.build()
     for layer in (tech.ACTIV, tech.GATPOLY, tech.CONT, tech.METAL1):
         difference = region(cell, layer) ^ region(again, layer)
         assert difference.is_empty(), layer
