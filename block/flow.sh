@@ -4,7 +4,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 python=${PYTHON:-python3}
-flow_home=${FLOW_HOME:-/opt/orfs/flow}
+flow_home=${FLOW_HOME:?set FLOW_HOME to the flow folder of OpenROAD-flow-scripts, as make block does}
 work=build/block
 results=$work/results/ihp-sg13g2/capture16/base
 
