@@ -26,7 +26,7 @@ if ! make --no-print-directory -f "$flow_home/Makefile" DESIGN_CONFIG="$PWD/bloc
 fi
 
 # Print the flow's table of step times, which it repeats after every step
-tac "$work/flow.log" | sed '/^Log *Elapsed/q' | tac
+awk '/^Log *Elapsed/ { table = "" } { table = table $0 "\n" } END { printf "%s", table }' "$work/flow.log"
 
 # Write the final DEF for the placement report
 BLOCK_ODB=$results/6_final.odb BLOCK_DEF=$work/capture16.def \
