@@ -13,7 +13,7 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # Write the stand-in Liberty from the committed LEF
-lefs=$(ls lef/tc_*.lef | grep -v tc_sites.lef)
+lefs=$(ls lef/tc_sch*.lef)
 "$python" -m thresh.views.standin_lib --lef $lefs --out "$work/tc_standin.lib"
 
 # Run the flow, keeping its output in the log
