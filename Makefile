@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)
 # Print how long a stage took
 stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds lef extract block update-views test block-sim signoff check clean
+.PHONY: all venv gds lef extract verilog block update-views test block-sim signoff check clean
 
 all: gds lef extract block
 
@@ -35,13 +35,18 @@ lef: gds
 extract: gds
 	@$(call stage,extract,signoff extract $(CONFIG))
 
+# Write the Verilog models from the committed typical Liberty
+verilog: venv
+	@$(call stage,verilog,$(PYTHON) -m thresh.views.verilog --lib lib/tc_sg13g2_typ_1p20V_25C.lib --out build/verilog)
+
 # Place and route capture16 with the stand-in Liberty
 block: gds lef
 	@$(call stage,block,PYTHON=$(PYTHON) FLOW_HOME=$(FLOW_HOME) block/flow.sh)
 
 # Copy rebuilt views over the committed ones
-update-views: lef
+update-views: lef verilog
 	cp build/lef/*.lef lef/
+	cp build/verilog/*.v verilog/
 
 test: venv
 	@$(call stage,unit tests,$(PYTHON) -m pytest -q)

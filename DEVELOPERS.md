@@ -15,8 +15,8 @@ A cell needs five places, and a new one is not done until all of them agree:
 | `thresh/views/lef.py` | the signal pins in `PIN_DIRECTIONS`, in the schematic's port order, because signoff's lvs compares that order with the LEF |
 | `signoff/thresh.toml` | the cell in `library.cells`, and in a bench where it has a Schmitt input |
 
-Then run `make update-views`, commit the LEF, and drop the cell's row from
-`signoff/pending`.
+Then run `make update-views`, commit the LEF and the Verilog model, and drop
+the cell's row from `signoff/pending`.
 
 A cell with a Schmitt input also needs that pin in `SCHMITT_INPUTS` of
 `thresh/block/unbuffered.py`, or the block's netlist check refuses it as a
@@ -198,6 +198,71 @@ or when a corner point or sample lacks one of the three figures. It also exits
 `vtl_min` and `vtl_max`) hold different sets of values, and when a row repeats
 a value at one point. signoff never writes a repeat, so one points to two files
 joined together.
+
+## Verilog models
+
+The models in `verilog/` are written from the typical Liberty by `make
+verilog`, which runs
+`python -m thresh.views.verilog --lib lib/tc_sg13g2_typ_1p20V_25C.lib --out build/verilog`,
+and `make update-views` copies them over the committed ones. Do not edit them
+by hand, because signoff's check `rebuilt` compares the two, and a model
+written on any machine from the committed Liberty is the same file.
+
+A model takes its ports in the order of the `.subckt` line of
+`cells/CELL/CELL.spice`, and its logic from Liberty: each output's `function`,
+and for a flip-flop the `ff` group's `clocked_on`, `next_state`, `clear` and
+`preset`. When a cell has both a clear and a preset, `clear_preset_var1` and
+`clear_preset_var2` (L and H, or H and L) decide which one wins. A flip-flop
+keeps its state in a reg named `state`, which the capture block's testbench
+sets to resolve a setup or hold violation to 0 or 1. The operators `!`, `'`,
+`&`, `*`, `|`, `+` and `^` and parentheses are translated with Liberty's
+precedence (inversion, then XOR, then AND, then OR). Any other operator, and
+a space used as AND, stops the writer with the file and line of the attribute.
+
+The specify block has one module path for each timing group of an output.
+Each delay, in ns, is the entry of the group's table at an input transition of
+0.0966 ns and a load of 0.0234 pF, and a library whose indices lack that point
+is refused. The model's header lists the table behind each slot.
+
+| timing_type | module path | rise slot | fall slot |
+| --- | --- | --- | --- |
+| combinational | `(A => Y)` | cell_rise | cell_fall |
+| rising_edge | `(posedge CLK => (Q : D))` | cell_rise | cell_fall |
+| clear | `(negedge RESET_B => (Q : 1'b0))` | cell_fall | cell_fall |
+| preset | `(negedge RESET_B => (Q_N : 1'b1))` | cell_rise | cell_rise |
+
+The edge of a clear or preset path follows the group's `timing_sense`. Paths
+that several groups share are written with `if` and each group's `when`.
+Setup, hold, recovery, removal and pulse-width groups on inputs are named in
+the header and are not written as timing checks, because the testbench
+resolves a window violation itself. Any other timing type stops the writer.
+
+The writer reads Liberty with `thresh/views/liberty_reader.py`, which takes the
+kit's layout (one attribute a line, tables continued with a backslash) as well
+as a compact one, reads `time_unit`, `capacitive_load_unit` and
+`leakage_power_unit` from the file, and names the file and line of a brace,
+semicolon or table row that is wrong.
+
+## Comparing with the kit
+
+`python -m thresh.study.kit_compare lib/tc_sg13g2_typ_1p20V_25C.lib` prints a
+reStructuredText table of tc_schdfrbp_1 beside sg13g2_dfrbp_1, read from the
+kit's Liberty whose file name gives the same `nom_voltage` and
+`nom_temperature` (`sg13g2_stdcell_typ_1p20V_25C.lib` here). A library of a
+corner that the kit does not ship is refused.
+
+| row | taken from |
+| --- | --- |
+| CLK to Q rise and fall, ps | the first entry of cell_rise and cell_fall of the unconditional CLK to Q arc, whose indices must start at 18.6 ps and 1 fF |
+| capacitance of CLK, D and RESET_B, fF | each pin's `capacitance` |
+| mean leakage, pW | `cell_leakage_power`, in each file's `leakage_power_unit` |
+| area, um2 | `area` |
+
+Each row gives the ratio of ours over the kit's. Give `--cell` and
+`--kit-cell` to compare other cells with the same pins, for example
+tc_schsdfrbp_1 and sg13g2_sdfrbp_1, and `--kit-folder` to read the kit's
+Liberty from elsewhere. The command exits 1 with a message when a cell, pin,
+table or kit file is missing.
 
 ## The capture block
 

@@ -27,8 +27,10 @@ You need two commands, run from the top of a clone:
 | `make` | sets up a Python environment in `build/venv`, draws every cell into `build/gds/`, writes LEF into `build/lef/`, extracts each cell into `build/extracted/` and places and routes capture16 into `build/block/` |
 | `make check` | runs `make`, the capture block's testbench, the unit tests and then `signoff run signoff/thresh.toml` |
 
-`make update-views` copies the rebuilt LEF over the committed files in `lef/`.
-Commit them with the change that moved them, because sign-off compares the two.
+`make update-views` copies the rebuilt LEF and the Verilog models, which
+`make verilog` writes from the committed typical Liberty, over the committed
+files in `lef/` and `verilog/`. Commit them with the change that moved them,
+because sign-off compares the two.
 `make block` runs only the block's flow and `make block-sim` only its
 testbench.
 
