@@ -35,7 +35,7 @@ lef: gds
 extract: gds
 	@$(call stage,extract,signoff extract $(CONFIG))
 
-# Place and route capture16 with the stand-in Liberty
+# Place and route capture16 with the library's Liberty from lib/
 block: gds lef
 	@$(call stage,block,PYTHON=$(PYTHON) FLOW_HOME=$(FLOW_HOME) block/flow.sh)
 

@@ -10,16 +10,19 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(BLOCK_HOME)/rtl/capture16.v
 export SDC_FILE = $(BLOCK_HOME)/constraint.sdc
 
-# tc_ cells: site, abstracts, layouts and the stand-in Liberty that `make block` writes
+# tc_ cells: site, abstracts, layouts and the committed Liberty of each corner
 TC_CELLS := $(basename $(notdir $(wildcard $(PROJECT_HOME)/lef/tc_sch*.lef)))
-TC_LIB := $(PROJECT_HOME)/build/block/tc_standin.lib
+TC_TYP_LIB := $(PROJECT_HOME)/lib/tc_sg13g2_typ_1p20V_25C.lib
+TC_SLOW_LIB := $(PROJECT_HOME)/lib/tc_sg13g2_slow_1p08V_125C.lib
 export ADDITIONAL_SITES = tc_DoubleSite
 export ADDITIONAL_LEFS = $(PROJECT_HOME)/lef/tc_sites.lef $(foreach cell,$(TC_CELLS),$(PROJECT_HOME)/lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(TC_CELLS),$(PROJECT_HOME)/build/gds/$(cell).gds)
-export ADDITIONAL_LIBS = $(TC_LIB)
-export ADDITIONAL_TYP_LIBS = $(TC_LIB)
-export ADDITIONAL_SLOW_LIBS = $(TC_LIB)
-export ADDITIONAL_FAST_LIBS = $(TC_LIB)
+export ADDITIONAL_LIBS = $(TC_TYP_LIB)
+export ADDITIONAL_TYP_LIBS = $(TC_TYP_LIB)
+export ADDITIONAL_SLOW_LIBS = $(TC_SLOW_LIB)
+# The library has no fast corner yet, so no tc_ file joins the fast list. The flow
+# reads that list only for a corner named in CORNERS, and without CORNERS it reads
+# LIB_FILES, which is the typical list.
 
 # Keep synthesis and repair off the tc_ cells, which are only instantiated by name
 export DONT_USE_CELLS += $(TC_CELLS)

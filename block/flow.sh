@@ -4,17 +4,28 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 python=${PYTHON:-python3}
-flow_home=${FLOW_HOME:?set FLOW_HOME to the flow folder of OpenROAD-flow-scripts, as make block does}
 work=build/block
 results=$work/results/ihp-sg13g2/capture16/base
+
+# Refuse to start without each corner's Liberty, which block/config.mk reads from lib/
+for corner in typ_1p20V_25C slow_1p08V_125C; do
+    name=tc_sg13g2_$corner
+    if [ ! -f "lib/$name.lib" ] || [ ! -s "lib/$name.lib" ]; then
+        echo "flow: lib/$name.lib is missing or empty; the flow reads the tc_ cells from the library's committed Liberty" >&2
+        exit 1
+    fi
+    if ! grep -q "^ *library *( *\"\?$name\"\? *)" "lib/$name.lib"; then
+        echo "flow: lib/$name.lib holds no group library ($name), so it is not that corner's Liberty" >&2
+        exit 1
+    fi
+    echo "flow: found lib/$name.lib"
+done
+
+flow_home=${FLOW_HOME:?set FLOW_HOME to the flow folder of OpenROAD-flow-scripts, as make block does}
 
 # Start from a clean folder, because the flow's own make would keep stale stages
 rm -rf "$work"
 mkdir -p "$work"
-
-# Write the stand-in Liberty from the committed LEF
-lefs=$(ls lef/tc_sch*.lef)
-"$python" -m thresh.views.standin_lib --lef $lefs --out "$work/tc_standin.lib"
 
 # Run the flow, keeping its output in the log
 echo "flow: running OpenROAD-flow-scripts into $work (log in $work/flow.log)"

@@ -99,8 +99,8 @@ testbench counts the rising edges of each flag between clears, compares them
 with the edges driven and checks the level after each edge.
 
 The cell models have no timing checks, so the testbench applies the capture
-flops' setup and hold window itself. Until the library has its own Liberty,
-the window is that of sg13g2_dfrbp_1 in the kit's
+flops' setup and hold window itself. Until the library's Liberty gives setup
+and hold, the window is that of sg13g2_dfrbp_1 in the kit's
 ``sg13g2_stdcell_typ_1p20V_25C.lib``, whose largest D setup and hold (0.606
 and 0.210 ns) are rounded up to 0.7 and 0.3 ns. When a pin changes inside the
 window, the flop's ``state`` is written with 0 or 1 from the seed after the
@@ -119,10 +119,11 @@ Place and route
 
 ``make block``, which ``make`` runs, places and routes capture16 with
 OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform. It runs
-``block/flow.sh``, which empties ``build/block/``, writes the stand-in
-Liberty, runs the flow with ``block/config.mk`` and ``block/constraint.sdc``,
-prints the time of each flow step and then checks and reports the result. The
-settings that differ from the platform's are these:
+``block/flow.sh``, which checks that the library's Liberty is in ``lib/``,
+empties ``build/block/``, runs the flow with ``block/config.mk`` and
+``block/constraint.sdc``, prints the time of each flow step and then checks
+and reports the result. The settings that differ from the platform's are
+these:
 
 =======================  ========================================================
 setting                  value
@@ -130,7 +131,9 @@ setting                  value
 ``ADDITIONAL_SITES``     ``tc_DoubleSite``
 ``ADDITIONAL_LEFS``      ``lef/tc_sites.lef`` and the committed LEF of every cell
 ``ADDITIONAL_GDS``       every cell as ``make gds`` draws it, from ``build/gds/``
-``ADDITIONAL_LIBS``      the stand-in Liberty ``build/block/tc_standin.lib``
+``ADDITIONAL_LIBS``      ``lib/tc_sg13g2_typ_1p20V_25C.lib``
+``ADDITIONAL_TYP_LIBS``  ``lib/tc_sg13g2_typ_1p20V_25C.lib``
+``ADDITIONAL_SLOW_LIBS`` ``lib/tc_sg13g2_slow_1p08V_125C.lib``
 ``DONT_USE_CELLS``       every tc_ cell, which the RTL instantiates by name
 ``DONT_BUFFER_PORTS``    1, with the nets of ``pin[15:0]`` and ``rst_n`` dont_touch
 ``DIE_AREA``             0 0 144 144 (um)
@@ -146,13 +149,15 @@ such an origin gives. Fill is limited to fill cells, because the kit's decap
 cells break rule M1.b beside some cells. The clock is 50 MHz, and the paths
 from ``pin[15:0]`` and ``rst_n`` are false paths.
 
-Until the characteriser writes the library's Liberty, the flow reads a
-stand-in that ``python -m thresh.views.standin_lib`` writes into
-``build/block/`` from the committed LEF and the functions in
-``thresh/library.py``. It gives each cell's pins, function and area and no
-timing arcs, so the block's timing reports mean nothing until the
-characterised Liberty replaces it. The stand-in is never committed, and
-``signoff/pending`` keeps a row open for it.
+The flow reads the tc_ cells from the library's committed Liberty in
+``lib/``. With ``CORNERS`` unset, as here, every step reads only the typical
+list, the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib`` and
+``tc_sg13g2_typ_1p20V_25C.lib``. The slow file is on the slow list for a run
+that sets ``CORNERS``. The library has no fast corner yet, so no tc_ file is
+on the fast list. The Liberty gives delay, slew, power, capacitance and
+leakage and no setup or hold, so the block's reports show no setup or hold
+check at the tc_ flip-flops. ``block/flow.sh`` refuses to start when either
+file is missing or empty or does not hold the library of its name.
 
 In ``bash .ci/run`` on a clean clone of commit 99fd9b0, limited to 2 cores,
 the block stage took 398 s. The flow's table of step times adds up to 203 s

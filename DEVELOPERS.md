@@ -20,11 +20,11 @@ Then run `make update-views`, commit the LEF, and drop the cell's row from
 
 A cell with a Schmitt input also needs that pin in `SCHMITT_INPUTS` of
 `thresh/block/unbuffered.py`, or the block's netlist check refuses it as a
-load of a noisy port. Until the characteriser writes the Liberty, the block
-flow needs the cell's logic in `FUNCTIONS` of `thresh/library.py`, from which
-the stand-in Liberty is written. The flow picks up every `lef/tc_sch*.lef` by
-itself, and a new row cell must then appear in capture16, because signoff's
-check `routed` requires the block to use every row cell.
+load of a noisy port. The block flow takes the cell's timing from the
+committed Liberty in `lib/`, so the cell must be in both corners' files before
+capture16 can use it. The flow picks up every `lef/tc_sch*.lef` by itself, and
+a new row cell must then appear in capture16, because signoff's check `routed`
+requires the block to use every row cell.
 
 ## Sizing the Schmitt core
 
@@ -205,9 +205,13 @@ joined together.
 `build/block/` from a clean folder (398 s on 2 cores in the clean-clone CI run
 of 99fd9b0). The flow's
 own log is `build/block/flow.log`, and each step's log is under
-`build/block/logs/`. After the flow the script checks that the noisy ports
-drive only Schmitt inputs, writes the placement table
-`build/block/placement.rst` and draws `build/block/capture16.png`.
+`build/block/logs/`. Every step reads the tc_ cells from the committed
+`lib/tc_sg13g2_typ_1p20V_25C.lib`, and `lib/tc_sg13g2_slow_1p08V_125C.lib` is
+read only by a run that sets `CORNERS`. The script refuses to start when either
+file is missing or empty or does not hold the library of its name. After the
+flow the script checks that the noisy ports drive only Schmitt inputs, writes
+the placement table `build/block/placement.rst` and draws
+`build/block/capture16.png`.
 
 The placement is the same on any number of cores for a fixed `OR_SEED`, so
 `doc/capture16_placement.rst` is the table of the last run, and signoff's
