@@ -15,9 +15,9 @@ export PYTHONPATH := $(CURDIR)
 # Print how long a stage took
 stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds lef extract verilog block update-views test block-sim signoff check clean
+.PHONY: all venv gds lef extract lib verilog block update-views test block-sim signoff check clean
 
-all: gds lef extract block
+all: gds lef extract lib verilog block
 
 venv: $(VENV)/.done
 
@@ -35,17 +35,23 @@ lef: gds
 extract: gds
 	@$(call stage,extract,signoff extract $(CONFIG))
 
+# Characterise every cell at the specification's corners that name a Liberty file
+lib: extract
+	@$(call stage,characterisation,$(PYTHON) -m thresh.characterize --netlists build/extracted --out build/lib)
+
 # Write the Verilog models from the committed typical Liberty
 verilog: venv
 	@$(call stage,verilog,$(PYTHON) -m thresh.views.verilog --lib lib/tc_sg13g2_typ_1p20V_25C.lib --out build/verilog)
 
-# Place and route capture16 with the stand-in Liberty
+# Place and route capture16 with the library's Liberty from lib/
 block: gds lef
 	@$(call stage,block,PYTHON=$(PYTHON) FLOW_HOME=$(FLOW_HOME) block/flow.sh)
 
-# Copy rebuilt views over the committed ones
-update-views: lef verilog
+# Copy rebuilt views over the committed ones; the Verilog follows the copied Liberty
+update-views: lef
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	@$(MAKE) --no-print-directory verilog
 	cp build/verilog/*.v verilog/
 
 test: venv
