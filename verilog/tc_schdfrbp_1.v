@@ -1,4 +1,15 @@
-// tc_schdfrbp_1 Schmitt D flip-flop with async reset
+// tc_schdfrbp_1 flip-flop model
+//
+// Written by thresh.views.verilog from lib/tc_sg13g2_typ_1p20V_25C.lib
+// (library tc_sg13g2_typ_1p20V_25C); rebuild it with make verilog and do not edit it.
+// Each specify delay is in ns and is the entry of the named table of its
+// timing group at input transition 0.0966 ns and load 0.0234 pF.
+//
+//   path            timing_type  when    rise slot  fall slot
+//   CLK -> Q        rising_edge  -       cell_rise  cell_fall
+//   RESET_B -> Q    clear        CLK&!D  cell_fall  cell_fall
+//   CLK -> Q_N      rising_edge  -       cell_rise  cell_fall
+//   RESET_B -> Q_N  preset       CLK&!D  cell_rise  cell_rise
 `timescale 1ns/1ps
 `celldefine
 module tc_schdfrbp_1 (Q, Q_N, CLK, D, RESET_B);
@@ -11,15 +22,22 @@ module tc_schdfrbp_1 (Q, Q_N, CLK, D, RESET_B);
 
 	reg state;
 
-	// Clear while RESET_B is low, else take D at the rising clock edge
+	// Clear while RESET_B is low, else take next_state at the rising edge of CLK
 	always @(posedge CLK or negedge RESET_B)
-		if (!RESET_B)
+		if (~RESET_B)
 			state <= 1'b0;
 		else
 			state <= D;
 
 	assign Q = state;
 	assign Q_N = ~state;
+
+	specify
+		(posedge CLK => (Q : D)) = (0.345204, 0.305601);
+		(negedge RESET_B => (Q : 1'b0)) = (0.349595, 0.349595);
+		(posedge CLK => (Q_N : D)) = (0.310227, 0.35307);
+		(negedge RESET_B => (Q_N : 1'b1)) = (0.350257, 0.350257);
+	endspecify
 
 endmodule
 `endcelldefine

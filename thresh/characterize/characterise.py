@@ -1,0 +1,295 @@
+# Characterisation of cells at the specification's corners
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from thresh.characterize import cells as cell_views
+from thresh.characterize import deck, measure, runner, tasks, waveform
+from thresh.study.specification import Corner
+
+# Retries of a run whose outputs had not settled, each doubling every wait
+SETTLE_SCALES = (1.0, 2.0, 4.0)
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclass
+class LibertyCorner:
+    corner: Corner
+    library: str
+
+
+@dataclass
+class Arc:
+    output: str
+    related: str
+    timing_type: str
+    sense: str
+    when: str = None
+    tables: dict = field(default_factory=dict)
+    power: dict = field(default_factory=dict)
+
+
+@dataclass
+class CellResult:
+    cell: object
+    corner: Corner
+    capacitance: dict = field(default_factory=dict)
+    leakage: dict = field(default_factory=dict)
+    arcs: list = field(default_factory=list)
+    choices: dict = field(default_factory=dict)
+    usage: runner.Usage = field(default_factory=runner.Usage)
+
+
+def liberty_corners(path):
+    """Corners of the specification that name a Liberty file, with that file's library name."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"specification {path} does not exist")
+    try:
+        text = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path}: not valid TOML ({error})") from None
+    found = []
+    for entry in text.get("corner", []):
+        if not entry.get("lib"):
+            continue
+        try:
+            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["temp"]), float(entry["vdd"]))
+        except (KeyError, TypeError, ValueError):
+            raise CharacteriseError(f"{path}: corner {entry!r} lacks a name, process, temp or vdd") from None
+        libraries = entry["lib"]
+        if not isinstance(libraries, list) or len(libraries) != 1:
+            raise CharacteriseError(f"{path}: corner {corner.name} must name exactly one Liberty file")
+        found.append(LibertyCorner(corner, Path(libraries[0]).stem))
+    if not found:
+        raise CharacteriseError(f"{path}: no corner names a Liberty file")
+    return found
+
+
+class Characteriser:
+    def __init__(self, netlists, lef, models, pdk_root, work, workers=None, ngspice=runner.NGSPICE):
+        self.netlists = Path(netlists)
+        self.lef = Path(lef)
+        self.models = Path(models)
+        self.pdk_root = pdk_root
+        self.work = Path(work)
+        self.workers = workers or runner.workers()
+        self.ngspice = ngspice
+
+    def netlist(self, name):
+        return self.netlists / f"{name}.spice"
+
+    def describe(self, name):
+        return cell_views.describe(name, self.netlist(name), self.lef / f"{name}.lef")
+
+    def run(self, task):
+        """Simulate one task, lengthening its waits while an output has not settled."""
+        usage = runner.Usage()
+        folder = self.work / task.corner.name / task.cell.name / task.name
+        inner = deck.inner_nets(self.netlist(task.cell.name), task.cell.name) if task.kind == "leakage" else ()
+        for scale in SETTLE_SCALES:
+            sequence = task.sequence(scale)
+            title = f"{task.cell.name} {task.kind} at {task.corner.name}"
+            if task.slew is not None:
+                title += f", slew {task.slew} ns, load {task.load} pF"
+            text = deck.write(task.cell, self.netlist(task.cell.name), self.models, task.corner, sequence,
+                              task.deck_load, task.max_step, title, inner)
+            try:
+                usage.cpu_seconds += runner.run_ngspice(folder, text, self.pdk_root, self.ngspice)
+            except runner.RunError as error:
+                raise CharacteriseError(f"{task.name}: {error}") from None
+            usage.runs += 1
+            try:
+                waves = waveform.read(folder / deck.WAVES)
+                found = task.measure(waves, sequence)
+                if task.kind == "leakage":
+                    found = self.operating_points(task, found, folder, usage)
+                return found, usage
+            except measure.NotSettled as error:
+                last = error
+            except (measure.MeasureError, waveform.WaveformError) as error:
+                raise CharacteriseError(f"{task.name}: {error}") from None
+        raise CharacteriseError(f"{task.name}: outputs never settled, waits scaled up to {SETTLE_SCALES[-1]}: {last}")
+
+    def operating_points(self, task, states, folder, usage):
+        """Leakage in pW of every static state, solved together from the transient's node voltages."""
+        cell, corner = task.cell, task.corner
+        title = f"{cell.name} leakage operating points at {corner.name}"
+        text = deck.write_operating_point(cell, self.netlist(cell.name), self.models, corner,
+                                          [(levels, nodes) for _, levels, nodes in states], title)
+        folder = folder.with_name(folder.name + "-op")
+        try:
+            usage.cpu_seconds += runner.run_ngspice(folder, text, self.pdk_root, self.ngspice)
+        except runner.RunError as error:
+            raise CharacteriseError(f"{task.name}: {error}") from None
+        usage.runs += 1
+        log = (folder / "ngspice.log").read_text(errors="replace")
+        names = [name for index in range(len(states)) for name in deck.branches(cell, index)]
+        try:
+            printed = measure.printed_values(log, names)
+        except measure.MeasureError as error:
+            raise CharacteriseError(f"{task.name}: {error}") from None
+        found = {}
+        for index, (condition, levels, _) in enumerate(states):
+            currents = [printed[name] for name in deck.branches(cell, index)]
+            found[condition] = measure.leakage_pw(cell, corner.vdd, levels, currents)
+        return found
+
+    def run_tasks(self, task_list):
+        return runner.run_all(task_list, self.run, self.workers)
+
+    def characterise(self, names, corners, report=print):
+        """Results for every cell at every corner, keyed by (cell, corner name)."""
+        results = {}
+        for liberty_corner in corners:
+            for name in names:
+                cell = self.describe(name)
+                results[(name, liberty_corner.corner.name)] = CellResult(cell, liberty_corner.corner)
+
+        # Compare side states, and measure capacitance and leakage
+        first = []
+        for result in results.values():
+            first += [tasks.Task(kind, result.cell, result.corner, *probe_point())
+                      for kind in probe_kinds(result.cell)]
+            first += [tasks.Task(kind, result.cell, result.corner) for kind in ("capacitance", "leakage")]
+        report(f"characterize: {len(first)} probe, capacitance and leakage runs on {self.workers} workers")
+        for task, (found, usage) in zip(first, self.run_tasks(first)):
+            result = results[(task.cell.name, task.corner.name)]
+            result.usage.add(usage)
+            if task.kind == "capacitance":
+                result.capacitance = capacitances(task.cell, found)
+            elif task.kind == "leakage":
+                result.leakage = found
+            else:
+                result.choices[task.kind] = found
+        for result in results.values():
+            result.choices = choose_sides(result.cell, result.choices)
+
+        # Measure the delay tables
+        second = []
+        for result in results.values():
+            for row, slew in enumerate(tasks.SLEWS):
+                for column, load in enumerate(tasks.LOADS):
+                    second.append(tasks.Task("delay", result.cell, result.corner, slew, load, (row, column),
+                                             result.choices))
+        report(f"characterize: {len(second)} delay runs on {self.workers} workers")
+        for task, (found, usage) in zip(second, self.run_tasks(second)):
+            result = results[(task.cell.name, task.corner.name)]
+            result.usage.add(usage)
+            add_point(result, task, found)
+        return results
+
+
+def probe_point():
+    row, column = tasks.PROBE
+    return tasks.SLEWS[row], tasks.LOADS[column], tasks.PROBE
+
+
+def probe_kinds(cell):
+    if not cell.sequential:
+        return []
+    kinds = []
+    if len(tasks.clear_sides(cell)) > 1:
+        kinds.append("clear_probe")
+    if len(cell.data_states(1)) > 1 or len(cell.data_states(0)) > 1:
+        kinds.append("clock_probe")
+    return kinds
+
+
+def capacitances(cell, found):
+    missing = [pin for pin in cell.inputs for edge in ("rise", "fall") if (pin, edge) not in found]
+    if missing:
+        raise CharacteriseError(f"{cell.name}: no charge measured for {', '.join(missing)}")
+    return {pin: (found[(pin, "rise")], found[(pin, "fall")]) for pin in cell.inputs}
+
+
+def primary_output(cell):
+    return next(pin for pin, function in cell.outputs.items() if function == "IQ")
+
+
+def choose_sides(cell, probes):
+    """The slowest side state of each clock edge and of each output's clear, from the probes."""
+    if not cell.sequential:
+        return {}
+    choices = {"capture": {1: cell.data_states(1)[0], 0: cell.data_states(0)[0]}, "clear": {}}
+    first = primary_output(cell)
+
+    # Clock edges: the data levels in which Q is slowest
+    if "clock_probe" in probes:
+        for value in (1, 0):
+            candidates = []
+            for event, transitions, _ in probes["clock_probe"]:
+                if event.pin == cell.clock and event.state_after == value and first in transitions:
+                    data = {pin: event.levels_before[pin] for pin in cell.data}
+                    candidates.append((data, transitions[first].delay))
+            choices["capture"][value] = tasks.slowest(candidates)[0]
+
+    # Clear: the clock and data levels in which each output is slowest
+    sides = tasks.clear_sides(cell)
+    for output in cell.outputs:
+        if "clear_probe" not in probes:
+            choices["clear"][output] = sides[0]
+            continue
+        candidates = []
+        for event, transitions, _ in probes["clear_probe"]:
+            if output in transitions:
+                side = {pin: event.levels_before[pin] for pin in [cell.clock] + cell.data}
+                candidates.append((side, transitions[output].delay))
+        choices["clear"][output] = tasks.slowest(candidates)[0]
+    return choices
+
+
+def arc_for(result, output, event):
+    """The arc that an event times on an output, created on first use."""
+    cell = result.cell
+    if not cell.sequential:
+        related, timing_type, when = event.pin, "combinational", None
+    elif event.pin == cell.clock:
+        related, timing_type, when = cell.clock, "rising_edge", None
+    else:
+        related = cell.clear
+        timing_type = "clear" if cell.outputs[output] == "IQ" else "preset"
+        when = tasks.side_label(cell, result.choices["clear"][output])
+    for arc in result.arcs:
+        if (arc.output, arc.related, arc.timing_type) == (output, related, timing_type):
+            return arc
+    arc = Arc(output, related, timing_type, None, when)
+    result.arcs.append(arc)
+    return arc
+
+
+def sense_of(cell, event, rising):
+    if cell.sequential and event.pin == cell.clock:
+        return "non_unate"
+    return "positive_unate" if rising == event.rising else "negative_unate"
+
+
+def add_point(result, task, found):
+    """File one grid point's delays, slews and energies under their arcs."""
+    cell = result.cell
+    row, column = task.position
+    for event, transitions, energy in found:
+        if cell.sequential and event.pin == cell.clear:
+            wanted = [pin for pin in transitions
+                      if tasks.side_label(cell, result.choices["clear"][pin]) == event.label.split(" ", 1)[1]]
+        else:
+            wanted = list(transitions)
+        for output in wanted:
+            transition = transitions[output]
+            arc = arc_for(result, output, event)
+            sense = sense_of(cell, event, transition.rising)
+            if arc.sense not in (None, sense):
+                raise CharacteriseError(f"{cell.name}: {arc.related} to {output} is both {arc.sense} and {sense}")
+            arc.sense = sense
+            edge = "rise" if transition.rising else "fall"
+            for name, value in ((f"cell_{edge}", transition.delay), (f"{edge}_transition", transition.slew)):
+                arc.tables.setdefault(name, empty_table())[row][column] = value
+            arc.power.setdefault(f"{edge}_power", empty_table())[row][column] = energy
+
+
+def empty_table():
+    return [[None] * len(tasks.LOADS) for _ in tasks.SLEWS]

@@ -1,0 +1,167 @@
+# Liberty writer
+
+from thresh.characterize import tasks
+
+GENERATOR = "thresh.characterize"
+
+HEADER = """/* {library}: thresh-capture cells at {process}, {vdd:g} V, {temp:g} C.
+   Written by {generator} from ngspice runs on the netlists that signoff extract
+   writes, with the kit's models (cornerMOSlv.lib, section mos_{process}).
+   Delays are taken at 50 % of VDD and slews from 20 to 80 %, with straight input
+   ramps whose 20 to 80 % time is the index value and a time step of at most 10 ps.
+   Internal power is the energy drawn from VDD over the event, less leakage and
+   the charge put on the output loads. A clear or preset arc is timed in the side
+   state named by its when, the slowest one at slew {probe_slew} ns and load {probe_load} pF.
+   Setup, hold, recovery, removal and pulse widths are not characterised yet. */
+"""
+
+LIBRARY = """library ({library}) {{
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.006;
+  default_input_pin_cap : 0.006;
+  default_output_pin_cap : 0;
+  default_max_transition : {max_slew};
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  nom_process : 1;
+  nom_temperature : {temp:g};
+  nom_voltage : {vdd:g};
+  operating_conditions ({library}) {{
+    process : 1;
+    temperature : {temp:g};
+    voltage : {vdd:g};
+  }}
+  default_operating_conditions : {library};
+  lu_table_template (delay_7x7) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{slews}");
+    index_2 ("{loads}");
+  }}
+  power_lut_template (energy_7x7) {{
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{slews}");
+    index_2 ("{loads}");
+  }}
+"""
+
+TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_ORDER = ("rise_power", "fall_power")
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def index(values):
+    return ", ".join(number(value) for value in values)
+
+
+def table(name, template, values, indent):
+    pad = " " * indent
+    lines = [f"{pad}{name} ({template}) {{",
+             f'{pad}  index_1 ("{index(tasks.SLEWS)}");',
+             f'{pad}  index_2 ("{index(tasks.LOADS)}");',
+             f"{pad}  values ( \\"]
+    rows = [f'{pad}    "{index(row)}"' for row in values]
+    lines.append(", \\\n".join(rows) + " \\")
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def check_table(cell, arc, name, values):
+    if any(value is None for row in values for value in row):
+        raise ValueError(f"{cell}: {arc.related} to {arc.output} {name} has unmeasured points")
+
+
+def cell_group(result):
+    cell = result.cell
+    lines = [f"  cell ({cell.name}) {{", f"    area : {number(cell.area)};"]
+
+    # Leakage in each state and its mean
+    states = result.leakage
+    if not states:
+        raise ValueError(f"{cell.name}: no leakage states")
+    lines.append(f"    cell_leakage_power : {number(sum(states.values()) / len(states))};")
+    for condition, value in states.items():
+        lines += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{condition}";', "    }"]
+
+    # Inputs, with charge over swing as capacitance
+    for pin in cell.inputs:
+        rise, fall = result.capacitance[pin]
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if cell.sequential and pin == cell.clock:
+            lines.append("      clock : true;")
+        lines += [f"      capacitance : {number((rise + fall) / 2)};",
+                  f"      rise_capacitance : {number(rise)};",
+                  f"      fall_capacitance : {number(fall)};",
+                  f"      max_transition : {number(tasks.SLEWS[-1])};",
+                  "    }"]
+
+    # Outputs, with their arcs and energies
+    for output, function in cell.outputs.items():
+        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";',
+                  f"      max_capacitance : {number(tasks.LOADS[-1])};"]
+        arcs = [arc for arc in result.arcs if arc.output == output]
+        if not arcs:
+            raise ValueError(f"{cell.name}: output {output} has no arcs")
+        for arc in arcs:
+            lines += ["      timing () {", f'        related_pin : "{arc.related}";']
+            if arc.when:
+                lines.append(f'        when : "{arc.when}";')
+            lines += [f"        timing_sense : {arc.sense};", f"        timing_type : {arc.timing_type};"]
+            for name in TABLE_ORDER:
+                if name in arc.tables:
+                    check_table(cell.name, arc, name, arc.tables[name])
+                    lines += table(name, "delay_7x7", arc.tables[name], 8)
+            lines.append("      }")
+        for arc in arcs:
+            lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
+            if arc.when:
+                lines.append(f'        when : "{arc.when}";')
+            for name in POWER_ORDER:
+                if name in arc.power:
+                    check_table(cell.name, arc, name, arc.power[name])
+                    lines += table(name, "energy_7x7", arc.power[name], 8)
+            lines.append("      }")
+        lines.append("    }")
+
+    # Storage, as the Verilog model has it
+    if cell.sequential:
+        lines.append("    ff (IQ, IQN) {")
+        lines.append(f'      clocked_on : "{cell.clock}";')
+        lines.append(f'      next_state : "{cell.next_state}";')
+        if cell.clear:
+            active = f"!{cell.clear}" if cell.clear_level == 0 else cell.clear
+            lines.append(f'      clear : "{active}";')
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def write(library, corner, results):
+    """Text of one whole library."""
+    probe_slew, probe_load = tasks.SLEWS[tasks.PROBE[0]], tasks.LOADS[tasks.PROBE[1]]
+    text = HEADER.format(library=library, process=corner.process, vdd=corner.vdd, temp=corner.temp,
+                         generator=GENERATOR, probe_slew=probe_slew, probe_load=probe_load)
+    text += LIBRARY.format(library=library, vdd=corner.vdd, temp=corner.temp, max_slew=number(tasks.SLEWS[-1]),
+                           slews=index(tasks.SLEWS), loads=index(tasks.LOADS))
+    for result in results:
+        text += "\n".join(cell_group(result)) + "\n"
+    return text + "}\n"
