@@ -328,3 +328,24 @@ def test_liberty_refuses_a_hole_in_a_table():
     result.arcs[0].tables["cell_rise"][4][5] = None
     with pytest.raises(ValueError, match="unmeasured points"):
         liberty.write("tc_sg13g2_typ_1p20V_25C", TT, [result])
+
+
+def test_sides_are_reported():
+    flop = scan_flop()
+    result = characterise.CellResult(flop, TT)
+    result.choices = characterise.choose_sides(flop, {"clear_probe": clear_probe(flop, [(0.3, 0.3)] * 16)})
+    lines = characterise.describe_sides(result)
+    print("\n".join(lines))
+    assert lines[0] == "clock loads 1 with !D&SCD&SCE"
+    assert lines[2] == "clear of Q timed at !CLK&!D&!SCD&!SCE"
+
+
+def test_unplanned_flop_entries_fail(monkeypatch, tmp_path):
+    from thresh import library
+    netlist = tmp_path / "tc_schdfrbp_1.spice"
+    netlist.write_text(".subckt tc_schdfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n")
+    entry = dict(library.FUNCTIONS["tc_schdfrbp_1"])
+    entry["ff"] = {**entry["ff"], "preset": "!SET_B"}
+    monkeypatch.setitem(library.FUNCTIONS, "tc_schdfrbp_1", entry)
+    with pytest.raises(cells.CellError, match="does not plan runs for preset"):
+        cells.describe("tc_schdfrbp_1", netlist, ROOT / "lef" / "tc_schdfrbp_1.lef")

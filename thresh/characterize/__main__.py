@@ -63,6 +63,8 @@ def main(argv=None):
     for (name, corner), result in results.items():
         total.add(result.usage)
         print(f"characterize: {name} at {corner}: {result.usage.runs} runs, {result.usage.cpu_seconds:.1f} CPU s")
+        for line in characterise.describe_sides(result):
+            print(f"characterize:   {line}")
     print(f"characterize: {total.runs} runs, {total.cpu_seconds:.1f} CPU s, {runner.elapsed(start):.0f} s wall time "
           f"on {characteriser.workers} workers")
     return 0

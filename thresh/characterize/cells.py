@@ -104,6 +104,9 @@ def describe(name, netlist, lef):
     # Read the flip-flop's clock, data and clear
     flop = logic_entry.get("ff")
     if flop:
+        unplanned = set(flop) - {"clocked_on", "next_state", "clear"}
+        if unplanned:
+            raise CellError(f"{name}: the characteriser does not plan runs for {', '.join(sorted(unplanned))} yet")
         cell.clock = flop["clocked_on"]
         cell.next_state = flop["next_state"]
         data = logic.pins(logic.parse(cell.next_state))

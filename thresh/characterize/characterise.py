@@ -243,6 +243,16 @@ def choose_sides(cell, probes):
     return choices
 
 
+def describe_sides(result):
+    """Lines naming the side state that each flip-flop arc was timed in."""
+    cell, choices = result.cell, result.choices
+    if not cell.sequential:
+        return []
+    lines = [f"clock loads {value} with {tasks.side_label(cell, choices['capture'][value])}" for value in (1, 0)]
+    lines += [f"clear of {output} timed at {tasks.side_label(cell, side)}" for output, side in choices["clear"].items()]
+    return lines
+
+
 def arc_for(result, output, event):
     """The arc that an event times on an output, created on first use."""
     cell = result.cell

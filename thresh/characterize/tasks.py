@@ -108,7 +108,7 @@ def clear_edge(cell, sequence, label, slew, settle, side, capture_one):
 def combinational_sequence(task, scale):
     cell = task.cell
     if len(cell.inputs) != 1:
-        raise NotImplementedError(f"{cell.name}: only single-input combinational cells are characterised")
+        raise ValueError(f"{cell.name}: the characteriser times combinational cells of one input only")
     pin = cell.inputs[0]
     sequence = Sequence({pin: 0}, settle_scale=scale)
     sequence.measure(f"{pin} rise", pin, 1, task.slew, settle_ns(task.load))

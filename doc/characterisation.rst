@@ -1,0 +1,138 @@
+Characterisation
+================
+
+The library's timing and power views are two whole Liberty libraries, one for
+each corner of the specification that names a Liberty file.
+
+======================================  =======  ======  ========  ===========
+file                                    process  VDD     temp.     section
+======================================  =======  ======  ========  ===========
+``lib/tc_sg13g2_typ_1p20V_25C.lib``     tt       1.20 V  25 C      mos_tt
+``lib/tc_sg13g2_slow_1p08V_125C.lib``   ss       1.08 V  125 C     mos_ss
+======================================  =======  ======  ========  ===========
+
+Each holds every cell of ``thresh/library.py`` with its area from the LEF, the
+capacitance of every input, the leakage of every static state, and the delay,
+slew and internal power tables of every arc. The Verilog models in
+``verilog/`` are written from the typical file. Setup, hold, recovery, removal
+and minimum pulse widths are not characterised yet, so a flip-flop has no
+timing checks and signoff's liberty check lists them as missing.
+
+You rebuild both files with ``make lib``, which runs
+``python -m thresh.characterize`` into ``build/lib/``. ``make update-views``
+copies them over ``lib/`` and writes the Verilog from the new typical file.
+
+Method
+------
+
+Every run simulates the netlist that ``signoff extract`` writes into
+``build/extracted/``, with the kit's models from ``cornerMOSlv.lib``, so the
+characteriser and signoff's arcs check see the same parasitics. Each run is one
+ngspice transient in its own folder under ``build/characterize/``, and the runs
+share a pool of one worker for each core that the process may use, one
+ngspice process and one thread a worker.
+
+==========================  ==================================================
+convention                  value
+==========================  ==================================================
+delay                       input at 50 % of VDD to output at 50 %
+slew                        20 to 80 %, with ``slew_derate_from_library : 1``
+input                       straight ramp from rail to rail whose 20 to 80 %
+                            time is the index value
+time step                   at most 10 ps, gear integration, ``trtol=0.15``,
+                            ``chgtol=1e-16``
+input transition index      0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263 and
+                            2.5074 ns
+load index                  0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18 and
+                            0.3 pF, on every output at once
+==========================  ==================================================
+
+The charge tolerance is tightened from ngspice's default of 1e-14 C, because
+at that default and a 10 ps step a 14 ps output edge of tc_schinv_1 read 20 %
+slow against a 0.5 ps step.
+
+Each grid point is one transient. For tc_schinv_1 the input rises and then
+falls. A flip-flop is held in reset with the clock low and then run through the
+events below, and only the marked ramps take the index slew. The other inputs
+move in 50 ps ramps and then wait 1 ns, or as long as a measured window where
+an output moves.
+
+====  ==========================================  =================================
+step  inputs                                      measured
+====  ==========================================  =================================
+1     RESET_B rises                               no
+2     CLK rises with the data giving 1            CLK to Q rise and Q_N fall
+3     data and CLK set to the clear's side state  no
+4     RESET_B falls                               RESET_B to Q fall and Q_N rise
+5     RESET_B rises, CLK loads a 1 again          no
+6     CLK rises with the data giving 0            CLK to Q fall and Q_N rise
+====  ==========================================  =================================
+
+A measured window lasts the input ramp and then 1.6 ns plus 30 ns for each pF
+of load, which the slowest outputs at ss and 300 fF need. An output that is
+more than 2 % of VDD from its rail at the start or end of a window fails the
+run, which is then repeated with every wait doubled, up to four times the
+first.
+
+Side states
+-----------
+
+A RESET_B arc is timed in the levels of CLK and the data pins in which it is
+slowest, and that state is the arc's ``when``. Each cell and corner first gets
+one run that clears the flip-flop in every such state at 0.174 ns and 39 fF
+(4 states for tc_schdfrbp_1, 16 for tc_schsdfrbp_1), and each output takes the
+state of its own greatest delay. The scan flip-flop also gets one run that
+loads each value through every data state (for a 1, D high with SCE low, or SCD
+high with SCE high), and its clock arcs are timed in the state where Q is
+slowest. The characteriser prints the chosen states.
+
+Power, capacitance and leakage
+------------------------------
+
+Internal power is the energy drawn from VDD over a measured window, less the
+leakage over the window and less VDD times the charge put on each output load.
+An event belongs to every output that it moves, so the energy of a rising
+clock edge appears as the rise power of Q and as the fall power of Q_N, as in
+the kit's Liberty.
+
+The capacitance of a pin is the charge that its source moves over a 0.0966 ns
+ramp and 1 ns after it, divided by VDD, with the flip-flop holding 0 and every
+other input at its inactive level. ``capacitance`` is the mean of the rise and
+fall values.
+
+Leakage is the power that VDD and the inputs give in a DC operating point. A
+transient first brings the cell into each state, with every input level and,
+where reset is released, each stored value (2 states for tc_schinv_1, 12 for
+tc_schdfrbp_1, 48 for tc_schsdfrbp_1). One operating point then solves all of
+them, each from the node voltages at the end of its slot, so every latch stays
+on its side. The mean of the states is ``cell_leakage_power``.
+
+Runs and agreement
+------------------
+
+In the run below, ``make lib`` at commit 075c2e2 on 8 cores, the two corners
+took 318 transients and operating points and 786 CPU seconds.
+
+==============  ======  ====  ===========
+cell            corner  runs  CPU seconds
+==============  ======  ====  ===========
+tc_schinv_1     tt      52    27.4
+tc_schdfrbp_1   tt      53    172.1
+tc_schsdfrbp_1  tt      54    220.7
+tc_schinv_1     ss      52    18.4
+tc_schdfrbp_1   ss      53    142.1
+tc_schsdfrbp_1  ss      54    205.3
+==============  ======  ====  ===========
+
+A cell takes 49 delay runs, one capacitance run, one leakage transient and its
+operating point, and a flip-flop one or two side-state runs. On the 2 cores of
+CI the stage takes about half the CPU seconds in wall time.
+
+signoff's arcs check simulates again one grid point of each delay and slew
+table and the pin capacitance, three leakage states and the clock energy of
+each cell. On these files, ``signoff run signoff/thresh.toml --only arcs``
+passed all 106 of its items at both corners. The largest gaps were 1.5 fJ of
+35 fJ in the energy of tc_schsdfrbp_1 at ss, and 6 ps of 1.5 ns in a slew at
+300 fF. The unit tests compare the delay, slew, energy, capacitance and leakage
+of a switch inverter, whose values follow from its resistors and capacitors,
+with a calculation by hand.

@@ -11,12 +11,12 @@ A cell needs five places, and a new one is not done until all of them agree:
 | --- | --- |
 | `cells/CELL/CELL.spice` | the schematic, written apart from the layout, with the kit's port order (outputs first, then inputs, VDD, VSS) |
 | `thresh/cells/` | a generator registered in `GENERATORS`, reusing `core.schmitt_core` and the PCells in `thresh/pcells/` |
-| `thresh/library.py` | the cell in `CELLS`, which the generators, the LEF writer and the tests follow |
+| `thresh/library.py` | the cell in `CELLS`, which the generators, the LEF writer, the characteriser and the tests follow, and its logic in `FUNCTIONS`, from which the characteriser writes the Liberty function and plans its runs |
 | `thresh/views/lef.py` | the signal pins in `PIN_DIRECTIONS`, in the schematic's port order, because signoff's lvs compares that order with the LEF |
 | `signoff/thresh.toml` | the cell in `library.cells`, and in a bench where it has a Schmitt input |
 
-Then run `make update-views`, commit the LEF and the Verilog model, and drop
-the cell's row from `signoff/pending`.
+Then run `make` and `make update-views`, commit the LEF, the two Liberty files
+and the Verilog model, and drop the cell's row from `signoff/pending`.
 
 A cell with a Schmitt input also needs that pin in `SCHMITT_INPUTS` of
 `thresh/block/unbuffered.py`, or the block's netlist check refuses it as a
@@ -198,6 +198,33 @@ or when a corner point or sample lacks one of the three figures. It also exits
 `vtl_min` and `vtl_max`) hold different sets of values, and when a row repeats
 a value at one point. signoff never writes a repeat, so one points to two files
 joined together.
+
+## Characterisation
+
+`make lib` runs `python -m thresh.characterize`, which characterises every
+cell of `library.CELLS` at each corner of the specification that names a
+Liberty file and writes whole libraries into `build/lib/`.
+`doc/characterisation.rst` gives the method. While you work on one cell, give
+`--cells` and `--corners` to run less, and `--workers` to leave cores for
+other runs. Each run keeps its deck, log and waveforms in
+`build/characterize/CORNER/CELL/RUN/`, and a failed run names that folder and
+the first error lines of its log. The command prints the runs and CPU seconds
+of each cell and corner, and for each flip-flop the side states that its arcs
+were timed in.
+
+The characteriser reads a cell's pins from `PIN_DIRECTIONS` and its logic from
+`FUNCTIONS`: the outputs' functions, and for a flip-flop the `ff` entry's
+`clocked_on`, `next_state` and a `clear` of one pin. From these it finds the
+data pins, the levels that load a 0 or a 1 and the clear's side states, so a
+new flip-flop with those entries needs no other change. A preset, an enable
+that is not in `next_state` and a combinational cell of more than one input are
+not planned yet and stop the run with a message.
+
+Every input edge of a flip-flop run waits for the outputs to settle, and a
+window in which an output is still more than 2 % of VDD from its rail repeats
+the run with every wait doubled. A run that needed that shows as more runs than
+points in the printed count, and if a new cell does it often, lengthen
+`tasks.settle_ns` rather than leave the repeats.
 
 ## Verilog models
 

@@ -9,9 +9,9 @@ kit's 3.78 um rows beside sg13g2 cells.
 
 | cell | function | size | state |
 | --- | --- | --- | --- |
-| tc_schinv_1 | Y = !A, Schmitt input | 8 sites, 3.84 by 7.56 um (as `make` prints it) | drawn, DRC and LVS clean, no Liberty yet |
-| tc_schdfrbp_1 | D flip-flop, Schmitt D input, async active-low reset | 31 sites, 14.88 by 7.56 um | drawn, DRC and LVS clean, no Liberty yet, area goal not met |
-| tc_schsdfrbp_1 | scan D flip-flop, Schmitt D input, async active-low reset | 35 sites, 16.80 by 7.56 um | drawn, DRC and LVS clean, no Liberty yet, area goal not met |
+| tc_schinv_1 | Y = !A, Schmitt input | 8 sites, 3.84 by 7.56 um (as `make` prints it) | drawn, DRC and LVS clean, Liberty at tt and ss |
+| tc_schdfrbp_1 | D flip-flop, Schmitt D input, async active-low reset | 31 sites, 14.88 by 7.56 um | drawn, DRC and LVS clean, Liberty at tt and ss without setup and hold, area goal not met |
+| tc_schsdfrbp_1 | scan D flip-flop, Schmitt D input, async active-low reset | 35 sites, 16.80 by 7.56 um | drawn, DRC and LVS clean, Liberty at tt and ss without setup and hold, area goal not met |
 
 capture16, a 16-input capture block in `block/`, places and routes the three
 cells with OpenROAD-flow-scripts on every run (`doc/capture16.rst`). The other
@@ -24,12 +24,12 @@ You need two commands, run from the top of a clone:
 
 | command | what it does |
 | --- | --- |
-| `make` | sets up a Python environment in `build/venv`, draws every cell into `build/gds/`, writes LEF into `build/lef/`, extracts each cell into `build/extracted/` and places and routes capture16 into `build/block/` |
+| `make` | sets up a Python environment in `build/venv`, draws every cell into `build/gds/`, writes LEF into `build/lef/`, extracts each cell into `build/extracted/`, characterises each cell into `build/lib/`, writes the Verilog models into `build/verilog/` and places and routes capture16 into `build/block/` |
 | `make check` | runs `make`, the capture block's testbench, the unit tests and then `signoff run signoff/thresh.toml` |
 
-`make update-views` copies the rebuilt LEF and the Verilog models, which
-`make verilog` writes from the committed typical Liberty, over the committed
-files in `lef/` and `verilog/`. Commit them with the change that moved them,
+`make update-views` copies the rebuilt LEF and Liberty over the committed
+files in `lef/` and `lib/`, and then the Verilog models, which `make verilog`
+writes from the committed typical Liberty, over `verilog/`. Commit them with the change that moved them,
 because sign-off compares the two.
 `make block` runs only the block's flow and `make block-sim` only its
 testbench.
@@ -53,7 +53,7 @@ finds them on the path:
 | Python 3.11 with the `klayout` module (`$PYTHON_EXE`) | the layout generators and LEF writer |
 | KLayout and the kit's DRC deck | DRC, run by `signoff` |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
-| ngspice 45 with the kit's models | benches and characterisation |
+| ngspice 45 with the kit's models | benches and the characteriser, `thresh.characterize` |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the capture block's testbench |
 | OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow`), with OpenROAD and OpenSTA | placing and routing capture16 |
 | `signoff` | sign-off |
@@ -70,6 +70,7 @@ The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 | `doc/tc_schdfrbp_1.rst` | the flip-flop: function, circuit, floorplan and its sign-off figures |
 | `doc/tc_schsdfrbp_1.rst` | the scan flip-flop: function, circuit, floorplan and size |
 | `doc/tc_schinv_1_thresholds.rst` | V_TH, V_TL and hysteresis of tc_schinv_1 at the five process corners and over mismatch, schematic against layout |
+| `doc/characterisation.rst` | how the Liberty files are characterised: conventions, side states, power, leakage and run counts |
 | `doc/design_review.rst` | the failing cases found in the plan, their fixes and what covers them |
 | `doc/capture16.rst` | the capture block: ports, channels, input path, testbench and the checks on its final netlist and DEF |
 
@@ -77,9 +78,9 @@ The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 
 | path | contents |
 | --- | --- |
-| `thresh/` | the Python package: `tech.py`, `library.py`, `pcells/`, `cells/`, `views/`, `study/`, `block/` |
+| `thresh/` | the Python package: `tech.py`, `library.py`, `pcells/`, `cells/`, `views/`, `characterize/`, `study/`, `block/` |
 | `cells/CELL/` | SPICE schematic of each cell, written apart from the layout |
-| `lef/`, `verilog/` | committed views |
+| `lef/`, `lib/`, `verilog/` | committed views |
 | `block/` | the capture block's RTL (`rtl/`) and testbench (`tb/`) |
 | `benches/` | ngspice benches that `signoff` runs |
 | `signoff/` | `thresh.toml`, the locked `thresh.limits.toml`, and `pending` |
