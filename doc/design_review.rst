@@ -56,8 +56,13 @@ samples, because ``hyst_pct`` was printed twice in each.
      - Constraint tables 2 x 2, secant searches of at most 6 runs from the
        neighbouring point, one transient for both data edges, a maximum step
        of 10 ps, at most 2,500 transients a corner.
-     - The characteriser's benchmark and the stage times that ``.ci/run``
-       prints. The characteriser comes with the flip-flops and is pending.
+     - The stage times that ``.ci/run`` prints, and the runs and CPU seconds
+       that ``python -m thresh.characterize`` prints for each cell and corner
+       (318 runs and 786 CPU seconds for both corners in the run that
+       ``doc/characterisation.rst`` gives). Every delay run keeps its maximum
+       step at 10 ps and measures Q and Q_N on both clock edges and the clear.
+       The constraint searches and the benchmark against 2,500 transients a
+       corner are pending.
    * - R3
      - One ``.dc`` sweep over ten cores reported the same thresholds for every
        cell, because ngspice re-solves the operating point when the first
@@ -90,7 +95,9 @@ samples, because ``hyst_pct`` was printed twice in each.
        drives the master directly and requires microamps in that state
        (81.9 uA at tt, printed by ``pytest -s tests/test_benches.py -k fight``
        at commit 08a9812), and on stand-in cells with a known current in each
-       state. The Liberty leakage states come with the characteriser.
+       state. The Liberty files give the leakage of every static state, from
+       operating points of the extracted cells, and signoff's arcs check
+       simulates three of them again.
    * - R6
      - The planned core (Wp = 3 um) does not fit 1.25 times the area of
        sg13g2_dfrbp_1.

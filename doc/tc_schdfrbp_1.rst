@@ -105,6 +105,36 @@ single_capture      1 edge on every ramp                      exactly 1    all f
 ==================  ========================================  ===========  ========================
 
 The extracted cell carries 22.81 fF of wiring capacitance. It passes drc, lvs,
-pex, lef, abutment and original, and the fault ``cut_mn0`` is caught. It has
-no Liberty yet, so the checks logic, liberty and arcs wait for the
-characteriser.
+pex, lef, abutment and original, and the fault ``cut_mn0`` is caught.
+
+Timing and power
+----------------
+
+The Liberty files give the cell's delay, slew and power tables at tt and ss,
+as the characterisation report describes. Its clear arcs are timed with CLK
+high and D low, the slowest of the four side states at both corners. Setup,
+hold, recovery, removal and pulse widths are not characterised yet.
+
+The table below sets the typical Liberty beside the kit's Liberty of
+sg13g2_dfrbp_1 at the same corner, as printed by
+``python -m thresh.study.kit_compare lib/tc_sg13g2_typ_1p20V_25C.lib`` on the
+Liberty of commit 075c2e2. The delays are the first table entries, at 18.6 ps
+input transition and 1 fF load, and the ratio is ours over the kit's.
+
+======================  ====  =============  ==============  =====
+figure                  unit  tc_schdfrbp_1  sg13g2_dfrbp_1  ratio
+======================  ====  =============  ==============  =====
+CLK to Q rise           ps    254.65         189.86          1.341
+CLK to Q fall           ps    221.4          172.33          1.285
+capacitance of CLK      fF    2.9248         2.7963          1.046
+capacitance of D        fF    9.9818         1.5495          6.442
+capacitance of RESET_B  fF    7.0233         5.133           1.368
+mean leakage            pW    628.08         567.01          1.108
+area                    um2   112.49         52.618          2.138
+======================  ====  =============  ==============  =====
+
+The kit's values come from its own characterisation, not from the same bench,
+so the CLK to Q ratios carry the difference of the two methods as well as that
+of the circuits. The comparison study will run both cells through the
+characteriser. D carries the core's 5.4 um of gate, which puts its
+capacitance at 6.4 times the kit's.

@@ -104,7 +104,7 @@ Sign-off
 ``signoff run signoff/thresh.toml --only drc,lvs,pex,lef,abutment,original -v``
 at commit bb00a21 passes every item for the cell: no DRC violation, 50 devices
 and 9 ports matched, 25.81 fF of wiring capacitance, its LEF and its
-abutment. It has no Liberty yet.
+abutment.
 
 The cell is in the three benches. ``hysteresis`` probes its node n3 with SCE
 low, ``static`` holds it in 22 slots (its 14 states with SCE low and SCD = !D,
@@ -126,5 +126,15 @@ edges on a noisy ramp   1 and 1         rising and falling, all five corners
 The whole run ``signoff run signoff/thresh.toml -j 4`` at commit 4b56107 ends
 in SIGNOFF OPEN, with every failure on the pending list. Its check logic
 simulates the extracted cell at the corners ff, sf and fs, and Q and Q_N agree
-with ``verilog/tc_schsdfrbp_1.v`` in all 225 steps at each. The runs at tt and
-ss wait for the Liberty. The goal ``sdfrbp_area_ratio`` reads 1.8421.
+with ``verilog/tc_schsdfrbp_1.v`` in all 225 steps at each. The goal
+``sdfrbp_area_ratio`` reads 1.8421.
+
+Timing and power
+----------------
+
+The Liberty files give the cell's delay, slew and power tables at tt and ss,
+as the characterisation report describes, and ``signoff run
+signoff/thresh.toml`` at commit 60a98d9 passed logic at tt and ss and every
+arcs item of the cell. Its clock arcs are timed in the data state in which Q
+is slowest, and its clear arcs with CLK high and D and SCD low, SCE low at tt
+and high at ss. Setup and hold of D, SCD and SCE are not characterised yet.

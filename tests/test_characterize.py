@@ -349,3 +349,30 @@ def test_unplanned_flop_entries_fail(monkeypatch, tmp_path):
     monkeypatch.setitem(library.FUNCTIONS, "tc_schdfrbp_1", entry)
     with pytest.raises(cells.CellError, match="does not plan runs for preset"):
         cells.describe("tc_schdfrbp_1", netlist, ROOT / "lef" / "tc_schdfrbp_1.lef")
+
+
+@pytest.mark.parametrize("share", [measure.SLEW_LOW, measure.DELAY_LEVEL, measure.SLEW_HIGH])
+@pytest.mark.parametrize("rising", [True, False])
+def test_output_just_past_and_short_of_each_threshold(share, rising):
+    vdd, step = 1.2, 1e-6
+    level = share * vdd
+    final = measure.SLEW_HIGH if rising else measure.SLEW_LOW
+
+    def stopping_at(top):
+        start = 0.0 if rising else vdd
+        return waves({"time": [0.0, 1.0, 1.1, 1.2, 1.7, 3.0], "v(a)": [0.0, 0.0, 1.2, 1.2, 1.2, 1.2],
+                      "v(y)": [start, start, start, start, top, top], "i(vvdd)": [0.0] * 6})
+
+    # Stop just past the threshold
+    past = stopping_at(level + step if rising else level - step)
+    if share == final:
+        found = measure.transition(past, ramp_event(), "Y", rising, vdd)
+        print(f"{'rise' if rising else 'fall'} just past {share:.0%}: slew {found.slew:.6f} ns")
+    else:
+        with pytest.raises(measure.MeasureError):
+            measure.transition(past, ramp_event(), "Y", rising, vdd)
+
+    # Stop just short of it
+    short = stopping_at(level - step if rising else level + step)
+    with pytest.raises(measure.MeasureError, match=f"through .*{share:.0%}"):
+        measure.transition(short, ramp_event(), "Y", rising, vdd)

@@ -201,6 +201,20 @@ def test_specify_delays_are_the_named_entries(tmp_path, source):
             assert float(written["fall"]) == pytest.approx(liberty_entry(library, cell, row, row["fall"]), rel=1e-12)
 
 
+@pytest.mark.parametrize("cell_name", ["tc_schinv_1", "tc_schdfrbp_1", "tc_schsdfrbp_1"])
+def test_committed_models_carry_the_committed_entries(cell_name):
+    source = ROOT / "lib" / "tc_sg13g2_typ_1p20V_25C.lib"
+    library = liberty_reader.read(source)
+    rows, delays = named_entries((ROOT / "verilog" / f"{cell_name}.v").read_text())
+    cell = liberty_reader.cell(library, cell_name)
+    groups = sum(len(liberty_reader.timings(pin)) for pin in liberty_reader.pins(cell).values())
+    print(f"{cell_name}: {len(delays)} module paths against {groups} timing groups in {source.name}")
+    assert len(rows) == len(delays) == groups
+    for row, written in zip(rows, delays):
+        assert float(written["rise"]) == pytest.approx(liberty_entry(library, cell, row, row["rise"]), rel=1e-12)
+        assert float(written["fall"]) == pytest.approx(liberty_entry(library, cell, row, row["fall"]), rel=1e-12)
+
+
 def test_slots_of_clear_and_preset_arcs(tmp_path):
     text = (write(tmp_path) / "tc_schdfrbp_1.v").read_text()
     # 0.5 + 0.01 + 0.001 is cell_fall of the clear arc, 0.8 + 0.011 cell_rise of the preset arc
