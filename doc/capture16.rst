@@ -159,11 +159,11 @@ leakage and no setup or hold, so the block's reports show no setup or hold
 check at the tc_ flip-flops. ``block/flow.sh`` refuses to start when either
 file is missing or empty or does not hold the library of its name.
 
-In ``bash .ci/run`` on a clean clone of commit 99fd9b0, limited to 2 cores,
-the block stage took 398 s. The flow's table of step times adds up to 203 s
-(5_1_grt 93 s and 5_2_route 91 s), and the rest passed between the steps that
+In ``bash .ci/run`` on a clean clone of commit 2b59520, limited to 2 cores,
+the block stage took 250 s. The flow's table of step times adds up to 90 s
+(5_1_grt 36 s and 5_2_route 45 s), and the rest passed between the steps that
 it times, as the times of the step logs show. signoff's check ``routed`` found
-no DRC violation and 3084 devices matching in LVS, over 610 instances.
+no DRC violation and 3122 devices matching in LVS, over 611 instances.
 
 The flow leaves its final database and GDS in
 ``build/block/results/ihp-sg13g2/capture16/base/`` (``6_final.odb`` and
@@ -181,13 +181,13 @@ Metal1 (blue) and Metal2 (grey). ``block/flow.sh`` draws it with
 .. image:: capture16_routed.png
    :width: 600
 
-The picture and the table below are those of the same run of 99fd9b0. The
-flow placed every tc_ cell on a row pair, in N or FS. The table is
-``build/block/placement.rst`` of that run, written by
-``python -m thresh.block.placement``. A run of ``make`` with 6 cores gave the
-same table and picture, and signoff's check ``rebuilt`` compares the committed
-table with the one that each run of ``make check`` builds. Row pair 0 is the
-lowest pair of the core.
+The picture and the table below come from ``make block`` at commit 075c2e2
+with 8 cores, the first run on the characterised Liberty, and the same run of
+2b59520 on 2 cores built the same table and picture. The flow placed every tc_
+cell on a row pair, in N or FS. The table is ``build/block/placement.rst``,
+written by ``python -m thresh.block.placement``, and signoff's check
+``rebuilt`` compares the committed table with the one that each run of
+``make check`` builds. Row pair 0 is the lowest pair of the core.
 
 .. include:: capture16_placement.rst
 

@@ -110,29 +110,32 @@ on its side. The mean of the states is ``cell_leakage_power``.
 Runs and agreement
 ------------------
 
-In the run below, ``make lib`` at commit 075c2e2 on 8 cores, the two corners
-took 318 transients and operating points and 786 CPU seconds.
+In ``bash .ci/run`` on a clean clone of commit 2b59520, limited to 2 cores,
+the characterisation stage took 429 s for 318 transients and operating points
+and 827 CPU seconds.
 
 ==============  ======  ====  ===========
 cell            corner  runs  CPU seconds
 ==============  ======  ====  ===========
-tc_schinv_1     tt      52    27.4
-tc_schdfrbp_1   tt      53    172.1
-tc_schsdfrbp_1  tt      54    220.7
-tc_schinv_1     ss      52    18.4
-tc_schdfrbp_1   ss      53    142.1
-tc_schsdfrbp_1  ss      54    205.3
+tc_schinv_1     tt      52    20.9
+tc_schdfrbp_1   tt      53    152.7
+tc_schsdfrbp_1  tt      54    221.9
+tc_schinv_1     ss      52    23.4
+tc_schdfrbp_1   ss      53    170.2
+tc_schsdfrbp_1  ss      54    238.3
 ==============  ======  ====  ===========
 
 A cell takes 49 delay runs, one capacitance run, one leakage transient and its
-operating point, and a flip-flop one or two side-state runs. On the 2 cores of
-CI the stage takes about half the CPU seconds in wall time.
+operating point, and a flip-flop one or two side-state runs. No run had to be
+repeated with longer waits, and the files that the run wrote equal the
+committed ones to the byte.
 
 signoff's arcs check simulates again one grid point of each delay and slew
-table and the pin capacitance, three leakage states and the clock energy of
-each cell. On these files, ``signoff run signoff/thresh.toml --only arcs``
-passed all 106 of its items at both corners. The largest gaps were 1.5 fJ of
-35 fJ in the energy of tc_schsdfrbp_1 at ss, and 6 ps of 1.5 ns in a slew at
-300 fF. The unit tests compare the delay, slew, energy, capacitance and leakage
-of a switch inverter, whose values follow from its resistors and capacitors,
-with a calculation by hand.
+table, the capacitance of each pin, three leakage states and the clock energy
+of each cell. In the same run it passed all 106 of its items at both corners.
+The largest gaps were 6 ps in a slew of 1.2 ns (0.5 %) and 1.5 fJ in a clock
+energy of 43 fJ (3.5 %, tc_schsdfrbp_1 at ss), and the leakage states agreed to
+the printed digits. The check logic passed at tt and ss on the Liberty
+functions and the Verilog models. The unit tests compare the delay, slew,
+energy, capacitance and leakage of a switch inverter, whose values follow from
+its resistors and capacitors, with a calculation by hand.

@@ -133,8 +133,9 @@ Timing and power
 ----------------
 
 The Liberty files give the cell's delay, slew and power tables at tt and ss,
-as the characterisation report describes, and ``signoff run
-signoff/thresh.toml`` at commit 60a98d9 passed logic at tt and ss and every
-arcs item of the cell. Its clock arcs are timed in the data state in which Q
-is slowest, and its clear arcs with CLK high and D and SCD low, SCE low at tt
-and high at ss. Setup and hold of D, SCD and SCE are not characterised yet.
+as the characterisation report describes, and in ``bash .ci/run`` on a clean
+clone of commit 2b59520 signoff passed logic at tt and ss (200 steps each) and
+every arcs item of the cell. Its clock arcs are timed in the data state in
+which Q is slowest: a 1 is loaded through D with SCE low at tt and through SCD
+with SCE high at ss, and a 0 through D with SCE low at both. Its clear arcs
+are timed with CLK high and D and SCD low, with SCE low at tt and high at ss. Setup and hold of D, SCD and SCE are not characterised yet.

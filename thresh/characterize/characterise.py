@@ -284,8 +284,8 @@ def add_point(result, task, found):
     row, column = task.position
     for event, transitions, energy in found:
         if cell.sequential and event.pin == cell.clear:
-            wanted = [pin for pin in transitions
-                      if tasks.side_label(cell, result.choices["clear"][pin]) == event.label.split(" ", 1)[1]]
+            side = {pin: event.levels_before[pin] for pin in [cell.clock] + cell.data}
+            wanted = [pin for pin in transitions if result.choices["clear"][pin] == side]
         else:
             wanted = list(transitions)
         for output in wanted:

@@ -43,6 +43,7 @@ class Sequence:
         self.points = {pin: [(0.0, level)] for pin, level in self.levels.items()}
         self.time = START_NS
         self.events = []
+        self.slots = []
         self.state = state
         self.settle_scale = settle_scale
 

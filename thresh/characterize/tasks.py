@@ -20,9 +20,10 @@ CAPACITANCE_SLEW = SLEWS[1]
 CAPACITANCE_SETTLE_NS = 1.0
 CAPACITANCE_LOAD = LOADS[0]
 
-# The transient only brings each static state about; its leakage comes from an
-# operating point that starts from the node voltages at the end of the state's slot,
-# because subthreshold tails kept a 30 ns slot's mean current up to ten times too high.
+# The transient only brings each static state about, and its leakage comes from an
+# operating point that starts from the node voltages at the end of the state's slot.
+# The mean supply current over the last 10 ns of a 30 ns slot still read up to 13
+# times the operating point's.
 SLOT_NS = 3.0
 
 
@@ -171,7 +172,6 @@ def leakage_sequence(task, scale):
         sequence = Sequence({pin: 0 for pin in cell.inputs}, settle_scale=scale)
     else:
         sequence = start(cell, cell.data_states(1)[0], scale)
-    sequence.slots = []
     for levels, state in static_states(cell):
         if cell.sequential and levels[cell.clear] == cell.clear_level:
             sequence.set(state=0, **{cell.clear: cell.clear_level})

@@ -294,8 +294,8 @@ table or kit file is missing.
 ## The capture block
 
 `make block` runs `block/flow.sh`, which places and routes capture16 into
-`build/block/` from a clean folder (398 s on 2 cores in the clean-clone CI run
-of 99fd9b0). The flow's
+`build/block/` from a clean folder (250 s on 2 cores in the clean-clone CI run
+of 2b59520). The flow's
 own log is `build/block/flow.log`, and each step's log is under
 `build/block/logs/`. Every step reads the tc_ cells from the committed
 `lib/tc_sg13g2_typ_1p20V_25C.lib`, and `lib/tc_sg13g2_slow_1p08V_125C.lib` is
