@@ -29,13 +29,14 @@ def ramp_event(pin="A", rising=True, start=1.0, ramp=0.1, end=3.0):
     ("(SCE&SCD)|(!SCE&D)", {"SCE": 0, "SCD": 0, "D": 1}, True),
     ("A'*B + C", {"A": 0, "B": 1, "C": 0}, True),
     ("A^B", {"A": 1, "B": 1}, False),
+    ("A^B&C", {"A": 1, "B": 1, "C": 0}, False),
 ])
 def test_functions_evaluate(text, levels, expected):
     print(f"{text} at {levels}")
     assert logic.value(text, levels) is expected
 
 
-@pytest.mark.parametrize("text", ["A &", "(A|B", "A ~ B", "A$B", ""])
+@pytest.mark.parametrize("text", ["A &", "(A|B", "A ~ B", "A$B", "", "A B"])
 def test_garbled_function_fails(text):
     with pytest.raises(logic.FunctionError):
         logic.parse(text)

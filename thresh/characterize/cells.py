@@ -114,9 +114,9 @@ def describe(name, netlist, lef):
         clear = flop.get("clear")
         if clear:
             tree = logic.parse(clear)
-            if tree[0] == "not" and tree[1][0] == "pin":
+            if tree[0] == "not" and tree[1][0] == "name":
                 cell.clear, cell.clear_level = tree[1][1], 0
-            elif tree[0] == "pin":
+            elif tree[0] == "name":
                 cell.clear, cell.clear_level = tree[1], 1
             else:
                 raise CellError(f"{name}: clear {clear!r} is not a single pin")
