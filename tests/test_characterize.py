@@ -285,10 +285,11 @@ def test_corners_with_a_liberty_file():
 
 
 @pytest.mark.parametrize("text, message", [
-    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\n', "no corner names a Liberty file"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n', "no corner names a Liberty file"),
     ('[[corner]]\nname = "tt"\nlib = ["a.lib"]\n', "lacks a name"),
     ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\nlib = ["a.lib", "b.lib"]\n', "exactly one"),
     ("[[corner]\n", "not valid TOML"),
+    ('[[corner]]\nname = "tt"\nprocess = "nokit"\nvdd = 1.2\ntemp = 25\nlib = ["a.lib"]\n', "unknown process"),
 ])
 def test_garbled_specification_fails(tmp_path, text, message):
     path = tmp_path / "spec.toml"

@@ -1,11 +1,11 @@
 # Characterisation of cells at the specification's corners
 
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from thresh.characterize import cells as cell_views
 from thresh.characterize import deck, measure, runner, tasks, waveform
+from thresh.study import specification
 from thresh.study.specification import Corner
 
 # Retries of a run whose outputs had not settled, each doubling every wait
@@ -46,25 +46,18 @@ class CellResult:
 
 def liberty_corners(path):
     """Corners of the specification that name a Liberty file, with that file's library name."""
-    path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"specification {path} does not exist")
     try:
-        text = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"{path}: not valid TOML ({error})") from None
+        text, corners = specification.read(path)
+    except specification.SpecificationError as error:
+        raise CharacteriseError(str(error)) from None
     found = []
     for entry in text.get("corner", []):
-        if not entry.get("lib"):
+        libraries = entry.get("lib")
+        if not libraries:
             continue
-        try:
-            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["temp"]), float(entry["vdd"]))
-        except (KeyError, TypeError, ValueError):
-            raise CharacteriseError(f"{path}: corner {entry!r} lacks a name, process, temp or vdd") from None
-        libraries = entry["lib"]
         if not isinstance(libraries, list) or len(libraries) != 1:
-            raise CharacteriseError(f"{path}: corner {corner.name} must name exactly one Liberty file")
-        found.append(LibertyCorner(corner, Path(libraries[0]).stem))
+            raise CharacteriseError(f"{path}: corner {entry['name']} must name exactly one Liberty file")
+        found.append(LibertyCorner(corners[str(entry["name"])], Path(libraries[0]).stem))
     if not found:
         raise CharacteriseError(f"{path}: no corner names a Liberty file")
     return found
