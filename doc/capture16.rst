@@ -4,7 +4,7 @@ The capture block
 capture16 brings 16 noisy pins into the clock domain. Each channel is a Schmitt
 capture flop, a second synchroniser stage and an edge detector with a sticky
 event flag. The RTL is ``block/rtl/capture16.v``, and ``make block`` places
-and routes it with every tc_ row cell, as the section Place and route
+and routes it with every ``tc_`` row cell, as the section Place and route
 describes.
 
 Ports
@@ -125,23 +125,23 @@ empties ``build/block/``, runs the flow with ``block/config.mk`` and
 and reports the result. The settings that differ from the platform's are
 these:
 
-=======================  ========================================================
-setting                  value
-=======================  ========================================================
-``ADDITIONAL_SITES``     ``tc_DoubleSite``
-``ADDITIONAL_LEFS``      ``lef/tc_sites.lef`` and the committed LEF of every cell
-``ADDITIONAL_GDS``       every cell as ``make gds`` draws it, from ``build/gds/``
-``ADDITIONAL_LIBS``      ``lib/tc_sg13g2_typ_1p20V_25C.lib``
-``ADDITIONAL_TYP_LIBS``  ``lib/tc_sg13g2_typ_1p20V_25C.lib``
-``ADDITIONAL_SLOW_LIBS`` ``lib/tc_sg13g2_slow_1p08V_125C.lib``
-``DONT_USE_CELLS``       every tc_ cell, which the RTL instantiates by name
-``DONT_BUFFER_PORTS``    1, with the nets of ``pin[15:0]`` and ``rst_n`` dont_touch
-``DIE_AREA``             0 0 144 144 (um)
-``CORE_AREA``            20.16 22.68 123.84 120.96 (um), 26 rows, 13 row pairs
-``FILL_CELLS``           sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8
-``OR_SEED``              2718
-``NUM_CORES``            what ``nproc`` gives
-=======================  ========================================================
+=========================  ========================================================
+setting                    value
+=========================  ========================================================
+``ADDITIONAL_SITES``       ``tc_DoubleSite``
+``ADDITIONAL_LEFS``        ``lef/tc_sites.lef`` and the committed LEF of every cell
+``ADDITIONAL_GDS``         every cell as ``make gds`` draws it, from ``build/gds/``
+``ADDITIONAL_LIBS``        ``lib/tc_sg13g2_typ_1p20V_25C.lib``
+``ADDITIONAL_TYP_LIBS``    ``lib/tc_sg13g2_typ_1p20V_25C.lib``
+``ADDITIONAL_SLOW_LIBS``   ``lib/tc_sg13g2_slow_1p08V_125C.lib``
+``DONT_USE_CELLS``         every ``tc_`` cell, which the RTL instantiates by name
+``DONT_BUFFER_PORTS``      1, with the nets of ``pin[15:0]`` and ``rst_n`` dont_touch
+``DIE_AREA``               0 0 144 144 (um)
+``CORE_AREA``              20.16 22.68 123.84 120.96 (um), 26 rows, 13 row pairs
+``FILL_CELLS``             sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8
+``OR_SEED``                2718
+``NUM_CORES``              what ``nproc`` gives
+=========================  ========================================================
 
 The core origin lies on a multiple of 0.06 um from the die origin, because the
 cells' pin access was checked against the Metal2 tracks in the 7 phases that
@@ -149,14 +149,14 @@ such an origin gives. Fill is limited to fill cells, because the kit's decap
 cells break rule M1.b beside some cells. The clock is 50 MHz, and the paths
 from ``pin[15:0]`` and ``rst_n`` are false paths.
 
-The flow reads the tc_ cells from the library's committed Liberty in
+The flow reads the ``tc_`` cells from the library's committed Liberty in
 ``lib/``. With ``CORNERS`` unset, as here, every step reads only the typical
 list, the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib`` and
 ``tc_sg13g2_typ_1p20V_25C.lib``. The slow file is on the slow list for a run
-that sets ``CORNERS``. The library has no fast corner yet, so no tc_ file is
+that sets ``CORNERS``. The library has no fast corner yet, so no ``tc_`` file is
 on the fast list. The Liberty gives delay, slew, power, capacitance and
 leakage and no setup or hold, so the block's reports show no setup or hold
-check at the tc_ flip-flops. ``block/flow.sh`` refuses to start when either
+check at the ``tc_`` flip-flops. ``block/flow.sh`` refuses to start when either
 file is missing or empty or does not hold the library of its name.
 
 In ``bash .ci/run`` on a clean clone of commit 2b59520, limited to 2 cores,
@@ -174,7 +174,7 @@ as installed.
 Placement
 ---------
 
-The picture shows the routed block with its tc_ cells marked in orange over
+The picture shows the routed block with its ``tc_`` cells marked in orange over
 Metal1 (blue) and Metal2 (grey). ``block/flow.sh`` draws it with
 ``python -m thresh.block.picture`` into ``build/block/capture16.png``.
 
@@ -182,9 +182,9 @@ Metal1 (blue) and Metal2 (grey). ``block/flow.sh`` draws it with
    :width: 600
 
 The picture and the table below come from ``make block`` at commit 075c2e2
-with 8 cores, the first run on the characterised Liberty, and the same run of
-2b59520 on 2 cores built the same table and picture. The flow placed every tc_
-cell on a row pair, in N or FS. The table is ``build/block/placement.rst``,
+with 8 cores, the first run on the characterised Liberty, and the clean-clone
+CI run of 2b59520 on 2 cores built the same table and picture. The flow placed
+every ``tc_`` cell on a row pair, in N or FS. The table is ``build/block/placement.rst``,
 written by ``python -m thresh.block.placement``, and signoff's check
 ``rebuilt`` compares the committed table with the one that each run of
 ``make check`` builds. Row pair 0 is the lowest pair of the core.

@@ -47,9 +47,21 @@ load index                  0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18 and
                             0.3 pF, on every output at once
 ==========================  ==================================================
 
-The charge tolerance is tightened from ngspice's default of 1e-14 C, because
-at that default and a 10 ps step a 14 ps output edge of tc_schinv_1 read 20 %
-slow against a 0.5 ps step.
+The truncation error is held tighter than ngspice's defaults (``trtol=7``,
+``chgtol=1e-14``), because at those defaults a 10 ps step reads the fastest
+edges slow. The table below comes from ``ngspice -b`` on the deck that
+``make lib`` writes for tc_schinv_1 at tt, 18.6 ps and 1 fF
+(``build/characterize/tt/tc_schinv_1/tc_schinv_1-tt-delay-0-0/deck.sp``), with
+only its ``.option`` line or maximum step changed, at commit 47f3f1f.
+
+=======================================  =========  ===========  ===========
+options                                  max. step  Y fall slew  Y rise slew
+=======================================  =========  ===========  ===========
+``method=gear``                          10 ps      16.68 ps     19.26 ps
+``method=gear trtol=0.15``               10 ps      14.48 ps     16.60 ps
+``method=gear trtol=0.15 chgtol=1e-16``  10 ps      13.68 ps     15.59 ps
+``method=gear trtol=0.15 chgtol=1e-16``  0.5 ps     13.64 ps     15.52 ps
+=======================================  =========  ===========  ===========
 
 Each grid point is one transient. For tc_schinv_1 the input rises and then
 falls. A flip-flop is held in reset with the clock low and then run through the

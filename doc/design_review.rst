@@ -58,8 +58,8 @@ samples, because ``hyst_pct`` was printed twice in each.
        of 10 ps, at most 2,500 transients a corner.
      - The stage times that ``.ci/run`` prints, and the runs and CPU seconds
        that ``python -m thresh.characterize`` prints for each cell and corner
-       (318 runs and 786 CPU seconds for both corners in the run that
-       ``doc/characterisation.rst`` gives). Every delay run keeps its maximum
+       (318 runs and 827 CPU seconds for both corners in the clean-clone CI
+       run of 2b59520 that ``doc/characterisation.rst`` gives). Every delay run keeps its maximum
        step at 10 ps and measures Q and Q_N on both clock edges and the clear.
        The constraint searches and the benchmark against 2,500 transients a
        corner are pending.

@@ -112,7 +112,9 @@ Timing and power
 
 The Liberty files give the cell's delay, slew and power tables at tt and ss,
 as the characterisation report describes. Its clear arcs are timed with CLK
-high and D low, the slowest of the four side states at both corners. Setup,
+high and D low, the slowest of the four side states at both corners, as
+``python -m thresh.characterize`` printed in the clean-clone CI run of
+2b59520. Setup,
 hold, recovery, removal and pulse widths are not characterised yet.
 
 The table below sets the typical Liberty beside the kit's Liberty of

@@ -5,8 +5,8 @@ from pathlib import Path
 WAVES = "waves.txt"
 
 # Gear integration avoids the trapezoidal rule's ringing on sharp edges. The truncation
-# error is held to fF-scale charge, because with the default chgtol of 1e-14 C and a
-# 10 ps step a 14 ps output edge of tc_schinv_1 read 20 % slow.
+# error is held to fF-scale charge, because at ngspice's default trtol and chgtol and a
+# 10 ps step a 13.6 ps output edge of tc_schinv_1 read 16.7 ps.
 OPTIONS = ".option method=gear trtol=0.15 chgtol=1e-16"
 
 
