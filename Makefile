@@ -23,7 +23,7 @@ venv: $(VENV)/.done
 
 $(VENV)/.done:
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/pip install --no-cache-dir --quiet pytest
+	$(VENV)/bin/pip install --no-cache-dir --quiet pytest docutils
 	touch $@
 
 gds: venv

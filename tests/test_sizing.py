@@ -83,6 +83,8 @@ def test_row_keeps_to_its_corners():
     ("spec_garbled.toml", "not valid TOML"),
     ("spec_no_typical.toml", "no tt corner"),
     ("spec_no_bound.toml", "neither min nor max"),
+    ("spec_bound_boolean.toml", "row vth_max has a bound that is not a number: True"),
+    ("spec_bound_string.toml", "row vth_max has a bound that is not a number: '65'"),
     ("spec_missing.toml", "does not exist"),
 ])
 def test_bad_specification_fails(case, message):

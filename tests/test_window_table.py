@@ -208,6 +208,7 @@ def test_two_runs_of_one_netlist_are_numbered(capsys):
     ("values_without_vtl.csv", "tt 25 C 1.2 V lacks V_TL"),
     ("values_sample_without_hyst.csv", "tt 25 C 1.2 V sample 2 lacks hysteresis"),
     ("values_unknown_corner.csv", "corner 'slow_hot' is not in the specification"),
+    ("values_cload_condition.csv", "'tt cload=5' changes cload, which the window tables do not follow"),
     ("values_rows_disagree.csv", "vth_min is 61.79 but vth_max is 60.79"),
     ("values_missing.csv", "does not exist"),
 ])

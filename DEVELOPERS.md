@@ -395,6 +395,13 @@ from the patched GDS. When `make update-views` changes
 `lef/tc_schsdfrbp_1.lef`, apply the patch to a clean copy, run `make lef`
 there and take the new LEF into the patch in the same commit.
 
+## Documents
+
+The documents in `doc/` are reStructuredText. `tests/test_docs.py` converts
+each of them with docutils and fails on any warning or error, so check a new
+document with `build/venv/bin/python -m docutils doc/NAME.rst /dev/null`. A
+name such as `tc_ cells` is read as a link unless it is quoted as a literal.
+
 ## Open items
 
 `signoff/pending` holds every open item. Rows keyed `thresh:CHECK:ITEM` are

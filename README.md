@@ -58,7 +58,7 @@ finds them on the path:
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the capture block's testbench |
 | OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow`), with OpenROAD and OpenSTA | placing and routing capture16 |
 | `signoff` | sign-off |
-| pytest (installed from PyPI into `build/venv`) | unit tests |
+| pytest and docutils (installed from PyPI into `build/venv`) | unit tests, and converting every document in `doc/` |
 | Yosys | reading the capture block's final netlist in `thresh.block.unbuffered` |
 
 The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
