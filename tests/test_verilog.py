@@ -1,5 +1,7 @@
 # Verilog model tests
 
+import os
+import random
 import re
 import shutil
 import subprocess
@@ -724,3 +726,259 @@ def test_block_testbench_passes_with_models_that_carry_checks(tmp_path):
     lines = [line.strip() for line in (result.stdout + result.stderr).splitlines()]
     print(next((line for line in lines if line.startswith("capture16_tb: edges")), "no summary line"))
     assert result.returncode == 0 and "PASS" in lines and "FAIL" not in lines
+
+
+# Unknown levels against the kit's models
+
+KIT_FOLDER = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "verilog"
+KIT_FILES = ("sg13g2_stdcell.v", "sg13g2_udp.v")
+KIT_FLOPS = {"tc_schdfrbp_1": "sg13g2_dfrbp_1", "tc_schsdfrbp_1": "sg13g2_sdfrbp_1"}
+TYPICAL = ROOT / "lib" / "tc_sg13g2_typ_1p20V_25C.lib"
+
+# Scan pins stay in functional mode unless a case drives them
+SCAN_HELD = {"SCE": "0", "SCD": "0"}
+
+
+def kit_files(pdk_root):
+    """The kit's cell and UDP files, or a failure that names what is missing."""
+    if not pdk_root:
+        pytest.fail("PDK_ROOT is not set, so the kit's Verilog models cannot be found")
+    folder = Path(pdk_root) / KIT_FOLDER
+    missing = [name for name in KIT_FILES if not (folder / name).is_file()]
+    if missing:
+        pytest.fail(f"{folder}: no {', '.join(missing)}, so the models cannot be compared with the kit's")
+    return [folder / name for name in KIT_FILES]
+
+
+def kit_module(files, name):
+    if not any(re.search(rf"^\s*module\s+{name}\b", path.read_text(), re.MULTILINE) for path in files):
+        pytest.fail(f"the kit's models ({', '.join(str(path) for path in files)}) have no module {name}")
+    return name
+
+
+def written_flops(tmp_path):
+    """{cell: (model, inputs, outputs)} of every flip-flop that the generator writes from the typical Liberty."""
+    library = liberty_reader.read(TYPICAL)
+    names = [name for name, group in liberty_reader.cells(library).items() if group.children("ff")]
+    out = tmp_path / "verilog"
+    verilog.write(TYPICAL, out, schematics=SCHEMATICS)
+    found = {}
+    for name in names:
+        model = out / f"{name}.v"
+        text = model.read_text()
+        found[name] = (model, re.findall(r"^\tinput (\w+);$", text, re.MULTILINE),
+                       re.findall(r"^\toutput (\w+);$", text, re.MULTILINE))
+    print(f"flip-flops written from {TYPICAL.name}: {', '.join(found)}")
+    assert found, f"{TYPICAL.name} has no flip-flop"
+    return found
+
+
+def step_bench(instances, inputs, outputs, steps):
+    """Testbench that sets one input a step and prints the outputs of every instance after each step."""
+    wires = [f"{prefix}_{pin}" for _, prefix in instances for pin in outputs]
+    lines = ["`timescale 1ns/1ps", "module x_tb;", f"\treg {', '.join(inputs)};", f"\twire {', '.join(wires)};"]
+    for module, prefix in instances:
+        links = [f".{pin}({prefix}_{pin})" for pin in outputs] + [f".{pin}({pin})" for pin in inputs]
+        lines.append(f"\t{module} {prefix} ({', '.join(links)});")
+    formats = " ".join(f"{prefix} %b" for _, prefix in instances)
+    levels = ", ".join("{" + ", ".join(f"{prefix}_{pin}" for pin in outputs) + "}" for _, prefix in instances)
+    lines.append("\tinitial begin")
+    for number, (pin, level) in enumerate(steps):
+        lines.append(f"\t\t#1 {pin} = 1'b{level};")
+        lines.append(f'\t\t#1 $display("x_tb: step {number} {formats}", {levels});')
+    lines += ["\t\t$finish;", "\tend", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def run_steps(tmp_path, name, sources, instances, inputs, outputs, steps):
+    """Output levels of each instance after each step, from one Icarus run."""
+    bench = tmp_path / f"{name}_tb.v"
+    bench.write_text(step_bench(instances, inputs, outputs, steps))
+    image = tmp_path / f"{name}_tb.vvp"
+    compiled = subprocess.run([tool("iverilog"), "-g2012", "-s", "x_tb", "-o", str(image), str(bench),
+                               *map(str, sources)], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    result = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    pattern = "".join(rf" {prefix} ([01xz]+)" for _, prefix in instances)
+    rows = re.findall(rf"^x_tb: step \d+{pattern}$", result.stdout, re.MULTILINE)
+    assert len(rows) == len(steps), f"{len(rows)} of {len(steps)} steps printed:\n{result.stdout}"
+    return [(row,) if isinstance(row, str) else row for row in rows]
+
+
+def run_beside_the_kit(tmp_path, cell, model, inputs, outputs, steps):
+    """(kit levels, our levels) of the outputs after each step, from one Icarus run of both models."""
+    files = kit_files(os.environ.get("PDK_ROOT"))
+    kit = kit_module(files, KIT_FLOPS.get(cell) or pytest.fail(f"{cell} has no matching kit flip-flop in KIT_FLOPS"))
+    return run_steps(tmp_path, f"x_{cell}", [model, *files], [(kit, "kit"), (cell, "ours")], inputs, outputs, steps)
+
+
+def fault(kit, ours):
+    """Where our outputs give a level that the kit's do not, or None."""
+    for kit_level, our_level in zip(kit, ours):
+        if our_level == "z":
+            return "floating"
+        if kit_level in "xz" and our_level in "01":
+            return "more optimistic"
+        if kit_level in "01" and our_level in "01" and kit_level != our_level:
+            return "other level"
+    return None
+
+
+def x_cases(inputs):
+    """{case: (steps, our Q at the last step)}, each case starting from a clear."""
+    held = [("RESET_B", "0")] + [(pin, SCAN_HELD[pin]) for pin in inputs if pin in SCAN_HELD]
+    start = held + [("CLK", "0"), ("D", "0"), ("RESET_B", "1")]
+    one = start + [("D", "1"), ("CLK", "1"), ("CLK", "0")]
+    cases = {
+        "RESET_B 1 to x with Q 1": (one + [("RESET_B", "x")], "x"),
+        "RESET_B 1 to z with Q 1": (one + [("RESET_B", "z")], "x"),
+        "CLK 0 to x with D 1 and Q 0": (start + [("D", "1"), ("CLK", "x")], "x"),
+        "CLK 0 to x and x to 1 with D 1 and Q 0": (start + [("D", "1"), ("CLK", "x"), ("CLK", "1")], "x"),
+        "CLK x to 1 with D 1 and Q 0, cleared while CLK was x":
+            (held + [("CLK", "x"), ("D", "1"), ("RESET_B", "1"), ("CLK", "1")], "x"),
+        "CLK 1 to x with D 1 and Q 0": (start + [("CLK", "1"), ("D", "1"), ("CLK", "x")], "x"),
+        "CLK 1 to x and x to 0 with D 1 and Q 0": (start + [("CLK", "1"), ("D", "1"), ("CLK", "x"), ("CLK", "0")], "x"),
+        "CLK 0 to x and x to 1 with D 0 and Q 0": (start + [("CLK", "x"), ("CLK", "1")], "0"),
+    }
+    if "SCE" in inputs:
+        cases["SCE x with D 1 and SCD 0 at a rising edge"] = (start + [("D", "1"), ("SCE", "x"), ("CLK", "1")], "x")
+        cases["SCE x with D 0 and SCD 1 at a rising edge, Q 1"] = \
+            (one + [("D", "0"), ("SCD", "1"), ("SCE", "x"), ("CLK", "1")], "x")
+        cases["CLK 0 to x with SCE 1, SCD 1 and Q 0"] = (start + [("SCE", "1"), ("SCD", "1"), ("CLK", "x")], "x")
+    return cases
+
+
+def test_unknown_levels_are_never_more_optimistic_than_the_kit(tmp_path):
+    failures = []
+    for cell, (model, inputs, outputs) in written_flops(tmp_path).items():
+        cases = x_cases(inputs)
+        steps = [step for case_steps, _ in cases.values() for step in case_steps]
+        rows = iter(run_beside_the_kit(tmp_path, cell, model, inputs, outputs, steps))
+        print(f"{cell} beside {KIT_FLOPS[cell]}, outputs {' '.join(outputs)}")
+        for case, (case_steps, wanted) in cases.items():
+            levels = [next(rows) for _ in case_steps]
+            found = [(number, fault(*row)) for number, row in enumerate(levels) if fault(*row)]
+            kit, ours = levels[-1]
+            verdict = ", ".join(f"{what} at step {number + 1}" for number, what in found) or "no more optimistic"
+            if ours[0] != wanted:
+                verdict += f", Q {ours[0]} where {wanted} is wanted"
+            print(f"  {case}: kit {kit}, ours {ours}: {verdict}")
+            if found or ours[0] != wanted:
+                failures.append(f"{cell}: {case}: {verdict}")
+    assert not failures, "\n".join(failures)
+
+
+def random_walk(inputs, count, seed):
+    """Steps that set one input at a time, mostly to 0 or 1."""
+    draw = random.Random(seed)
+    held = [(pin, SCAN_HELD[pin]) for pin in inputs if pin in SCAN_HELD]
+    steps = held + [("RESET_B", "0"), ("CLK", "0"), ("D", "0"), ("RESET_B", "1")]
+    while len(steps) < count:
+        pin = draw.choice(inputs)
+        steps.append((pin, draw.choices("01xz", weights=(40, 40, 15, 5))[0]))
+    return steps
+
+
+def test_random_walk_is_never_more_optimistic_than_the_kit(tmp_path):
+    failures = []
+    for cell, (model, inputs, outputs) in written_flops(tmp_path).items():
+        steps = random_walk(inputs, 3000, seed=15)
+        rows = run_beside_the_kit(tmp_path, cell, model, inputs, outputs, steps)
+        found = [number for number, row in enumerate(rows) if fault(*row)]
+        pessimistic = sum(kit[0] in "01" and ours[0] not in "01" for kit, ours in rows)
+        print(f"{cell} beside {KIT_FLOPS[cell]}: {len(steps)} steps, {len(found)} where ours is more optimistic or "
+              f"at the other level, {pessimistic} where ours has Q at x and the kit a level")
+        for number in found[:5]:
+            history = ", ".join(f"{pin}={level}" for pin, level in steps[max(0, number - 5):number + 1])
+            kit, ours = rows[number]
+            failures.append(f"{cell} step {number}: {fault(kit, ours)}, kit {kit} ours {ours} after {history}")
+    assert not failures, "\n".join(failures)
+
+
+def test_missing_kit_models_fail(tmp_path):
+    for root in (None, "", str(tmp_path / "nokit")):
+        with pytest.raises(pytest.fail.Exception) as error:
+            kit_files(root)
+        print(error.value)
+    folder = tmp_path / "nokit" / KIT_FOLDER
+    folder.mkdir(parents=True)
+    (folder / "sg13g2_stdcell.v").write_text("module sg13g2_inv_1 (Y, A);\nendmodule\n")
+    with pytest.raises(pytest.fail.Exception, match="no sg13g2_udp.v"):
+        kit_files(str(tmp_path / "nokit"))
+    (folder / "sg13g2_udp.v").write_text("")
+    files = kit_files(str(tmp_path / "nokit"))
+    with pytest.raises(pytest.fail.Exception, match="have no module sg13g2_dfrbp_1"):
+        kit_module(files, "sg13g2_dfrbp_1")
+    assert kit_module(files, "sg13g2_inv_1") == "sg13g2_inv_1"
+
+
+def test_missing_simulator_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match="iverilog is not on the path"):
+        tool("iverilog")
+
+
+def variant_model(tmp_path, ff_text, ports, extra_pins=""):
+    """Model of the compact case's flip-flop with another ff group, written to a file."""
+    path = edited(tmp_path, 'ff (IQ, IQN) { clocked_on : "CLK"; next_state : "D"; clear : "!RESET_B"; }',
+                  ff_text + extra_pins)
+    library = liberty_reader.read(path)
+    cell = liberty_reader.cell(library, "tc_schdfrbp_1")
+    model = tmp_path / "tc_schdfrbp_1.v"
+    model.write_text(verilog.module_text(library, cell, liberty_reader.units(library), ports, path.name))
+    return model
+
+
+@pytest.mark.parametrize("first, second, winner", [("L", "H", "0"), ("H", "L", "1")],
+                         ids=["clear wins", "preset wins"])
+def test_clear_and_preset_at_x(tmp_path, first, second, winner):
+    ports = ["Q", "Q_N", "CLK", "D", "RESET_B", "SET_B"]
+    ff = (f'ff (IQ, IQN) {{ clocked_on : "CLK"; next_state : "D"; clear : "!RESET_B"; preset : "!SET_B"; '
+          f'clear_preset_var1 : {first}; clear_preset_var2 : {second}; }}')
+    model = variant_model(tmp_path, ff, ports, "\n    pin (SET_B) { direction : input; capacitance : 0.004; }")
+    loser = "1" if winner == "0" else "0"
+    winner_pin, loser_pin = ("RESET_B", "SET_B") if winner == "0" else ("SET_B", "RESET_B")
+    idle = [("CLK", "0"), ("D", "0"), ("RESET_B", "1"), ("SET_B", "1")]
+    cases = {
+        "both asserted": (idle + [("RESET_B", "0"), ("SET_B", "0")], winner),
+        f"{winner_pin} asserted, {loser_pin} x": (idle + [(winner_pin, "0"), (loser_pin, "x")], winner),
+        f"{loser_pin} asserted, {winner_pin} x": (idle + [(loser_pin, "0"), (winner_pin, "x")], "x"),
+        f"{loser_pin} x with Q {loser}": (idle + [(loser_pin, "0"), (loser_pin, "1"), (loser_pin, "x")], loser),
+        f"{loser_pin} x with Q {winner}": (idle + [(winner_pin, "0"), (winner_pin, "1"), (loser_pin, "x")], "x"),
+        f"{winner_pin} z with Q {winner}": (idle + [(winner_pin, "0"), (winner_pin, "1"), (winner_pin, "z")], winner),
+    }
+    steps = [step for case_steps, _ in cases.values() for step in case_steps]
+    rows = iter(run_steps(tmp_path, "set_reset", [model], [("tc_schdfrbp_1", "ours")], ports[2:], ports[:2], steps))
+    print(f"clear_preset_var1 {first}, clear_preset_var2 {second}")
+    found = {}
+    for case, (case_steps, wanted) in cases.items():
+        found[case] = [next(rows) for _ in case_steps][-1][0]
+        print(f"  {case}: Q Q_N {found[case]}, Q {wanted} wanted")
+    assert {case: levels[0] for case, levels in found.items()} == {case: wanted for case, (_, wanted) in cases.items()}
+
+
+def test_falling_edge_flop_at_x(tmp_path):
+    ports = ["Q", "Q_N", "CLK", "D", "RESET_B"]
+    model = variant_model(tmp_path, 'ff (IQ, IQN) { clocked_on : "!CLK"; next_state : "D"; clear : "!RESET_B"; }',
+                          ports)
+    text = model.read_text()
+    assert "\talways @(negedge CLK or negedge RESET_B)" in text
+    start = [("CLK", "1"), ("D", "0"), ("RESET_B", "0"), ("RESET_B", "1"), ("D", "1")]
+    cases = {
+        "CLK 1 to 0 with D 1": (start + [("CLK", "0")], "1"),
+        "CLK 0 to 1 with D 1 and Q 0":
+            ([("CLK", "0"), ("D", "0"), ("RESET_B", "0"), ("RESET_B", "1"), ("D", "1"), ("CLK", "1")], "0"),
+        "CLK 1 to x with D 1 and Q 0": (start + [("CLK", "x")], "x"),
+        "CLK x to 1 with D 1 and Q 0, cleared while CLK was x":
+            ([("RESET_B", "0"), ("CLK", "x"), ("D", "1"), ("RESET_B", "1"), ("CLK", "1")], "x"),
+        "CLK 1 to x with D 0 and Q 0": (start + [("D", "0"), ("CLK", "x")], "0"),
+        "D z at a falling edge": (start + [("D", "z"), ("CLK", "0")], "x"),
+    }
+    steps = [step for case_steps, _ in cases.values() for step in case_steps]
+    rows = iter(run_steps(tmp_path, "falling", [model], [("tc_schdfrbp_1", "ours")], ports[2:], ports[:2], steps))
+    found = {}
+    for case, (case_steps, wanted) in cases.items():
+        found[case] = [next(rows) for _ in case_steps][-1][0]
+        print(f"  {case}: Q Q_N {found[case]}, Q {wanted} wanted")
+    assert {case: levels[0] for case, levels in found.items()} == {case: wanted for case, (_, wanted) in cases.items()}

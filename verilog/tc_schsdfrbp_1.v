@@ -52,12 +52,48 @@ module tc_schsdfrbp_1 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
 	reg state;
 	reg notifier;
 
+`ifdef SYNTHESIS
 	// Clear while RESET_B is low, else take next_state at the rising edge of CLK
 	always @(posedge CLK or negedge RESET_B)
 		if (~RESET_B)
 			state <= 1'b0;
 		else
 			state <= (SCE & SCD) | (~SCE & D);
+`else
+	reg last_clock;
+	reg loaded;
+	reg updated;
+
+	// Start from the level of CLK at time 0
+	initial
+		last_clock = CLK;
+
+	// Clear while RESET_B is low, else take next_state at the rising edge of CLK
+	// A change of CLK to or from X may be an edge, and so may any change while
+	// CLK is X, so the state is kept only where next_state equals it and is X
+	// otherwise. RESET_B at X or Z likewise keeps only the level it would set.
+	always @(CLK or D or RESET_B or SCD or SCE) begin
+		loaded = (SCE & SCD) | (~SCE & D);
+		if (loaded === 1'bz)
+			loaded = 1'bx;
+		if (last_clock === 1'b0 && CLK === 1'b1)
+			updated = loaded;
+		else if ((CLK !== 1'b0 && CLK !== 1'b1) || (last_clock !== 1'b0 && last_clock !== 1'b1))
+			updated = loaded === state ? state : 1'bx;
+		else
+			updated = state;
+		last_clock = CLK;
+		if (RESET_B === 1'b0)
+			updated = 1'b0;
+		else if (RESET_B !== 1'b1)
+			updated = updated === 1'b0 ? 1'b0 : 1'bx;
+
+		// Assign only a change, because a later event in the same time step must not
+		// undo a load that is still pending
+		if (updated !== state)
+			state <= updated;
+	end
+`endif
 
 `ifndef SYNTHESIS
 `ifndef TC_VIOLATION_KEEPS_STATE

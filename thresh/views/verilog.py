@@ -480,9 +480,10 @@ def flop_model(cell, inputs):
         if first == "H":
             controls.reverse()
 
-    # Always block
+    # Always block for synthesis
+    label = describe(clock_pin, clock_edge, controls)
     sensitivity = " or ".join([f"{clock_edge} {clock_pin}"] + [f"{edge} {pin}" for _, pin, edge, _, _ in controls])
-    always = [f"\talways @({sensitivity})"]
+    always = [f"\t// {label}", f"\talways @({sensitivity})"]
     keyword = "if"
     for _, _, _, condition, level in controls:
         always += [f"\t\t{keyword} ({condition})", f"\t\t\tstate <= {level};"]
@@ -492,12 +493,68 @@ def flop_model(cell, inputs):
     else:
         always += [f"\t\tstate <= {data};"]
 
+    # Inputs that wake the simulation block, in port order
+    used = {clock_pin} | {pin for _, pin, _, _, _ in controls} | next_state.names()
+    watched = [name for name in inputs if name in used]
+    simulation = simulation_block(label, clock_pin, clock_edge, controls, data, watched)
+
     names = dict(pins)
     names[ff.args[0]] = "state"
     names[ff.args[1]] = "~state"
-    label = describe(clock_pin, clock_edge, controls)
-    return Flop([f"\t// {label}"] + always, data, {pin: edge for _, pin, edge, _, _ in controls}, names,
-                clock_pin, clock_edge, controls)
+    lines = ["`ifdef SYNTHESIS"] + always + ["`else"] + simulation + ["`endif"]
+    return Flop(lines, data, {pin: edge for _, pin, edge, _, _ in controls}, names, clock_pin, clock_edge, controls)
+
+
+def simulation_block(label, clock_pin, clock_edge, controls, data, watched):
+    """Always block that resolves an unknown clock edge, clear or preset never more optimistically than the kit."""
+    before, after = ("1'b0", "1'b1") if clock_edge == "posedge" else ("1'b1", "1'b0")
+    unknown = [f"({signal} !== 1'b0 && {signal} !== 1'b1)" for signal in (clock_pin, "last_clock")]
+    lines = [
+        "\treg last_clock;",
+        "\treg loaded;",
+        "\treg updated;",
+        "",
+        f"\t// Start from the level of {clock_pin} at time 0",
+        "\tinitial",
+        f"\t\tlast_clock = {clock_pin};",
+        "",
+        f"\t// {label}",
+        f"\t// A change of {clock_pin} to or from X may be an edge, and so may any change while",
+        f"\t// {clock_pin} is X, so the state is kept only where next_state equals it and is X",
+        "\t// otherwise." + (f" {' or '.join(pin for _, pin, _, _, _ in controls)} at X or Z likewise keeps only "
+                           "the level it would set." if controls else ""),
+        f"\talways @({' or '.join(watched)}) begin",
+        f"\t\tloaded = {data};",
+        "\t\tif (loaded === 1'bz)",
+        "\t\t\tloaded = 1'bx;",
+        f"\t\tif (last_clock === {before} && {clock_pin} === {after})",
+        "\t\t\tupdated = loaded;",
+        f"\t\telse if ({' || '.join(unknown)})",
+        "\t\t\tupdated = loaded === state ? state : 1'bx;",
+        "\t\telse",
+        "\t\t\tupdated = state;",
+        f"\t\tlast_clock = {clock_pin};",
+    ]
+
+    # Weakest control first, so that the winner of both asserted is applied last
+    for _, pin, edge, _, level in reversed(controls):
+        active, inactive = ("1'b0", "1'b1") if edge == "negedge" else ("1'b1", "1'b0")
+        lines += [
+            f"\t\tif ({pin} === {active})",
+            f"\t\t\tupdated = {level};",
+            f"\t\telse if ({pin} !== {inactive})",
+            f"\t\t\tupdated = updated === {level} ? {level} : 1'bx;",
+        ]
+
+    lines += [
+        "",
+        "\t\t// Assign only a change, because a later event in the same time step must not",
+        "\t\t// undo a load that is still pending",
+        "\t\tif (updated !== state)",
+        "\t\t\tstate <= updated;",
+        "\tend",
+    ]
+    return lines
 
 
 def violation_block(flop):

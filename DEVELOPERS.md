@@ -321,6 +321,26 @@ defines) leaves the block out too. Icarus Verilog reads the checks and performs
 none of them (with `-gspecify` it says so for each), so under iverilog the
 notifier never toggles and the testbench applies the window by itself.
 
+In simulation a flip-flop model is never more optimistic about X than the
+kit's models. A change of the clock to or from X, and any input change while
+the clock is X, may be an active edge, so the state is kept where `next_state`
+equals it and becomes X otherwise. A clear or preset at X or Z keeps a state
+equal to the level it would set and makes any other state X. The state then
+stays X until a clean clock edge or an asserted clear or preset. Where the
+kit's models take the better outcome, the models give X instead. For example,
+the kit's UDP loads `next_state` on a clock edge from X to 1, and the kit's
+multiplexer resolves SCE at X where D equals SCD.
+Synthesis reads a plain edge-triggered block instead (here
+`always @(posedge CLK or negedge RESET_B)`), because Yosys defines `SYNTHESIS`.
+
+`tests/test_verilog.py` runs every flip-flop that the writer produces from the
+typical Liberty beside the kit's model of the same function (sg13g2_dfrbp_1,
+sg13g2_sdfrbp_1) in one Icarus run, through named cases and a 3000-step random
+walk with a fixed seed. It fails where the model gives 0 or 1 and the kit's
+gives X or the other level. It also fails, rather than skips, when `iverilog`
+or the kit's `sg13g2_stdcell.v` and `sg13g2_udp.v` under `$PDK_ROOT` are
+missing.
+
 The writer reads Liberty with `thresh/views/liberty_reader.py`, which takes the
 kit's layout (one attribute a line, tables continued with a backslash) as well
 as a compact one, reads `time_unit`, `capacitive_load_unit` and
