@@ -38,13 +38,13 @@ def check_pins_and_labels(cell, pin_names):
     found = labels(cell)
     print("labels", {name: len(points) for name, points in found.items()})
     assert set(found) == {*pin_names, "n3"}
-    pins, m1 = region(cell, tech.METAL1_PIN), region(cell, tech.METAL1)
-    assert (pins - m1).is_empty()
+    pins, metal1 = region(cell, tech.METAL1_PIN), region(cell, tech.METAL1)
+    assert (pins - metal1).is_empty()
     for name in pin_names:
         for point in found[name]:
             assert pins.interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1, name
 
     (n3_point,) = found["n3"]
     probe = db.Region(db.Box(n3_point, n3_point).enlarged(1))
-    assert not m1.interacting(probe).is_empty()
+    assert not metal1.interacting(probe).is_empty()
     assert pins.interacting(probe).is_empty()

@@ -52,8 +52,8 @@ def test_pin_access_every_phase(built, phase):
 def test_nothing_but_power_crosses_the_vdd_rail(built):
     """Signals cross the middle rail in GatPoly only (design review, R1)."""
     generator, layout, cell = built
-    m1 = region(cell, tech.METAL1)
-    rail = m1.interacting(db.Region(db.Box(0, nm(tech.ROW_HEIGHT) - 1, 1, nm(tech.ROW_HEIGHT) + 1)))
+    metal1 = region(cell, tech.METAL1)
+    rail = metal1.interacting(db.Region(db.Box(0, nm(tech.ROW_HEIGHT) - 1, 1, nm(tech.ROW_HEIGHT) + 1)))
     assert rail.count() == 1
     found = labels(cell)
     for name in (*SIGNALS[generator], "n3"):
@@ -65,12 +65,12 @@ def test_metal_clear_of_the_sides(built):
     """Only the rails reach the cell's sides, so that cells abut."""
     generator, layout, cell = built
     w = nm(generator.SITES * tech.SITE_WIDTH)
-    m1 = region(cell, tech.METAL1)
+    metal1 = region(cell, tech.METAL1)
     rails = db.Region()
     for yc in (0.0, tech.ROW_HEIGHT, tech.CELL_HEIGHT):
         rails.insert(db.Box(-1000, nm(yc - tech.RAIL_HALF), w + 1000, nm(yc + tech.RAIL_HALF)))
     inner = db.Region(db.Box(nm(tech.M1_B / 2), -1000, w - nm(tech.M1_B / 2), nm(tech.CELL_HEIGHT) + 1000))
-    outside = (m1 - rails) - inner
+    outside = (metal1 - rails) - inner
     print(f"{outside.count()} Metal1 shapes off the rails within {tech.M1_B / 2} um of a side")
     assert outside.is_empty()
 

@@ -24,10 +24,10 @@ def test_rails(framed):
     cell, width = framed
     assert width == pytest.approx(2.40)
     w = nm(width)
-    m1 = boxes(region(cell, tech.METAL1))
-    print("rails", m1)
-    assert m1 == [(0, -220, w, 220), (0, 3560, w, 4000), (0, 7340, w, 7780)]
-    assert boxes(region(cell, tech.METAL1_PIN)) == m1
+    metal1 = boxes(region(cell, tech.METAL1))
+    print("rails", metal1)
+    assert metal1 == [(0, -220, w, 220), (0, 3560, w, 4000), (0, 7340, w, 7780)]
+    assert boxes(region(cell, tech.METAL1_PIN)) == metal1
 
 
 def test_nwell_band_and_boundary(framed):

@@ -96,6 +96,75 @@ def test_row_of_unequal_gates(widths):
     assert (contacts - activ.sized(-nm(tech.CNT_C))).is_empty()
 
 
+
+def test_row_pads_and_columns():
+    layout, cell = fresh_cell()
+    row = mos_row(cell, 1.0, 0, NMOS, [0.5, 0.5, 0.5], tech.L_MIN, sd=[tech.SD_END, tech.GAT_B, tech.SD_SHARED, 0.5],
+                  skip_contacts=(1,))
+    print("row keys", sorted(row), "columns", row["sd"])
+    assert sorted(row) == ["activ", "cuts", "gates", "pads", "poly", "sd"]
+
+    # Check the columns and gates, left to right from x
+    edges = [edge for column in row["sd"] for edge in column]
+    assert edges[0] == 1.0
+    assert [round(b - a, 3) for a, b in row["sd"]] == [tech.SD_END, tech.GAT_B, tech.SD_SHARED, 0.5]
+    assert [round(gate[0] - column[1], 3) for gate, column in zip(row["gates"], row["sd"])] == [0.0] * 3
+    assert [round(gate[1] - gate[0], 3) for gate in row["gates"]] == [tech.L_MIN] * 3
+
+    # Check each pad over its column's contacts (M1.c1), and none on the skipped column
+    assert row["pads"][1] is None and row["cuts"][1] == []
+    for index in (0, 2, 3):
+        pad, cuts = row["pads"][index], row["cuts"][index]
+        assert cuts
+        assert pad == (min(cut[0] for cut in cuts), min(cut[1] for cut in cuts) - tech.M1_C1,
+                       max(cut[2] for cut in cuts), max(cut[3] for cut in cuts) + tech.M1_C1)
+
+    # Check that the wide end column keeps its contacts at the outer end
+    assert max(cut[2] for cut in row["cuts"][3]) == pytest.approx(row["sd"][3][1] - tech.CNT_C)
+
+
+@pytest.mark.parametrize("top", [False, True])
+@pytest.mark.parametrize("widths", [[1.0, 0.5], [0.5, 1.0]])
+def test_shared_column_contacted_where_both_gates_are(widths, top):
+    layout, cell = fresh_cell()
+    row = mos_row(cell, 0, 2.0, PMOS, widths, tech.L_MIN, top=top)
+    bottoms = [2.0 - w if top else 2.0 for w in widths]
+    low, high = max(bottoms), min(b + w for b, w in zip(bottoms, widths))
+    shared = row["cuts"][1]
+    print(f"widths {widths}, top {top}: shared contacts {shared}")
+    assert shared
+    assert min(cut[1] for cut in shared) >= low + tech.CNT_C - 1e-9
+    assert max(cut[3] for cut in shared) <= high - tech.CNT_C + 1e-9
+
+
+@pytest.mark.parametrize("arguments,why", [
+    (dict(widths=[]), "at least one gate"),
+    (dict(sd=[tech.SD_END, tech.SD_END]), "one width per"),
+    (dict(sd=[tech.SD_END - tech.GRID, tech.SD_SHARED, tech.SD_END]), "end diffusion"),
+    (dict(sd=[tech.SD_END, tech.SD_SHARED, tech.SD_END - tech.GRID]), "end diffusion"),
+    (dict(sd=[tech.SD_END, tech.SD_SHARED - tech.GRID, tech.SD_END]), "shared diffusion"),
+    (dict(sd=[tech.SD_END, tech.GAT_B - tech.GRID, tech.SD_END], skip_contacts=(1,)), "shared diffusion"),
+    (dict(extension=(tech.GAT_C - tech.GRID, tech.GAT_C)), "end cap"),
+    (dict(extension=[(tech.GAT_C, tech.GAT_C), (tech.GAT_C, tech.GAT_C - tech.GRID)]), "end cap"),
+    (dict(windows=[(0.10, 0.20), None, None]), "no contact fits source/drain column 0"),
+])
+def test_row_past_its_limits_raises(arguments, why):
+    layout, cell = fresh_cell()
+    settings = dict(widths=[0.5, 0.5]) | arguments
+    widths = settings.pop("widths")
+    with pytest.raises(ValueError, match=why):
+        mos_row(cell, 0, 0, NMOS, widths, tech.L_MIN, **settings)
+    print(f"row {widths} with {settings} refused as it should be")
+
+
+def test_row_at_its_limits():
+    layout, cell = fresh_cell()
+    sd = [tech.SD_END, tech.SD_SHARED, tech.GAT_B, tech.SD_END]
+    row = mos_row(cell, 0, 0, NMOS, [0.5, 0.5, 0.5], tech.L_MIN, sd=sd, extension=(tech.GAT_C, tech.GAT_C),
+                  skip_contacts=(2,))
+    print("row at the least diffusions and end caps:", row["sd"])
+    assert [len(cuts) > 0 for cuts in row["cuts"]] == [True, True, False, True]
+
 def test_activ_contact_minimum_and_below():
     layout, cell = fresh_cell()
     contact_activ(cell, 0, 0, tech.W_MIN, tech.W_MIN)
@@ -109,12 +178,12 @@ def test_activ_contact_minimum_and_below():
 def test_poly_contact():
     layout, cell = fresh_cell()
     poly_contact(cell, 0, 0)
-    contacts, poly, m1 = region(cell, tech.CONT), region(cell, tech.GATPOLY), region(cell, tech.METAL1)
+    contacts, poly, metal1 = region(cell, tech.CONT), region(cell, tech.GATPOLY), region(cell, tech.METAL1)
     assert contacts.count() == 1
     assert (contacts - poly.sized(-nm(tech.CNT_D))).is_empty()
 
     # Check the Metal1 endcap on one axis (M1.c1)
-    assert m1.bbox().height() == nm(tech.CNT_A + 2 * tech.M1_C1)
+    assert metal1.bbox().height() == nm(tech.CNT_A + 2 * tech.M1_C1)
 
 
 def test_tap_strip_gaps():

@@ -92,18 +92,18 @@ def test_device_shapes_clear_of_the_sides(built):
     assert (contacts - inner.sized(-nm(tech.CNT_B / 2), 0, 2)).is_empty()
 
     # Check that all Metal1 at the sides is rail
-    m1 = region(cell, tech.METAL1)
+    metal1 = region(cell, tech.METAL1)
     sides = db.Region(db.Box(-1, -1000, 1, 9000)) + db.Region(db.Box(w - 1, -1000, w + 1, 9000))
     rails = region(cell, tech.METAL1).interacting(sides)
-    assert (m1 & sides - taps).is_empty()
+    assert (metal1 & sides - taps).is_empty()
     assert rails.count() == 3
 
 
 def test_nothing_but_power_crosses_the_vdd_rail(built):
     """Signals cross the middle rail in GatPoly only (design review, R1)."""
     layout, cell = built
-    m1 = region(cell, tech.METAL1)
-    rail = m1.interacting(db.Region(db.Box(0, nm(tech.ROW_HEIGHT) - 1, 1, nm(tech.ROW_HEIGHT) + 1)))
+    metal1 = region(cell, tech.METAL1)
+    rail = metal1.interacting(db.Region(db.Box(0, nm(tech.ROW_HEIGHT) - 1, 1, nm(tech.ROW_HEIGHT) + 1)))
     assert rail.count() == 1
     found = labels(cell)
     for name in ("A", "Y", "n3"):

@@ -94,12 +94,12 @@ def schmitt_core(cell, x0, sizes, l=None):
 
     # Join n3 between the rows
     box(cell, "METAL1", mp0_contact[0], N3_MID[0], mn0_contact[2], N3_MID[1])
-    nmos_drain, pmos_drain = nmos["m1"][1], pmos["m1"][2]
+    nmos_drain, pmos_drain = nmos["pads"][1], pmos["pads"][2]
     box(cell, "METAL1", nmos_drain[0], nmos_drain[1], nmos_drain[2], N3_MID[1])
     box(cell, "METAL1", pmos_drain[0], N3_MID[0], pmos_drain[2], pmos_drain[3])
 
     # Join n2 over and under the PMOS
-    pmos_columns = pmos["m1"]
+    pmos_columns = pmos["pads"]
     box(cell, "METAL1", pmos_columns[1][0], N2_TOP[0], pmos_columns[3][2], N2_TOP[1])
     for column in (pmos_columns[1], pmos_columns[3]):
         box(cell, "METAL1", column[0], column[1], column[2], N2_TOP[1])
@@ -108,7 +108,7 @@ def schmitt_core(cell, x0, sizes, l=None):
         box(cell, "METAL1", column[0], N2_LOW[0], column[2], column[3])
 
     # Join n1 under and over the NMOS
-    nmos_columns = nmos["m1"]
+    nmos_columns = nmos["pads"]
     box(cell, "METAL1", nmos_columns[0][0], N1_LOW[0], nmos_columns[2][2], N1_LOW[1])
     for column in (nmos_columns[0], nmos_columns[2]):
         box(cell, "METAL1", column[0], N1_LOW[0], column[2], column[3])
@@ -131,11 +131,11 @@ def schmitt_core(cell, x0, sizes, l=None):
     box(cell, "METAL1", strap_x0, 0.0, strap_x1, VSS_JOG[1])
 
     # Strap Mn0's drain up to VDD
-    mn0_drain = mn0["m1"][1]
+    mn0_drain = mn0["pads"][1]
     box(cell, "METAL1", mn0_drain[0], mn0_drain[1], mn0_drain[2], tech.ROW_HEIGHT)
 
     # Mn0's source pad is large enough to meet M1.d without the link to n1.
-    mn0_source = mn0["m1"][0]
+    mn0_source = mn0["pads"][0]
     box(cell, "METAL1", mn0_source[0] - 0.07, mn0_source[1] - 0.10, mn0_source[2], mn0_source[3] + 0.04)
 
     # The n3 column (Mp0's gate) leaves the core upwards from "top", and the last A column from A_BAR.
@@ -149,6 +149,6 @@ def schmitt_core(cell, x0, sizes, l=None):
 def mn0_n1_link(cell, core):
     """Join Mn0's source n1' to the stack's last n1 column."""
     # This short Metal1 wire across the Activ gap is the only connection of n1' to n1.
-    mn0_source = core["mn0"]["m1"][0]
-    last_n1 = core["nstack"]["m1"][4]
+    mn0_source = core["mn0"]["pads"][0]
+    last_n1 = core["nstack"]["pads"][4]
     box(cell, "METAL1", last_n1[0], mn0_source[1], mn0_source[2], mn0_source[3])

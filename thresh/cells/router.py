@@ -26,6 +26,14 @@ TURN_COST = 0.5
 SHARE_COST = 20.0                    # for each other net on a node, times the round's factor
 ROUNDS = 25
 
+# Raise the round's factor by this much each round, slowly, so that the history cost has some rounds
+# to move contending nets apart before sharing a node gets too dear for a net to try.
+SHARE_GROWTH = 1.15
+
+# Measure a terminal's gap to every seventh node of the tree only, which is enough because the gap
+# just orders the terminals and the path search that follows finds the real distance.
+GAP_STRIDE = 7
+
 
 class RoutingError(RuntimeError):
     pass
@@ -232,7 +240,7 @@ class Router:
         current = {net: self._empty() for net in order}
         pending = list(order)
         for round_number in range(ROUNDS):
-            factor = 1.15 ** round_number
+            factor = SHARE_GROWTH ** round_number
             for net in order:
                 own_fixed = footprints.get(net, self._empty())
                 hard = ((fixed_total - own_fixed) > 0) | (blocked > 0)
@@ -279,7 +287,7 @@ class Router:
     def _gap(self, group, tree):
         columns = self.columns
         a = group[0][1]
-        sample = tree[::7] or tree
+        sample = tree[::GAP_STRIDE] or tree
         return min(abs(a % columns - b % columns) + abs(a // columns - b // columns) for _, b in sample)
 
     def _where(self, node):

@@ -26,7 +26,7 @@ CLOCK_N, CLOCK_P = 0.52, 0.78  # clock inverter widths
 # lines run down into the lower half, where the clock inverters drive them.
 GAP = 1.00                   # latch node between the clock lines: a GatPoly link and three tracks
 OPEN = 0.40                  # a node without contacts beside a gate of one device
-M2_DRAIN = 0.50              # master inverter's drain column, its contact kept clear of m1's via on the gate
+M2_NET_DRAIN = 0.50          # master inverter's m2 drain column, its contact kept clear of net m1's via on the gate
 ON_GAP = 0.36                # devices on the clock lines, narrow to leave room for the tracks
 MASTER_X = 3.83              # master's left diffusion edge
 MASTER_CLKN_X = MASTER_X + tech.SD_END + 0.13 + OPEN
@@ -39,7 +39,7 @@ Q_VSS_WINDOW = (0.55, 1.05)  # Q inverter's VSS contacts, low enough for the q1 
 PIN_ROW_Y = 1.78             # bottom of the output pins in the lower channel, over the RESET_B and q1 wires
 DB_TOP_Y = (6.32, 6.48)      # db along the top of the upper channel
 DB_TRACK_Y = 5.30            # db and m2 across the master
-M2_TRACK_Y = 5.75
+M2_NET_TRACK_Y = 5.75
 LINK_TO_PAD = 0.31           # from a latch node's contact to its GatPoly link's contact (Cnt.e to the Activ)
 LINE_FOOT = 1.40             # where a line from the upper half ends in the lower channel
 LINK_FOOT = 1.05             # a line that also links its net's NMOS and PMOS drains below
@@ -99,7 +99,7 @@ class Drawing:
         drawn = mos_row(self.cell, x, y, device, widths, library.GATE_LENGTH, sd=sd, skip_contacts=skip, top=top,
                         windows=windows)
         rail_below = (half == "upper") == (device == PMOS)
-        for net, pad in zip(nodes, drawn["m1"]):
+        for net, pad in zip(nodes, drawn["pads"]):
             if net is None:
                 continue
             if net in POWER:
@@ -308,7 +308,7 @@ class FlipFlop:
         master_n = drawing.row(self.master_clkn_x - tech.SD_END, widths=[ON_GAP, ON_GAP, SMALL, SMALL, CLOCK_N],
                                gates=["clkn", "clkp", "m2", "RESET_B", "m1"],
                                nodes=["db", "m1", None, None, "VSS", "m2"],
-                               sd=[tech.SD_END, GAP, OPEN, m5_gap, tech.SD_SHARED, M2_DRAIN], **UPPER_N)
+                               sd=[tech.SD_END, GAP, OPEN, m5_gap, tech.SD_SHARED, M2_NET_DRAIN], **UPPER_N)
         master_p = drawing.row(self.master_x, widths=[SMALL, ON_GAP, ON_GAP], gates=["m2", "clkn", "clkp"],
                                nodes=["VDD", None, "m1", "db"], sd=[tech.SD_END, OPEN, GAP, tech.SD_END], **UPPER_P)
         return master_n, master_p
@@ -318,9 +318,9 @@ class FlipFlop:
         cell, drawing, l = self.cell, self.drawing, library.GATE_LENGTH
         column = self.column
         master_n, master_p = self.master_rows()
-        drawing.link("m1", master_p["m1"][2], master_n["m1"][1])
+        drawing.link("m1", master_p["pads"][2], master_n["pads"][1])
         drawing.row(self.reset_x - tech.SD_END, widths=[SMALL, CLOCK_P], gates=["RESET_B", "m1"],
-                    nodes=["m1", "VDD", "m2"], sd=[tech.SD_END, tech.SD_SHARED, M2_DRAIN], **UPPER_P)
+                    nodes=["m1", "VDD", "m2"], sd=[tech.SD_END, tech.SD_SHARED, M2_NET_DRAIN], **UPPER_P)
         drawing.line("m1", column(self.inverter_x), *UPPER_CHANNEL)
         drawing.stub("m2", column(self.master_clkn_x - l - OPEN), UPPER_PMOS_Y + SMALL + tech.GAT_C, 1)
         drawing.stub("m2", column(self.keeper_m2_x), UPPER_NMOS_TOP - SMALL - tech.GAT_C, -1)
@@ -331,19 +331,19 @@ class FlipFlop:
         # db leaves through its PMOS contact right of the clkp line and m2 reaches the keeper's PMOS
         # left of the clkn line.
         cell, drawing, l = self.cell, self.drawing, library.GATE_LENGTH
-        m2_end = self.reset_x + 2 * l + tech.SD_SHARED + M2_DRAIN
-        for net, x0, x1, y in (("db", db_pad[0], master_p["m1"][3][2], DB_TRACK_Y),
-                               ("m2", self.master_clkn_x - l - OPEN, m2_end, M2_TRACK_Y)):
+        m2_end = self.reset_x + 2 * l + tech.SD_SHARED + M2_NET_DRAIN
+        for net, x0, x1, y in (("db", db_pad[0], master_p["pads"][3][2], DB_TRACK_Y),
+                               ("m2", self.master_clkn_x - l - OPEN, m2_end, M2_NET_TRACK_Y)):
             rect = box(cell, "METAL1", x0, y - 0.08, x1, y + 0.08)
             drawing.own(METAL1, rect, net, terminal=True)
 
     def master_tracks(self, master_n, master_p):
         cell, drawing = self.cell, self.drawing
-        self.fixed_tracks(self.stage_p["m1"][2], master_p)
+        self.fixed_tracks(self.stage_p["pads"][2], master_p)
 
         # Join the two NMOS db contacts along the top of the channel. The router takes db's PMOS
         # contacts under the latch's nets, so that db does not cross m2 at the master's clock lines.
-        start, end = self.stage_n["m1"][-1], master_n["m1"][0]
+        start, end = self.stage_n["pads"][-1], master_n["pads"][0]
         for pad in (start, end):
             rect = box(cell, "METAL1", pad[0], DB_TOP_Y[0], pad[2], pad[3])
             drawing.own(METAL1, rect, "db")
@@ -363,7 +363,7 @@ class FlipFlop:
         slave_p = drawing.row(self.slave_clkn_x - tech.SD_END, widths=[ON_GAP, ON_GAP, SMALL],
                               gates=["clkn", "clkp", "s2"], nodes=["m2", "s1", None, "VDD"],
                               sd=[tech.SD_END, GAP, OPEN, tech.SD_END], **UPPER_P)
-        drawing.link("s1", slave_p["m1"][1], slave_n["m1"][2])
+        drawing.link("s1", slave_p["pads"][1], slave_n["pads"][2])
         drawing.stub("s2", column(self.slave_clkn_x - l - OPEN), UPPER_NMOS_TOP - SMALL - tech.GAT_C, -1)
         drawing.stub("s2", column(self.slave_p_x + l + OPEN), UPPER_PMOS_Y + SMALL + tech.GAT_C, 1)
 

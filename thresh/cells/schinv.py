@@ -53,19 +53,19 @@ def draw_schinv(cell, sizes=None, inverter=None, l=None):
     box(cell, "GATPOLY", n3_x0, schmitt["top"], n3_x1, UP_NMOS_Y + nmos_width + tech.GAT_C)
 
     # Join the n4 drains to the n4 gate
-    pmos_n4, nmos_n4 = upper_pmos["m1"][0], upper_nmos["m1"][0]
+    pmos_n4, nmos_n4 = upper_pmos["pads"][0], upper_nmos["pads"][0]
     box(cell, "METAL1", pmos_n4[0], pmos_n4[1], pmos_n4[2], nmos_n4[3])
     n4_gate = upper_pmos["gates"][1]
     n4_contact = poly_contact(cell, (n4_gate[0] + n4_gate[1]) / 2, N4_CY, metal="v")
     box(cell, "METAL1", pmos_n4[0], N4_CY - tech.CNT_A / 2, n4_contact[2], N4_CY + tech.CNT_A / 2)
 
     # Strap the sources to the rails
-    pmos_vdd, nmos_vss = upper_pmos["m1"][1], upper_nmos["m1"][1]
+    pmos_vdd, nmos_vss = upper_pmos["pads"][1], upper_nmos["pads"][1]
     box(cell, "METAL1", pmos_vdd[0], tech.ROW_HEIGHT, pmos_vdd[2], pmos_vdd[3])
     box(cell, "METAL1", nmos_vss[0], nmos_vss[1], nmos_vss[2], tech.CELL_HEIGHT)
 
     # Join the Y drains and run the pin right
-    pmos_y_drain, nmos_y_drain = upper_pmos["m1"][2], upper_nmos["m1"][2]
+    pmos_y_drain, nmos_y_drain = upper_pmos["pads"][2], upper_nmos["pads"][2]
     box(cell, "METAL1", pmos_y_drain[0], pmos_y_drain[1], pmos_y_drain[2], nmos_y_drain[3])
     pin(cell, "Y", pmos_y_drain[0], Y_PIN_Y[0], pmos_y_drain[0] + PIN_LENGTH, Y_PIN_Y[1])
 

@@ -90,7 +90,7 @@ class ScanFlipFlop(FlipFlop):
         m5_gap = self.reset_x - (self.keeper_m2_x + l)
         sd = [tech.SD_END, tech.GAT_B, tech.SD_SHARED, gates["SCD"] - gates["SCE"] - l,
               gates["RESET_B"] - gates["SCD"] - l, self.master_clkn_x - gates["RESET_B"] - l,
-              schdfrbp.GAP, schdfrbp.OPEN, m5_gap, tech.SD_SHARED, schdfrbp.M2_DRAIN]
+              schdfrbp.GAP, schdfrbp.OPEN, m5_gap, tech.SD_SHARED, schdfrbp.M2_NET_DRAIN]
         self.scan_n = drawing.row(sce_n_x - tech.SD_END,
                                  widths=[SMALL] * 5 + [schdfrbp.ON_GAP, schdfrbp.ON_GAP, SMALL, SMALL,
                                                        schdfrbp.CLOCK_N],
@@ -107,13 +107,13 @@ class ScanFlipFlop(FlipFlop):
         drawing.stub("sce_n", column(sce_n_x), UPPER_NMOS_TOP - SMALL - tech.GAT_C, -1)
 
         def master(row):
-            return {key: row[key][5:] for key in ("gates", "sd", "m1", "poly")}
+            return {key: row[key][5:] for key in ("gates", "sd", "pads", "poly")}
 
         return master(self.scan_n), master(self.scan_p)
 
     def master_tracks(self, master_n, master_p):
         # The scan gate's NMOS db column is the master's, so only the PMOS needs a track
-        self.fixed_tracks(self.scan_p["m1"][4], master_p)
+        self.fixed_tracks(self.scan_p["pads"][4], master_p)
 
     def lower_half(self):
         super().lower_half()
@@ -135,8 +135,8 @@ class ScanFlipFlop(FlipFlop):
             drawing.own(POLY, box(cell, "GATPOLY", *rect), "SCE", terminal=True)
 
         # Widen Mn0's VDD strap to the PMOS's, which would otherwise pass it closer than M1.b
-        wall = self.schmitt["mn0"]["m1"][1]
-        strap = pmos["m1"][0]
+        wall = self.schmitt["mn0"]["pads"][1]
+        strap = pmos["pads"][0]
         drawing.own(METAL1, box(cell, "METAL1", wall[2], strap[1], strap[0], tech.ROW_HEIGHT), "VDD")
 
 

@@ -80,12 +80,8 @@ def contact_activ(cell, x0, y0, x1, y1, activ=True, metal=True, window=None):
         box(cell, "CONT", *cut)
 
     # Cover the contacts in Metal1
-    m1 = None
-    if metal:
-        m1 = (min(cut[0] for cut in cuts), min(cut[1] for cut in cuts) - tech.M1_C1,
-              max(cut[2] for cut in cuts), max(cut[3] for cut in cuts) + tech.M1_C1)
-        box(cell, "METAL1", *m1)
-    return cuts, m1
+    pad = _cover_contacts(cell, cuts) if metal else None
+    return cuts, pad
 
 
 def poly_contact(cell, cx, cy, metal="v"):
@@ -97,13 +93,13 @@ def poly_contact(cell, cx, cy, metal="v"):
 
     # Put the Metal1 endcap (M1.c1) up and down ("v") or left and right ("h")
     if metal == "v":
-        m1 = (cx - half_cut, cy - half_cut - tech.M1_C1, cx + half_cut, cy + half_cut + tech.M1_C1)
+        pad = (cx - half_cut, cy - half_cut - tech.M1_C1, cx + half_cut, cy + half_cut + tech.M1_C1)
     elif metal == "h":
-        m1 = (cx - half_cut - tech.M1_C1, cy - half_cut, cx + half_cut + tech.M1_C1, cy + half_cut)
+        pad = (cx - half_cut - tech.M1_C1, cy - half_cut, cx + half_cut + tech.M1_C1, cy + half_cut)
     else:
         return None
-    box(cell, "METAL1", *m1)
-    return m1
+    box(cell, "METAL1", *pad)
+    return pad
 
 
 def check_mos(device, w, l, nf):
@@ -120,9 +116,8 @@ def check_mos(device, w, l, nf):
     _check_grid("L", l)
 
 
-def mos_row(cell, x, y, device, widths, l, sd=None, extension=(tech.GAT_C, tech.GAT_C), windows=None,
-            implants=False, skip_contacts=(), top=False):
-    """Draw vertical gates on one diffusion, left to right from x, with the Activ bottom (or top) at y."""
+def _check_row(device, widths, l, sd, extension, skip_contacts):
+    """Check a row's gates, diffusions and end caps, and return its diffusion widths and end caps in full."""
     gate_count = len(widths)
     if gate_count < 1:
         raise ValueError("a MOS row needs at least one gate")
@@ -151,24 +146,27 @@ def mos_row(cell, x, y, device, widths, l, sd=None, extension=(tech.GAT_C, tech.
     for bottom_top in extensions:
         if min(bottom_top) < tech.GAT_C - 1e-9:
             raise ValueError(f"GatPoly end cap {min(bottom_top)} um is under {tech.GAT_C} um (Gat.c)")
-    windows = windows or [None] * (gate_count + 1)
+    return sd, extensions
 
-    # Lay out the columns and gates
+
+def _row_columns(x, sd, l):
+    """Place the source/drain columns and the gates between them, left to right from x."""
     columns, gates = [], []
     cursor = x
-    for i in range(gate_count + 1):
-        columns.append((cursor, cursor + sd[i]))
-        cursor += sd[i]
-        if i < gate_count:
+    for i, width in enumerate(sd):
+        columns.append((cursor, cursor + width))
+        cursor += width
+        if i < len(sd) - 1:
             gates.append((cursor, cursor + l))
             cursor += l
+    return columns, gates
 
-    # Put each device's Activ on the common bottom, or under the common top
-    bottoms = [round(y - w, 3) if top else y for w in widths]
 
-    # Draw the Activ at each gate's width
+def _row_activ(cell, columns, gates, widths, bottoms):
+    """Draw the Activ of a row at each gate's width and return it as one region."""
     # Where a gate is wider than its neighbour, the step in the shared column is kept Gat.d
     # from the narrower gate, whose GatPoly runs on past the lower Activ edge.
+    gate_count = len(widths)
     activ_region = db.Region()
     for i, w in enumerate(widths):
         left, right = columns[i][0], columns[i + 1][1]
@@ -179,47 +177,75 @@ def mos_row(cell, x, y, device, widths, l, sd=None, extension=(tech.GAT_C, tech.
         activ_region.insert(db.Box(tech.nm(left), tech.nm(bottoms[i]), tech.nm(right), tech.nm(bottoms[i] + w)))
     activ_region.merge()
     cell.shapes(layer(cell, "ACTIV")).insert(activ_region)
+    return activ_region
+
+
+def _contact_column(cell, index, column, widths, bottoms, window=None):
+    """Contact one source/drain column of a row and return its Metal1 pad and contacts."""
+    gate_count = len(widths)
+    c0, c1 = column
+
+    # A shared column between unequal gates is contacted only where both are
+    neighbours = [j for j in (index - 1, index) if 0 <= j < gate_count]
+    low = max(bottoms[j] for j in neighbours)
+    high = min(bottoms[j] + widths[j] for j in neighbours)
+
+    # Keep Cnt.f from the gates and Cnt.c from the Activ ends
+    cut_x0 = c0 + (tech.CNT_F if index > 0 else tech.CNT_C)
+    cut_x1 = c1 - (tech.CNT_F if index < gate_count else tech.CNT_C)
+
+    # An end column wider than needed keeps its contacts at the outer end.
+    if index == 0:
+        cut_x1 = min(cut_x1, cut_x0 + tech.CNT_A)
+    if index == gate_count:
+        cut_x0 = max(cut_x0, cut_x1 - tech.CNT_A)
+
+    # Place the contacts
+    cut_y0, cut_y1 = low + tech.CNT_C, high - tech.CNT_C
+    if window:
+        cut_y0, cut_y1 = max(cut_y0, window[0]), min(cut_y1, window[1])
+    cuts = contact_boxes(cut_x0, cut_x1, cut_y0, cut_y1)
+    if not cuts:
+        raise ValueError(f"no contact fits source/drain column {index}")
+    for cut in cuts:
+        box(cell, "CONT", *cut)
+    return _cover_contacts(cell, cuts), cuts
+
+
+def _cover_contacts(cell, cuts):
+    """Draw the Metal1 pad over a group of contacts, with the M1.c1 endcap above and below."""
+    pad = (min(cut[0] for cut in cuts), min(cut[1] for cut in cuts) - tech.M1_C1,
+           max(cut[2] for cut in cuts), max(cut[3] for cut in cuts) + tech.M1_C1)
+    box(cell, "METAL1", *pad)
+    return pad
+
+
+def mos_row(cell, x, y, device, widths, l, sd=None, extension=(tech.GAT_C, tech.GAT_C), windows=None,
+            implants=False, skip_contacts=(), top=False):
+    """Draw vertical gates on one diffusion, left to right from x, with the Activ bottom (or top) at y."""
+    sd, extensions = _check_row(device, widths, l, sd, extension, skip_contacts)
+    windows = windows or [None] * len(sd)
+    columns, gates = _row_columns(x, sd, l)
+
+    # Put each device's Activ on the common bottom, or under the common top
+    bottoms = [round(y - w, 3) if top else y for w in widths]
+    activ_region = _row_activ(cell, columns, gates, widths, bottoms)
 
     # Draw the gates
     poly_boxes = []
     for i, (g0, g1) in enumerate(gates):
-        poly_boxes.append(box(cell, "GATPOLY", g0, bottoms[i] - extensions[i][0], g1, bottoms[i] + widths[i] + extensions[i][1]))
+        poly_bottom, poly_top = bottoms[i] - extensions[i][0], bottoms[i] + widths[i] + extensions[i][1]
+        poly_boxes.append(box(cell, "GATPOLY", g0, poly_bottom, g1, poly_top))
 
-    # Contact each column
-    metal_boxes, cuts = [], []
-    for i, (c0, c1) in enumerate(columns):
+    # Contact each column but the skipped ones
+    pads, cuts = [], []
+    for i, column in enumerate(columns):
         if i in skip_contacts:
-            metal_boxes.append(None)
+            pads.append(None)
             cuts.append([])
             continue
-        # A shared column between unequal gates is contacted only where both are
-        neighbours = [j for j in (i - 1, i) if 0 <= j < gate_count]
-        low = max(bottoms[j] for j in neighbours)
-        high = min(bottoms[j] + widths[j] for j in neighbours)
-
-        # Keep Cnt.f from the gates and Cnt.c from the Activ ends
-        cut_x0 = c0 + (tech.CNT_F if i > 0 else tech.CNT_C)
-        cut_x1 = c1 - (tech.CNT_F if i < gate_count else tech.CNT_C)
-
-        # An end column wider than needed keeps its contacts at the outer end.
-        if i == 0 and gate_count > 0:
-            cut_x1 = min(cut_x1, cut_x0 + tech.CNT_A)
-        if i == gate_count:
-            cut_x0 = max(cut_x0, cut_x1 - tech.CNT_A)
-
-        cut_y0, cut_y1 = low + tech.CNT_C, high - tech.CNT_C
-        if windows[i]:
-            cut_y0, cut_y1 = max(cut_y0, windows[i][0]), min(cut_y1, windows[i][1])
-        column_cuts = contact_boxes(cut_x0, cut_x1, cut_y0, cut_y1)
-        if not column_cuts:
-            raise ValueError(f"no contact fits source/drain column {i}")
-        for cut in column_cuts:
-            box(cell, "CONT", *cut)
-
-        m1 = (min(cut[0] for cut in column_cuts), min(cut[1] for cut in column_cuts) - tech.M1_C1,
-              max(cut[2] for cut in column_cuts), max(cut[3] for cut in column_cuts) + tech.M1_C1)
-        box(cell, "METAL1", *m1)
-        metal_boxes.append(m1)
+        pad, column_cuts = _contact_column(cell, i, column, widths, bottoms, windows[i])
+        pads.append(pad)
         cuts.append(column_cuts)
 
     # Add pSD and NWell around a standalone PMOS
@@ -231,7 +257,7 @@ def mos_row(cell, x, y, device, widths, l, sd=None, extension=(tech.GAT_C, tech.
         box(cell, "NWELL", activ[0] - tech.NW_C, activ[1] - tech.NW_C,
             activ[2] + tech.NW_C, activ[3] + tech.NW_C)
 
-    return {"gates": gates, "sd": columns, "m1": metal_boxes, "cuts": cuts, "activ": activ, "poly": poly_boxes}
+    return {"gates": gates, "sd": columns, "pads": pads, "cuts": cuts, "activ": activ, "poly": poly_boxes}
 
 
 def mos(cell, device, w, l, nf=1, x=0.0, y=0.0, implants=True):
