@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from thresh import tech
-from thresh.cells.router import METAL1, POLY, Router, RoutingError
+from thresh.cells.router import CONTACT, METAL1, POLY, Router, RoutingError
 
 
 def nm(value):
@@ -99,6 +99,6 @@ def test_terminal_beyond_a_line_is_reached_through_it():
     assert failures == []
 
     # Check that the upper pad joins the line above the wall and the lower pad below it
-    vias = [xy for layer, xy in router.routed["a"] if layer == 2]
-    print(f"vias at {vias}")
-    assert any(y > 1.10 for _, y in vias) and any(y < 0.90 for _, y in vias)
+    contacts = [xy for layer, xy in router.routed["a"] if layer == CONTACT]
+    print(f"contacts at {contacts}")
+    assert any(y > 1.10 for _, y in contacts) and any(y < 0.90 for _, y in contacts)

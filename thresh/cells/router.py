@@ -9,19 +9,19 @@ from thresh import tech
 from thresh.pcells import box
 
 GRID = 0.05
-METAL1, POLY, VIA = 0, 1, 2
+METAL1, POLY, CONTACT = 0, 1, 2
 LAYER_NAMES = {METAL1: "METAL1", POLY: "GATPOLY"}
 HALF_WIDTH = {METAL1: 0.08, POLY: 0.065}
 SPACE = {METAL1: tech.M1_B, POLY: tech.GAT_B}
 WIDE_SPACE = tech.M1_E               # to the rails, which are wider than 0.3 um
 PAD_HALF = 0.15                      # GatPoly and Metal1 square around a contact
-VIA_TO_ACTIV = round(tech.CNT_E + tech.CNT_A / 2, 3)
+CONTACT_TO_ACTIV = round(tech.CNT_E + tech.CNT_A / 2, 3)
 SIDE_SPACE = 0.09                    # half the spacing, so that cells abut
 CUT_MARGIN = round(tech.CNT_B + tech.CNT_A / 2, 3)
 
 # Costs, in grid steps
 STEP_COST = {METAL1: 1.0, POLY: 2.0}
-VIA_COST = 8.0
+CONTACT_COST = 8.0
 TURN_COST = 0.5
 SHARE_COST = 20.0                    # for each other net on a node, times the round's factor
 ROUNDS = 25
@@ -90,16 +90,16 @@ class Router:
         """Nodes that other nets must leave free around these shapes."""
         grid = self._empty()
         for layer, rect, space in shapes:
-            if layer == VIA:
+            if layer == CONTACT:
                 x, y = rect
                 pad = (x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
                 for plane in (METAL1, POLY):
                     self._mark(grid, plane, pad, SPACE[plane] + HALF_WIDTH[plane])
-                    self._mark(grid, VIA, pad, SPACE[plane] + PAD_HALF)
+                    self._mark(grid, CONTACT, pad, SPACE[plane] + PAD_HALF)
                 continue
             gap = space if space is not None else SPACE[layer]
             self._mark(grid, layer, rect, gap + HALF_WIDTH[layer])
-            self._mark(grid, VIA, rect, gap + PAD_HALF)
+            self._mark(grid, CONTACT, rect, gap + PAD_HALF)
         return grid
 
     def _fixed(self):
@@ -112,10 +112,10 @@ class Router:
         blocked = self._empty()
         for rect in self.activ:
             self._mark(blocked, POLY, rect, tech.GAT_D + HALF_WIDTH[POLY])
-            self._mark(blocked, VIA, rect, max(VIA_TO_ACTIV, tech.GAT_D + PAD_HALF))
+            self._mark(blocked, CONTACT, rect, max(CONTACT_TO_ACTIV, tech.GAT_D + PAD_HALF))
         for rect in self.cuts:
-            self._mark(blocked, VIA, rect, CUT_MARGIN)
-        for plane, half in ((METAL1, HALF_WIDTH[METAL1]), (POLY, HALF_WIDTH[POLY]), (VIA, PAD_HALF)):
+            self._mark(blocked, CONTACT, rect, CUT_MARGIN)
+        for plane, half in ((METAL1, HALF_WIDTH[METAL1]), (POLY, HALF_WIDTH[POLY]), (CONTACT, PAD_HALF)):
             edge = SIDE_SPACE + half
             left = math.ceil(edge / GRID - 1e-9)
             right = math.floor((self.width - edge) / GRID + 1e-9)
@@ -189,8 +189,8 @@ class Router:
             moves = [((layer, nxt), axis, cost[layer][nxt] + (TURN_COST if direction not in ("", axis) else 0.0))
                      for nxt, axis in steps if not hard[layer][nxt]]
             other = POLY if layer == METAL1 else METAL1
-            if not hard[VIA][index] and not hard[other][index]:
-                moves.append(((other, index), "", cost[VIA][index] + cost[other][index]))
+            if not hard[CONTACT][index] and not hard[other][index]:
+                moves.append(((other, index), "", cost[CONTACT][index] + cost[other][index]))
             for target, axis, step in moves:
                 key = (target, axis)
                 total = spent + step
@@ -207,7 +207,7 @@ class Router:
         groups = self._terminal_nodes(net, hard)
         tree = list(groups[0])
         remaining = groups[1:]
-        nodes, vias = [], []
+        nodes, contacts = [], []
         shapes = []
         while remaining:
             remaining.sort(key=lambda group: self._gap(group, tree))
@@ -228,8 +228,8 @@ class Router:
             tree.extend(path)
             tree.extend(sources)
             nodes.extend(path)
-            vias.extend(b[1] for a, b in zip(path, path[1:]) if a[0] != b[0])
-        return shapes, nodes, vias
+            contacts.extend(b[1] for a, b in zip(path, path[1:]) if a[0] != b[0])
+        return shapes, nodes, contacts
 
     def route(self, order):
         """Route the nets, and return a message for each that could not be routed cleanly."""
@@ -248,23 +248,23 @@ class Router:
                 cost = np.stack([
                     STEP_COST[METAL1] * (1 + history[METAL1]) + SHARE_COST * factor * others[METAL1],
                     STEP_COST[POLY] * (1 + history[POLY]) + SHARE_COST * factor * others[POLY],
-                    VIA_COST * (1 + history[VIA]) + SHARE_COST * factor * others[VIA],
+                    CONTACT_COST * (1 + history[CONTACT]) + SHARE_COST * factor * others[CONTACT],
                 ]).reshape(3, -1).tolist()
                 flat_hard = hard.reshape(3, -1).tolist()
                 try:
-                    shapes, nodes, vias = self._route_net(net, flat_hard, cost)
+                    shapes, nodes, contacts = self._route_net(net, flat_hard, cost)
                 except RoutingError as error:
                     return [str(error)]
-                routes[net] = (shapes, nodes, vias)
+                routes[net] = (shapes, nodes, contacts)
                 current[net] = self._footprint([(layer, rect, None) for layer, rect in shapes])
 
             # Find the nodes that two nets still share
             pending = []
             for net in order:
                 others = sum((grid for other, grid in current.items() if other != net), self._empty())
-                shapes, nodes, vias = routes[net]
+                shapes, nodes, contacts = routes[net]
                 shared = [(layer, index) for layer, index in nodes if others[layer].flat[index]]
-                shared += [(VIA, index) for index in vias if others[VIA].flat[index]]
+                shared += [(CONTACT, index) for index in contacts if others[CONTACT].flat[index]]
                 if shared:
                     pending.append(net)
                     for plane, index in shared:
@@ -277,7 +277,7 @@ class Router:
         # Say where each net still meets another, so that the floorplan can be mended
         messages = []
         for net in pending:
-            shapes, nodes, vias = routes[net]
+            shapes, nodes, contacts = routes[net]
             for other, grid in current.items():
                 hits = [node for node in nodes if other != net and grid[node[0]].flat[node[1]]]
                 if hits:
@@ -295,13 +295,13 @@ class Router:
         return f"({index % self.columns * GRID:.2f}, {index // self.columns * GRID:.2f}) on {LAYER_NAMES[layer]}"
 
     def _shapes(self, path):
-        """Rectangles and vias along a path."""
+        """Rectangles and contacts along a path."""
         shapes = []
         segment = [path[0]]
         for previous, node in zip(path, path[1:]):
             if node[0] != previous[0]:
                 shapes.append(self._rect(segment))
-                shapes.append((VIA, self._xy(node)))
+                shapes.append((CONTACT, self._xy(node)))
                 segment = [node]
                 continue
 
@@ -336,11 +336,11 @@ class Router:
         wires = [rect for shape_layer, rect in self.routed[net] if shape_layer == layer]
         pads = [(x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
                 for shape_layer, (x, y) in ((shape_layer, rect) for shape_layer, rect in self.routed[net]
-                                            if shape_layer == VIA)]
+                                            if shape_layer == CONTACT)]
         fixed = [rect for rect, owner, _ in self.shapes[layer] if owner == net]
 
         # Widen a fixed shape across a wire that joins it off centre, over their overlap and one wire
-        # width on, so that the step between them leaves no neck under the minimum width. Via pads
+        # width on, so that the step between them leaves no neck under the minimum width. Contact pads
         # are centred on their node and need none.
         reach = 2 * HALF_WIDTH[layer]
         joints = []
@@ -380,6 +380,6 @@ class Router:
             for layer, index in layers.items():
                 cell.shapes(index).insert(self._wiring(net, layer))
             for layer, rect in shapes:
-                if layer == VIA:
+                if layer == CONTACT:
                     x, y = rect
                     box(cell, "CONT", x - tech.CNT_A / 2, y - tech.CNT_A / 2, x + tech.CNT_A / 2, y + tech.CNT_A / 2)

@@ -26,7 +26,7 @@ CLOCK_N, CLOCK_P = 0.52, 0.78  # clock inverter widths
 # lines run down into the lower half, where the clock inverters drive them.
 GAP = 1.00                   # latch node between the clock lines: a GatPoly link and three tracks
 OPEN = 0.40                  # a node without contacts beside a gate of one device
-M2_NET_DRAIN = 0.50          # master inverter's m2 drain column, its contact kept clear of net m1's via on the gate
+M2_NET_DRAIN = 0.50          # master inverter's m2 drain column, its contact kept clear of net m1's contact on the gate
 ON_GAP = 0.36                # devices on the clock lines, narrow to leave room for the tracks
 MASTER_X = 3.83              # master's left diffusion edge
 MASTER_CLKN_X = MASTER_X + tech.SD_END + 0.13 + OPEN
@@ -34,7 +34,7 @@ SLAVE_CLKN_X = 9.39
 NAND_X = 12.07               # slave NAND's RESET_B gate; its s1 gate follows
 NAND_VDD = 0.45
 CLOCKS_X = 7.15              # first clock inverter, lower half
-Q_DRAIN = 0.46               # Q inverter's drain column, its contact kept clear of the q1 via on its gate
+Q_DRAIN = 0.46               # Q inverter's drain column, its contact kept clear of the q1 contact on its gate
 Q_VSS_WINDOW = (0.55, 1.05)  # Q inverter's VSS contacts, low enough for the q1 wire over them
 PIN_ROW_Y = 1.78             # bottom of the output pins in the lower channel, over the RESET_B and q1 wires
 DB_TOP_Y = (6.32, 6.48)      # db along the top of the upper channel
