@@ -17,6 +17,7 @@ MACRO tc_schdfrbp_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.8556 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 14.540 0.550 14.700 0.910 ;
@@ -31,6 +32,7 @@ MACRO tc_schdfrbp_1
   PIN Q_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 12.380 0.550 12.540 0.910 ;
@@ -46,6 +48,8 @@ MACRO tc_schdfrbp_1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1690 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.850 0.555 4.900 0.845 ;
@@ -54,6 +58,8 @@ MACRO tc_schdfrbp_1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7020 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.450 4.255 3.500 4.545 ;
@@ -62,6 +68,8 @@ MACRO tc_schdfrbp_1
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3276 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.700 5.600 2.000 5.670 ;

@@ -17,6 +17,7 @@ MACRO tc_schinv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.0230 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.660 4.390 1.820 5.700 ;
@@ -27,6 +28,8 @@ MACRO tc_schinv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7020 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.105 4.255 3.405 4.545 ;

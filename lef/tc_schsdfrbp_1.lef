@@ -17,6 +17,7 @@ MACRO tc_schsdfrbp_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.8556 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 16.460 0.550 16.620 0.910 ;
@@ -31,6 +32,7 @@ MACRO tc_schsdfrbp_1
   PIN Q_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 14.300 0.550 14.460 0.910 ;
@@ -46,6 +48,8 @@ MACRO tc_schsdfrbp_1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1690 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.950 0.555 6.000 0.845 ;
@@ -54,6 +58,8 @@ MACRO tc_schsdfrbp_1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7020 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.880 4.255 2.930 4.545 ;
@@ -62,6 +68,8 @@ MACRO tc_schsdfrbp_1
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3276 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 13.800 2.250 14.100 2.270 ;
@@ -81,6 +89,8 @@ MACRO tc_schsdfrbp_1
   PIN SCD
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1092 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.450 2.800 4.750 2.870 ;
@@ -91,6 +101,8 @@ MACRO tc_schsdfrbp_1
   PIN SCE
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2184 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.900 1.450 4.200 1.520 ;

@@ -1,15 +1,18 @@
 # LEF writer tests
 
 import os
+import re
 import shutil
 import subprocess
 import sys
+from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from thresh import tech
+from thresh import library, tech
+from thresh.cells import GENERATORS, schdfrbp, schinv
 from thresh.views import access, lef
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,6 +20,14 @@ KIT_TECH_LEF = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2/libs.ref
 
 WIDTH = 2880
 HEIGHT = 7560
+
+# Devices of the synthetic cell, dbu: a gate on A and a drain on Y
+A_ACTIV = (1000, 700, 1600, 1100)
+A_GATE = (1200, 700, 1330, 1100)
+A_CONTACT = (1200, 1300, 1330, 1430)
+Y_ACTIV = (1700, 4400, 2500, 5300)
+Y_DRAIN = (1700, 4400, 2300, 5300)
+Y_CONTACT = (1800, 4600, 1960, 4760)
 
 
 def base_cell():
@@ -47,6 +58,9 @@ def base_cell():
             (700, 1300, 1100, 1600),
             (1600, 4500, 2800, 5200),
         ],
+        tech.ACTIV: [A_ACTIV, Y_ACTIV],
+        tech.GATPOLY: [(1200, 600, 1330, 1500), (2300, 4300, 2430, 5400)],
+        tech.CONT: [A_CONTACT, Y_CONTACT],
     }
     labels = [
         ("VSS", 1440, 0),
@@ -464,3 +478,279 @@ def test_openroad_reads_lef(gds_dir, tmp_path):
     assert "master tc_schinv_1 2880 7560 tc_DoubleSite" in output
     for term in ("term A INPUT SIGNAL", "term Y OUTPUT SIGNAL", "term VDD INOUT POWER", "term VSS INOUT GROUND"):
         assert term in output
+
+
+# Antenna figures
+
+def area(box):
+    return (box[2] - box[0]) * (box[3] - box[1])
+
+
+def antenna_lines(text, pin):
+    """Return the ANTENNA lines of PIN, which come before its first PORT."""
+    lines = text.splitlines()
+    start = lines.index(f"  PIN {pin}")
+    end = lines.index("    PORT", start)
+    return [line for line in lines[start:end] if "ANTENNA" in line]
+
+
+def antenna_figure(text, pin, kind):
+    found = [line.split() for line in antenna_lines(text, pin) if line.split()[0] == f"ANTENNA{kind}AREA"]
+    assert len(found) == 1, f"{pin}: {len(found)} ANTENNA{kind}AREA lines"
+    words = found[0]
+    assert words[2:] == ["LAYER", "Metal1", ";"], words
+    assert re.fullmatch(r"\d+\.\d{4}", words[1]), words[1]
+    return Decimal(words[1])
+
+
+def um2(value):
+    """Round a hand calculation in um2 to the LEF's four decimals."""
+    return Decimal(value).quantize(Decimal("0.0001"), rounding=ROUND_HALF_UP)
+
+
+@pytest.mark.parametrize("dbu2, written", [
+    (0, "0.0000"), (49, "0.0000"), (50, "0.0001"), (149, "0.0001"), (150, "0.0002"),
+    (250, "0.0003"), (52000, "0.0520"), (1023000, "1.0230"), (12345678, "12.3457"),
+])
+def test_square_microns(dbu2, written):
+    print(f"{dbu2} dbu2 is {written} um2")
+    assert lef.square_microns(dbu2) == written
+
+
+def test_synthetic_antenna_figures(gds_dir, tmp_path):
+    print("gate area on A and drain area on Y of the synthetic cell")
+    shapes, labels = base_cell()
+    text = write_one(gds_dir, tmp_path, shapes, labels)[0].read_text()
+    print("\n".join(antenna_lines(text, "A") + antenna_lines(text, "Y")))
+
+    # Check the kit's form and order
+    assert antenna_lines(text, "A") == ["    ANTENNAMODEL OXIDE1 ;", "      ANTENNAGATEAREA 0.0520 LAYER Metal1 ;"]
+    assert antenna_lines(text, "Y") == ["    ANTENNADIFFAREA 0.5400 LAYER Metal1 ;"]
+    assert area(A_GATE) == 52000 and area(Y_DRAIN) == 540000
+    assert antenna_lines(text, "VDD") == [] and antenna_lines(text, "VSS") == []
+
+
+def test_gate_on_other_net_not_counted(gds_dir, tmp_path):
+    print("a second gate on n3 leaves A's figure alone")
+    shapes, labels = base_cell()
+    shapes[tech.ACTIV].append((1900, 700, 2400, 1000))
+    shapes[tech.GATPOLY].append((2000, 600, 2130, 1350))
+    shapes[tech.CONT].append((2000, 1250, 2130, 1380))
+    text = write_one(gds_dir, tmp_path, shapes, labels)[0].read_text()
+    assert antenna_figure(text, "A", "GATE") == Decimal("0.0520")
+
+
+def test_two_gates_on_one_pin_add(gds_dir, tmp_path):
+    print("a second gate on A's GatPoly doubles its figure")
+    shapes, labels = base_cell()
+    shapes[tech.ACTIV].append((1000, 1550, 1600, 1950))
+    shapes[tech.GATPOLY].append((1200, 1500, 1330, 2050))
+    text = write_one(gds_dir, tmp_path, shapes, labels)[0].read_text()
+    assert antenna_figure(text, "A", "GATE") == Decimal("0.1040")
+
+
+def test_inout_pin_writes_what_it_has(gds_dir, tmp_path):
+    print("INOUT pin Y with a drain and no gate")
+    shapes, labels = base_cell()
+    written = write_one(
+        gds_dir, tmp_path, shapes, labels, name="tc_probe_1", directions={"tc_probe_1": {"A": "INPUT", "Y": "INOUT"}}
+    )
+    assert antenna_lines(written[0].read_text(), "Y") == ["    ANTENNADIFFAREA 0.5400 LAYER Metal1 ;"]
+
+
+def test_smallest_gate_written(gds_dir, tmp_path):
+    print("a gate of 50 dbu2 is written as 0.0001 um2")
+    shapes, labels = base_cell()
+    shapes[tech.ACTIV][0] = (1325, 700, 1600, 710)
+    text = write_one(gds_dir, tmp_path, shapes, labels)[0].read_text()
+    assert antenna_figure(text, "A", "GATE") == Decimal("0.0001")
+
+
+def test_gate_that_rounds_to_zero(gds_dir, tmp_path):
+    print("a gate of 45 dbu2 would be written as zero")
+    shapes, labels = base_cell()
+    shapes[tech.ACTIV][0] = (1325, 700, 1600, 709)
+    expect_error(gds_dir, tmp_path, shapes, labels, lef.AntennaError, "input pin A reaches no gate")
+
+
+def test_input_without_contact(gds_dir, tmp_path):
+    print("A's GatPoly without its contact")
+    shapes, labels = base_cell()
+    shapes[tech.CONT].remove(A_CONTACT)
+    expect_error(gds_dir, tmp_path, shapes, labels, lef.AntennaError, "input pin A reaches no gate .* no ANTENNAGATEAREA")
+
+
+def test_input_without_activ(gds_dir, tmp_path):
+    print("A's GatPoly over no Activ")
+    shapes, labels = base_cell()
+    shapes[tech.ACTIV].remove(A_ACTIV)
+    expect_error(gds_dir, tmp_path, shapes, labels, lef.AntennaError, "input pin A reaches no gate")
+
+
+def test_output_without_drain(gds_dir, tmp_path):
+    print("Y's contact removed from its drain")
+    shapes, labels = base_cell()
+    shapes[tech.CONT].remove(Y_CONTACT)
+    expect_error(gds_dir, tmp_path, shapes, labels, lef.AntennaError,
+                 "output pin Y reaches no source or drain .* no ANTENNADIFFAREA")
+
+
+def test_output_contact_on_gate_only(gds_dir, tmp_path):
+    print("Y contacted to GatPoly and no diffusion")
+    shapes, labels = base_cell()
+    shapes[tech.ACTIV].remove(Y_ACTIV)
+    shapes[tech.GATPOLY].append((1750, 4550, 2010, 4810))
+    expect_error(gds_dir, tmp_path, shapes, labels, lef.AntennaError, "output pin Y reaches no source or drain")
+
+
+def test_inout_without_device(gds_dir, tmp_path):
+    print("INOUT pin Y reaching nothing")
+    shapes, labels = base_cell()
+    shapes[tech.CONT].remove(Y_CONTACT)
+    expect_error(gds_dir, tmp_path, shapes, labels, lef.AntennaError, "pin Y reaches neither a gate nor a source",
+                 name="tc_probe_1", directions={"tc_probe_1": {"A": "INPUT", "Y": "INOUT"}})
+
+
+def test_cli_antenna_error(gds_dir, tmp_path):
+    print("running the command line on a cell whose A has no gate")
+    shapes, labels = base_cell()
+    shapes[tech.CONT].remove(A_CONTACT)
+    draw(gds_dir / "tc_schinv_1.gds", shapes, labels)
+    result = run_cli("--gds", str(gds_dir), "--out", str(tmp_path / "lef"), "tc_schinv_1")
+    print(result.stderr)
+    assert result.returncode == 1
+    assert result.stderr.startswith("lef: error: tc_schinv_1: input pin A reaches no gate")
+    assert not (tmp_path / "lef").exists()
+
+
+# Antenna figures of the library cells
+
+def schematic_devices(cell):
+    """Read (drain, gate, source, w, l) in um from a cell's schematic."""
+    devices = []
+    for line in (ROOT / "cells" / cell / f"{cell}.spice").read_text().splitlines():
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        values = dict(word.split("=") for word in words[6:])
+        devices.append((*words[1:4], Decimal(values["w"].rstrip("u")), Decimal(values["l"].rstrip("u"))))
+    return devices
+
+
+@pytest.fixture(scope="module")
+def library_lefs(tmp_path_factory):
+    print("drawing the library cells and writing their LEF")
+    gds = tmp_path_factory.mktemp("gds")
+    out = tmp_path_factory.mktemp("lef")
+    for name in library.CELLS:
+        layout, _ = GENERATORS[name]()
+        layout.write(str(gds / f"{name}.gds"))
+    lef.write_views(gds, out, library.CELLS)
+    return {name: (out / f"{name}.lef").read_text() for name in library.CELLS}
+
+
+def test_schinv_input_gate_area(library_lefs):
+    # Mn1, Mn2, Mp1 and Mp2 take A, at the core's widths and one gate length
+    core = {name: Decimal(str(width)) for name, width in library.CORE.items()}
+    length = Decimal(str(library.GATE_LENGTH))
+    expected = (core["Mn1"] + core["Mn2"] + core["Mp1"] + core["Mp2"]) * length
+    written = antenna_figure(library_lefs["tc_schinv_1"], "A", "GATE")
+    print(f"tc_schinv_1 A: (1.2 + 1.2 + 1.5 + 1.5) x 0.13 = {expected} um2, LEF {written}")
+    assert written == um2(expected)
+
+
+def test_schinv_output_drain_area(library_lefs):
+    # Mn4 and Mp4 share Y on one drain column Y_END long
+    widths = Decimal(str(library.INV_1["n"])) + Decimal(str(library.INV_1["p"]))
+    expected = widths * Decimal(str(schinv.Y_END))
+    written = antenna_figure(library_lefs["tc_schinv_1"], "Y", "DIFF")
+    print(f"tc_schinv_1 Y: (0.74 + 1.12) x 0.55 = {expected} um2, LEF {written}")
+    assert written == um2(expected)
+
+
+def test_flipflop_clock_gate_area(library_lefs):
+    # CLK drives only the first clock inverter
+    length = Decimal(str(library.GATE_LENGTH))
+    expected = (Decimal(str(schdfrbp.CLOCK_N)) + Decimal(str(schdfrbp.CLOCK_P))) * length
+    written = antenna_figure(library_lefs["tc_schdfrbp_1"], "CLK", "GATE")
+    print(f"tc_schdfrbp_1 CLK: (0.52 + 0.78) x 0.13 = {expected} um2, LEF {written}")
+    assert written == um2(expected)
+
+
+def test_flipflop_output_drain_area(library_lefs):
+    # Q is the drain of Mn20 and Mp20, on a column Q_DRAIN long
+    widths = sum(w for drain, _, _, w, _ in schematic_devices("tc_schdfrbp_1") if drain == "Q")
+    expected = widths * Decimal(str(schdfrbp.Q_DRAIN))
+    written = antenna_figure(library_lefs["tc_schdfrbp_1"], "Q", "DIFF")
+    print(f"tc_schdfrbp_1 Q: {widths} x 0.46 = {expected} um2, LEF {written}")
+    assert widths == Decimal("1.86")
+    assert written == um2(expected)
+
+
+@pytest.mark.parametrize("cell", library.CELLS)
+def test_every_input_matches_schematic(library_lefs, cell):
+    devices = schematic_devices(cell)
+    for pin, direction in lef.PIN_DIRECTIONS[cell].items():
+        if direction != lef.INPUT:
+            assert not [line for line in antenna_lines(library_lefs[cell], pin) if "GATEAREA" in line]
+            continue
+        expected = sum(w * l for _, gate, _, w, l in devices if gate == pin)
+        written = antenna_figure(library_lefs[cell], pin, "GATE")
+        print(f"{cell} {pin}: schematic {expected} um2, LEF {written}")
+        assert expected > 0
+        assert written == um2(expected)
+
+
+def test_schinv_without_input_contact(tmp_path):
+    print("tc_schinv_1 with the contact on A's GatPoly removed")
+    layout, cell = GENERATORS["tc_schinv_1"]()
+    contacts = cell.shapes(layout.layer(*tech.CONT))
+    pins = db.Region(cell.shapes(layout.layer(*tech.METAL1_PIN)))
+    a_label = next(shape.text for shape in cell.shapes(layout.layer(*tech.METAL1_TEXT)).each() if shape.text_string == "A")
+    a_pin = pins.interacting(db.Region(db.Box(a_label.x - 1, a_label.y - 1, a_label.x + 1, a_label.y + 1)))
+    poly = db.Region(cell.shapes(layout.layer(*tech.GATPOLY)))
+    removed = [shape for shape in contacts.each()
+               if not a_pin.interacting(db.Region(shape.box)).is_empty()
+               and not poly.interacting(db.Region(shape.box)).is_empty()]
+    assert len(removed) == 1
+    contacts.erase(removed[0])
+
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    layout.write(str(gds / "tc_schinv_1.gds"))
+    with pytest.raises(lef.AntennaError, match="tc_schinv_1: input pin A reaches no gate") as caught:
+        lef.write_views(gds, tmp_path / "lef", ["tc_schinv_1"])
+    print(f"  {caught.value}")
+    assert not (tmp_path / "lef").exists()
+
+
+def test_openroad_reads_antenna(gds_dir, tmp_path):
+    print("reading the synthetic cell's antenna figures through OpenROAD's database")
+    assert shutil.which("openroad"), "openroad is not on the path"
+    assert KIT_TECH_LEF.is_file(), f"kit tech LEF missing: {KIT_TECH_LEF}"
+    shapes, labels = base_cell()
+    written = write_one(gds_dir, tmp_path, shapes, labels)
+    script = tmp_path / "antenna.py"
+    script.write_text(
+        "import odb\n"
+        "database = odb.dbDatabase.create()\n"
+        f"for path in ({str(KIT_TECH_LEF)!r}, {str(tmp_path / 'lef' / 'tc_sites.lef')!r}, {str(written[0])!r}):\n"
+        "    odb.read_lef(database, path)\n"
+        "for term in database.findMaster('tc_schinv_1').getMTerms():\n"
+        "    model = term.getDefaultAntennaModel()\n"
+        "    gates = [(area, layer.getName()) for area, layer in model.getGateArea()] if model else []\n"
+        "    drains = [(area, layer.getName()) for area, layer in term.getDiffArea()]\n"
+        "    print('antenna', term.getName(), gates, drains)\n"
+    )
+    result = subprocess.run(
+        ["openroad", "-python", "-no_init", "-no_splash", "-exit", str(script)],
+        capture_output=True, text=True, timeout=120, cwd=tmp_path,
+    )
+    print(result.stdout)
+    print(result.stderr)
+    assert result.returncode == 0
+    output = result.stdout + result.stderr
+    assert "[ERROR" not in output and "[WARNING" not in output
+    assert "antenna A [(0.052, 'Metal1')] []" in output
+    assert "antenna Y [] [(0.54, 'Metal1')]" in output
+    assert "antenna VDD [] []" in output

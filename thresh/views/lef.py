@@ -25,6 +25,11 @@ METAL1_LEF_NAME = "Metal1"
 
 POWER_USE = {"VDD": "POWER", "VSS": "GROUND"}
 
+# Antenna figures in the kit's form, um2 to four decimals
+ANTENNA_MODEL = "OXIDE1"
+AREA_DIGITS = 4
+AREA_STEP = DATABASE_MICRONS ** 2 // 10 ** AREA_DIGITS
+
 # Rail centre lines, dbu, that each power pin must cover across the cell
 RAIL_CENTRES = {"VDD": (CELL_HEIGHT // 2,), "VSS": (0, CELL_HEIGHT)}
 RAIL_BAND = 5
@@ -79,12 +84,18 @@ class ForbiddenLayerError(LefError):
     """The cell contains Metal2 or Via1."""
 
 
+class AntennaError(LefError):
+    """A signal pin's net lacks the gate or diffusion that its direction needs."""
+
+
 @dataclass
 class Pin:
     name: str
     direction: str
     use: str
     ports: list = field(default_factory=list)
+    gate_area: int = 0
+    diffusion_area: int = 0
 
 
 @dataclass
@@ -110,6 +121,20 @@ def point_text(point):
 
 def box_text(box):
     return f"({microns(box.left)}, {microns(box.bottom)}; {microns(box.right)}, {microns(box.top)})"
+
+
+def square_microns(area):
+    """Format an area in dbu2 as um2 with four decimals, halves rounded up."""
+    steps, remainder = divmod(area, AREA_STEP)
+    if 2 * remainder >= AREA_STEP:
+        steps += 1
+    whole, fraction = divmod(steps, 10 ** AREA_DIGITS)
+    return f"{whole}.{fraction:0{AREA_DIGITS}d}"
+
+
+def shows(area):
+    """Tell whether an area in dbu2 is written as more than zero."""
+    return 2 * area >= AREA_STEP
 
 
 def read_layout(gds_path, cell_name):
@@ -222,6 +247,58 @@ def check_outline(layout, cell):
     return frame
 
 
+def net_areas(layout, cell, probes):
+    """Return (gate, diffusion) areas in dbu2 on the net of each probe point on Metal1."""
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    metal = netlist.make_polygon_layer(layout.layer(*tech.METAL1), "metal1")
+    contact = netlist.make_polygon_layer(layout.layer(*tech.CONT), "cont")
+    poly = netlist.make_polygon_layer(layout.layer(*tech.GATPOLY), "gatpoly")
+    activ = netlist.make_polygon_layer(layout.layer(*tech.ACTIV), "activ")
+
+    # Split Activ into gates and source/drain regions
+    gate = poly & activ
+    diffusion = activ - poly
+    netlist.register(gate, "gate")
+    netlist.register(diffusion, "diffusion")
+
+    # Connect Metal1 through Cont to GatPoly and diffusion
+    for layer in (metal, contact, poly, gate, diffusion):
+        netlist.connect(layer)
+    netlist.connect(metal, contact)
+    netlist.connect(contact, poly)
+    netlist.connect(contact, diffusion)
+    netlist.connect(poly, gate)
+    netlist.extract_netlist()
+
+    areas = {}
+    for name, point in probes.items():
+        net = netlist.probe_net(metal, point)
+        if net is None:
+            raise LefError(f"{cell.name}: no net found on Metal1 at {point_text(point)} for pin {name}")
+        areas[name] = (
+            netlist.shapes_of_net(net, gate, True).merged().area(),
+            netlist.shapes_of_net(net, diffusion, True).merged().area(),
+        )
+    return areas
+
+
+def check_antenna(cell_name, pin):
+    """Refuse a pin without the figure its direction needs, so that no zero is written."""
+    gate, diffusion = shows(pin.gate_area), shows(pin.diffusion_area)
+    if pin.direction == INPUT and not gate:
+        raise AntennaError(
+            f"{cell_name}: input pin {pin.name} reaches no gate (GatPoly over Activ) through Metal1, Cont"
+            f" and GatPoly, so it has no ANTENNAGATEAREA"
+        )
+    if pin.direction == OUTPUT and not diffusion:
+        raise AntennaError(
+            f"{cell_name}: output pin {pin.name} reaches no source or drain (Activ outside GatPoly) through"
+            f" Metal1 and Cont, so it has no ANTENNADIFFAREA"
+        )
+    if pin.direction == INOUT and not (gate or diffusion):
+        raise AntennaError(f"{cell_name}: pin {pin.name} reaches neither a gate nor a source or drain")
+
+
 def resolve_directions(cell_name, directions):
     if directions is None:
         if cell_name not in PIN_DIRECTIONS:
@@ -322,6 +399,13 @@ def extract(gds_path, cell_name, directions=None):
         )
         pins.append(Pin(name, direction, use, ports))
 
+    # Measure the gates and diffusion on each signal pin's net
+    signals = [pin for pin in pins if pin.use == "SIGNAL"]
+    areas = net_areas(layout, cell, {pin.name: pin.ports[0][0].center() for pin in signals})
+    for pin in signals:
+        pin.gate_area, pin.diffusion_area = areas[pin.name]
+        check_antenna(cell_name, pin)
+
     free = db.Region()
     for i, piece in enumerate(pieces):
         if i not in owner:
@@ -354,6 +438,19 @@ def rect_line(box, indent):
     )
 
 
+def antenna_lines(pin):
+    """Write the antenna figures that the pin has, in the kit's order."""
+    lines = []
+    if pin.use != "SIGNAL":
+        return lines
+    if shows(pin.diffusion_area):
+        lines.append(f"    ANTENNADIFFAREA {square_microns(pin.diffusion_area)} LAYER {METAL1_LEF_NAME} ;")
+    if shows(pin.gate_area):
+        lines.append(f"    ANTENNAMODEL {ANTENNA_MODEL} ;")
+        lines.append(f"      ANTENNAGATEAREA {square_microns(pin.gate_area)} LAYER {METAL1_LEF_NAME} ;")
+    return lines
+
+
 def format_cell(abstract):
     lines = header_lines(abstract.source)
     lines += [
@@ -369,6 +466,7 @@ def format_cell(abstract):
         lines += [f"  PIN {pin.name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
         if pin.use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
+        lines += antenna_lines(pin)
         for port in pin.ports:
             lines += ["    PORT", f"      LAYER {METAL1_LEF_NAME} ;"]
             lines += [rect_line(box, "        ") for box in port]

@@ -111,6 +111,33 @@ cell did not route. The router takes the nearest terminal that it can reach,
 because a GatPoly line through a diffusion is one terminal whose two ends no
 path joins.
 
+## LEF abstracts
+
+`make lef` runs `python -m thresh.views.lef`, which reads each cell from
+`build/gds/` and writes `build/lef/CELL.lef` and the site file
+`tc_sites.lef`. A pin is the Metal1 piece under a label on a Metal1 pin
+shape (8/2), with its direction from `PIN_DIRECTIONS`, and all other Metal1
+goes into OBS. Coordinates are written in um with three decimals.
+
+Every signal pin also carries the antenna figures that OpenROAD's antenna
+check and repair read. The writer extracts the cell's nets with KLayout's
+`LayoutToNetlist`, joining Metal1 through Cont to GatPoly and to Activ
+outside GatPoly, and measures the net of each pin:
+
+| statement | area on the pin's net |
+| --- | --- |
+| `ANTENNAMODEL OXIDE1 ;` then `ANTENNAGATEAREA a LAYER Metal1 ;` | GatPoly over Activ, summed over every gate |
+| `ANTENNADIFFAREA a LAYER Metal1 ;` | Activ outside GatPoly (the sources and drains) |
+
+Areas are in um2 with four decimals, halves rounded up, and follow `USE` in
+the kit's order, the diffusion before the model and the gate. A pin gets each
+statement whose area is not zero at that precision. An input whose net reaches
+no gate, an output whose net reaches no source or drain, and an INOUT signal
+pin that reaches neither stop the writer with an `AntennaError`, because a
+missing contact or a wrong label is the usual cause and a zero would hide it
+from the router. `tests/test_lef.py` compares the figures of the drawn cells
+with the schematic's W times L and with the generators' drain lengths.
+
 ## Benches
 
 Each bench holds every cell that it applies to, and prints its figure once for
@@ -391,9 +418,10 @@ two nets in the schematic alike, so LVS and the LEF check still pass on the
 patched copy. Its `[[fault]]` entry requires the check `logic` to fail,
 because the cell then disagrees with its Liberty function and Verilog model,
 which the patch leaves unchanged. Its LEF hunk is the scan flop's LEF written
-from the patched GDS. When `make update-views` changes
-`lef/tc_schsdfrbp_1.lef`, apply the patch to a clean copy, run `make lef`
-there and take the new LEF into the patch in the same commit.
+from the patched GDS, in which D and SCE also exchange their gate areas. When
+`make update-views` changes `lef/tc_schsdfrbp_1.lef`, apply the patch to a
+clean copy, run `make lef` there and take the new LEF into the patch in the
+same commit.
 
 ## Open items
 
