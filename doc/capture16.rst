@@ -168,6 +168,16 @@ the block stage took 250 s. The flow's table of step times adds up to 90 s
 it times, as the times of the step logs show. signoff's check ``routed`` found
 no DRC violation and 3122 devices matching in LVS, over 611 instances.
 
+The cells' LEF gives each input its gate area and each output its diffusion
+area, so the flow's antenna repair after global and detailed routing checks
+the nets of the ``tc_`` pins too. In ``taskset -c 2,3 make block`` with
+``NUM_CORES=2`` on the LEF of commit c593e14, both repairs found no antenna
+violation and inserted no diode, and the placement and the picture below did
+not change. OpenROAD's ``check_antennas -net NET -verbose`` on each of the 42
+nets of a ``tc_`` pin in the final database put the SCD net of
+``channel[0]`` nearest its limit, with a cumulative Metal3 ratio of 64.8
+against 200.
+
 The flow leaves its final database and GDS in
 ``build/block/results/ihp-sg13g2/capture16/base/`` (``6_final.odb`` and
 ``6_final.gds``), which ``signoff`` reads in its check ``routed``. The
