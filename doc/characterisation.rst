@@ -20,8 +20,11 @@ version of tc_schdfrbp_1. The Verilog models in ``verilog/`` are written from
 the typical file, with a timing check for each constraint.
 
 You rebuild both files with ``make lib``, which runs
-``python -m thresh.characterize`` into ``build/lib/``. ``make update-views``
-copies them over ``lib/`` and writes the Verilog from the new typical file.
+``python -m thresh.characterize`` into ``build/lib/``. It prints a line as each
+task ends, with the tasks done of the total and the runs and CPU seconds so far
+for that cell and corner, so you can follow a run of several minutes. ``make
+update-views`` copies the files over ``lib/`` and writes the Verilog from the
+new typical file.
 
 Method
 ------
@@ -40,20 +43,31 @@ delay                       input at 50 % of VDD to output at 50 %
 slew                        20 to 80 %, with ``slew_derate_from_library : 1``
 input                       straight ramp from rail to rail whose 20 to 80 %
                             time is the index value
-time step                   at most 10 ps, gear integration, ``trtol=0.15``,
+time step                   at most 10 ps, gear integration, ``trtol=0.5``,
                             ``chgtol=1e-16``
-input transition index      0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263 and
-                            2.5074 ns
-load index                  0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18 and
-                            0.3 pF, on every output at once
+input transition index      0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns
+load index                  0.001, 0.0234, 0.039, 0.0648 and 0.3 pF, on every
+                            output at once
+constraint transitions      0.0186 and 2.5074 ns on both pins
 ==========================  ==================================================
+
+The delay, slew and energy tables hold 5 x 5 of the kit's 7 x 7 index points
+over the same range, because the CPU budget below cannot pay for 49 delay runs
+of a flip-flop at each corner. ``python -m thresh.characterize.grid`` chose the
+points from the 36 grids that keep both ends of each index, 0.0966 ns and
+0.0234 pF (the point whose entries the Verilog models take), by the worst
+error of bilinear interpolation against the 7 x 7 tables of the libraries of
+commit 1dde075. Between the chosen points those tables were off by 18.3 ps
+(4.1 %) at worst against their allowance of 0.5 ps or 1 %, on the preset arc
+of tc_schsdfrbp_1 at 0.6408 ns and 1 fF, and by 21.7 ps (1.9 %) at most in
+ps. Loads made no difference to that score, so the first of the six equal
+grids was taken. The Liberty header states the same error.
 
 The truncation error is held tighter than ngspice's defaults (``trtol=7``,
 ``chgtol=1e-14``), because at those defaults a 10 ps step reads the fastest
 edges slow. The table below comes from ``ngspice -b`` on the deck that
-``make lib`` writes for tc_schinv_1 at tt, 18.6 ps and 1 fF
-(``build/characterize/tt/tc_schinv_1/tc_schinv_1-tt-delay-0-0/deck.sp``), with
-only its ``.option`` line or maximum step changed, at commit 47f3f1f.
+``make lib`` wrote for tc_schinv_1 at tt, 18.6 ps and 1 fF, with only its
+``.option`` line or maximum step changed, at commit 47f3f1f.
 
 =======================================  =========  ===========  ===========
 options                                  max. step  Y fall slew  Y rise slew
@@ -64,27 +78,64 @@ options                                  max. step  Y fall slew  Y rise slew
 ``method=gear trtol=0.15 chgtol=1e-16``  0.5 ps     13.64 ps     15.52 ps
 =======================================  =========  ===========  ===========
 
+``trtol=0.5`` takes about a fifth fewer time points than ``trtol=0.15``.
+``python -m thresh.characterize.solver`` runs the same delay points with both
+and fails where a delay or slew moves by more than 0.5 ps or 1 %.
+``tests/test_solver.py`` runs it on the four corners and the middle of the
+grid of tc_schinv_1 and tc_schdfrbp_1 at tt and ss. With ``--points grid``
+on every point it gave the table below (a run of the working state of this release on 4 workers). ``trtol=1`` moved 13 of
+the same 800 figures by more than that, up to 0.62 ps on a Q slew of 31 ps.
+
+=============  ======  =======  =================  ============  =================
+cell           corner  figures  worst change (ps)  of allowance  where
+=============  ======  =======  =================  ============  =================
+tc_schinv_1    tt      100      +0.16              0.32          A rise, Y slew
+tc_schdfrbp_1  tt      300      +0.35              0.70          clock 1, Q_N slew
+tc_schinv_1    ss      100      +0.26              0.51          A rise, Y slew
+tc_schdfrbp_1  ss      300      +0.44              0.78          clock 0, Q_N slew
+=============  ======  =======  =================  ============  =================
+
+The switch inverter of the unit tests, whose delay follows from its resistor
+and capacitor by hand, reads its fall delay 2.1 % short of the hand value at
+``trtol=0.5``, against 2 % that the test allows, because the switch turns on
+abruptly. The hand check therefore runs at ``trtol=0.15``, and the case at
+``trtol=0.5`` stays in the test as a listed miss.
+
+Delay runs
+----------
+
 Each grid point is one transient. For tc_schinv_1 the input rises and then
 falls. A flip-flop is held in reset with the clock low and then run through the
 events below, and only the marked ramps take the index slew. The other inputs
-move in 50 ps ramps and then wait 1 ns, or as long as a measured window where
-an output moves.
+move in 50 ps ramps.
 
-====  ==========================================  =================================
-step  inputs                                      measured
-====  ==========================================  =================================
-1     RESET_B rises                               no
-2     CLK rises with the data giving 1            CLK to Q rise and Q_N fall
-3     data and CLK set to the clear's side state  no
-4     RESET_B falls                               RESET_B to Q fall and Q_N rise
-5     RESET_B rises, CLK loads a 1 again          no
-6     CLK rises with the data giving 0            CLK to Q fall and Q_N rise
-====  ==========================================  =================================
+====  ================================================  =================================
+step  inputs                                            measured
+====  ================================================  =================================
+1     RESET_B rises                                     no
+2     CLK rises with the data giving 1                  CLK to Q rise and Q_N fall
+3     data and CLK set to the clear's side state        no
+4     RESET_B falls                                     RESET_B to Q fall and Q_N rise
+5     RESET_B rises, CLK falls, data giving 1           no
+6     CLK rises                                         no (loads a 1 again)
+7     CLK falls with the data giving 0                  no
+8     CLK rises                                         CLK to Q fall and Q_N rise
+====  ================================================  =================================
 
-A measured window lasts the input ramp and then 1.6 ns plus 30 ns for each pF
-of load, which the slowest outputs at ss and 300 fF need. An output that is
-more than 2 % of VDD from its rail at the start or end of a window fails the
-run, which is then repeated with every wait doubled, up to four times the
+After each quick step the run waits the cell's slowest setup or recovery at a
+18.6 ps constrained edge, from its own searches at that corner, plus 0.3 ns,
+which push-out has long decayed by. After a measured ramp, or a clock edge that
+moves the outputs, it waits for the outputs that the two runs before it in the
+same row imply: the later of the latest output's half swing and the ramp's end,
+plus 2.3 of that output's 20 to 80 % slews (an RC tail from half swing to 2 %
+of its rail), times 1.25, plus 0.1 ns. The tail counts from the ramp's end
+because a slow input keeps two devices partly on until it reaches its rail.
+Each row runs its loads from the lightest up, and extrapolates each output's
+delay and slew on the line through the two runs before. The first load waits
+1.6 ns plus 30 ns for each pF of load, which the slowest outputs at ss need,
+and the second grows the first run's slews by 8 ns for each pF. An output that
+is more than 2 % of VDD from its rail at the start or end of a window fails
+the run, which is then repeated with every wait doubled, up to four times the
 first.
 
 Side states
@@ -94,7 +145,10 @@ A RESET_B arc is timed in the levels of CLK and the data pins in which it is
 slowest, and that state is the arc's ``when``. Each cell and corner first gets
 one run that clears the flip-flop in every such state at 0.174 ns and 39 fF
 (4 states for tc_schdfrbp_1, 16 for tc_schsdfrbp_1), and each output takes the
-state of its own greatest delay. The scan flip-flop also gets one run that
+first state in counting order whose delay lies within 0.5 ps of its greatest.
+The data levels behind the closed master move the clear delay of
+tc_schsdfrbp_1 by less than 0.1 ps, so the strict greatest picked the solver's
+noise: SCE high at ss and low at tt. The scan flip-flop also gets one run that
 loads each value through every data state (for a 1, D high with SCE low, or SCD
 high with SCE high), and its clock arcs are timed in the state where Q is
 slowest. The characteriser prints the chosen states.
@@ -108,8 +162,10 @@ output moving back, or off a rail that it should hold, by more than 10 % of
 VDD. The undisturbed delay comes from a reference cycle of the same transient
 in which the constrained pin moves long before the clock or clear. The Liberty
 header states the same criterion. The tables are 2 x 2, with the constrained
-and related pin's transitions at 0.0186 and 1.263 ns, and the pulse widths are
-1-D over the pin's own transition. Every output carries a load of 1 fF.
+and related pin's transitions at 0.0186 and 2.5074 ns, the ends of the delay
+tables' range, so that OpenSTA never extrapolates a constraint. The pulse
+widths are 1-D over the pin's own transition. Every output carries a load of
+1 fF.
 
 =================  ==========  ============  =====================================
 group              pin         related pin   checks
@@ -137,42 +193,68 @@ far rail.
 
 Every check of one pin, or of the clear, or of the pulses, is searched in the
 same transients, each check in a cycle of its own that first loads the state it
-needs with quick ramps. A margin is the logarithm of the ratio of the limit to
-the push-out or glitch, clipped at 5, so that it is nearly a straight line of
-the candidate near the boundary. The first transient tries a ladder of three
-candidates about the start, or two about a predicted start. Later ones step
-further out until the boundary is bracketed, and then try a pair about the
-root of the line through the bracket's ends (or the two nearest margins that
-are not clipped), or three points that cut the bracket where there is no such
-line. The last transient cuts a bracket evenly, with up to five candidates,
-where the others could leave it wider than 20 ps. A search stops once its
-bracket is 5 ps wide, or 20 ps wide with a passing margin under 0.1, and after
-6 transients at most, and gives the bracket's passing end. A pass that lies
-less than 20 ps below a failing candidate is taken as noise at the boundary.
-One that ends without a bracket, or with one wider than 20 ps, or with a pass
-further below a failure, stops the run. signoff's arcs items for this library simulate the cell
-5 % above each value (at least 8 ps) and 30 % below it (at least 26.6 ps), as
-their texts print, so a value up to 20 ps above the boundary meets both.
+needs with quick ramps. Each quick step waits the cell's mean clear delay from
+its probe, within 0.3 to 0.6 ns (0.40 ns for tc_schdfrbp_1 at tt, 0.6 ns at
+ss), and a cycle watches its outputs 1.5 times their undisturbed delay past
+the timing edge. A margin is the logarithm of the ratio of the limit to the
+push-out or glitch, clipped at 5, so that it is nearly a straight line of the
+candidate near the boundary. An output that ends off the rail that it should
+hold takes the clipped margin, because it has flipped.
 
-==========================  ===============================================
-grid point                  start
-==========================  ===============================================
-first                       0.1 ns (setup, recovery and pulses) or 0 ns
-                            (hold and removal), with a step of 0.1 ns
-next to one searched point  that point's value, with a step of 0.05 ns plus
-                            0.2 times the change in ramp time
-last of a 2 x 2 table       the fourth corner of the other three, with a step
-                            of 0.05 ns
-==========================  ===============================================
+The first transient at a grid point tries a ladder of three candidates about
+the start, or a pair about a predicted start. Until the boundary is bracketed,
+the next transient tries a pair about the root of the line through the two
+unclipped margins nearest it, or fans further out where they are clipped or
+differ by less than 0.2. In a bracket, the root of the line through its ends
+is tried alone where either side of it is then at most 20 ps wide, and with a
+point 10 ps to either side of it otherwise. A bracket with no such line is cut
+evenly, with as few cuts as can close it within three more transients. The
+last transient cuts a bracket evenly, with up to five candidates. A search
+stops once its bracket is 20 ps wide, and after 6 transients at most, and
+gives the bracket's passing end. A check stops early, and gives its least
+passing value, once another check of the same Liberty table fails above that
+value, because the table takes the greater. A pass that lies less than 20 ps
+below a failing candidate is taken as noise at the boundary. A search that ends
+without a bracket, or with one wider than 20 ps, or with a pass further below a
+failure, stops the run. signoff's arcs items for this library simulate the cell
+5 % above each value (at least 8 ps) and 30 % below it (at least 26.6 ps), as
+their texts print, so a value up to 20 ps above the boundary meets both. Each
+task's folder keeps ``search.txt``, every candidate and its margin.
+
+=====================================  ==============================================
+grid point                             start
+=====================================  ==============================================
+first, at tt                           a share of the mean clear delay of the clear
+                                       probe (0.65 for setup, -0.15 for hold, 0.5 for
+                                       recovery, -0.3 for removal, 0.5 for a clock
+                                       pulse, 0.35 for a clear pulse), with a step
+                                       of 0.15 of that delay
+next to one searched point, at tt      that point's value moved by 0.2 (constrained
+                                       pin) and -0.06 (clock) times the change in
+                                       ramp time, with a step of 0.05 ns plus 0.02
+                                       times that change
+any but the last, at ss                the tt value at the same point times the
+                                       ratio of the two corners' mean clear delays,
+                                       with a pair a quarter of that scaling to
+                                       either side, and at least 10 ps
+last of a 2 x 2 table                  the fourth corner of the other three, with a
+                                       pair 5 % of their changes to either side, and
+                                       at least 10 ps
+=====================================  ==============================================
 
 Power, capacitance and leakage
 ------------------------------
 
 Internal power is the energy drawn from VDD over a measured window, less the
-leakage over the window and less VDD times the charge put on each output load.
-An event belongs to every output that it moves, so the energy of a rising
-clock edge appears as the rise power of Q and as the fall power of Q_N, as in
-the kit's Liberty.
+cell's static power over the window and less VDD times the charge put on each
+output load. The static power is the mean of the leakage states below, from
+operating points. Until this release it was read from the supply over the
+0.1 ns before each event, where the step before the event is still settling:
+0.5 ns after a quick step of tc_schdfrbp_1 at ss the supply still drew 2 uW,
+against 0.6 nW of leakage, which over a 7 ns window took 15 fJ off an energy
+of 20 fJ. An event belongs to every output that it moves, so the energy of a
+rising clock edge appears as the rise power of Q and as the fall power of Q_N,
+as in the kit's Liberty.
 
 The capacitance of a pin is the charge that its source moves over a 0.0966 ns
 ramp and 1 ns after it, divided by VDD, with the flip-flop holding 0 and every
@@ -182,58 +264,74 @@ fall values.
 Leakage is the power that VDD and the inputs give in a DC operating point. A
 transient first brings the cell into each state, with every input level and,
 where reset is released, each stored value (2 states for tc_schinv_1, 12 for
-tc_schdfrbp_1, 48 for tc_schsdfrbp_1). One operating point then solves all of
-them, each from the node voltages at the end of its slot, so every latch stays
-on its side. The mean of the states is ``cell_leakage_power``.
+tc_schdfrbp_1, 48 for tc_schsdfrbp_1). Operating points of up to 12 states
+each then solve them, each from the node voltages at the end of its slot, so
+every latch stays on its side, and a state whose operating point holds an
+output off its level stops the run. The transient keeps ngspice's own
+``trtol``, because only its node voltages are used. With ngspice's own
+``chgtol`` too, the operating point of one state of tc_schsdfrbp_1 fell into
+the other latch state, so it keeps ``chgtol=1e-15``. The mean of the states is
+``cell_leakage_power``.
 
 Runs and agreement
 ------------------
 
 ``make lib`` keeps what the characteriser prints in
 ``build/lib/characterize.log``, and ``python -m thresh.characterize.benchmark``
-turns it into ``build/lib/benchmark.rst``, which sets each corner's transients
-against the 2,500 of design review R2 and the wall time against its 20 minutes
-on 2 cores. The table is that of ``bash .ci/run`` on a clean clone of commit
-80bbee5, limited to 2 cores with ``taskset -c 0,1``.
+turns it into ``build/lib/benchmark.rst``. It sets each cell and corner against
+its CPU cap (15 s for a cell of one input, 100 for a flip-flop like
+tc_schdfrbp_1 and 200 for one with a second data or control pin), each
+corner's transients against the 2,500 of design review R2, and projects the
+eight cells of the first release and all ten from the measured cell of each
+class. The table below is that of a trial of the working state of this release on 2 workers (``taskset -c 0,1``).
 
-==============  ======  ==========  =====
-cell            corner  transients  CPU s
-==============  ======  ==========  =====
-tc_schinv_1     tt      52          18
-tc_schdfrbp_1   tt      96          338
-tc_schsdfrbp_1  tt      135         833
-tc_schinv_1     ss      52          28
-tc_schdfrbp_1   ss      101         340
-tc_schsdfrbp_1  ss      137         767
-all cells       tt      283         1190
-all cells       ss      290         1134
-==============  ======  ==========  =====
+==============  ======  ==========  ============  =====  =========  =======
+cell            corner  transients  simulated ns  CPU s  cap CPU s  verdict
+==============  ======  ==========  ============  =====  =========  =======
+tc_schinv_1     tt      28          162.0         9.9    15         inside
+tc_schdfrbp_1   tt      68          1566.7        240.6  100        over
+tc_schsdfrbp_1  tt      103         3616.3        613.9  200        over
+tc_schinv_1     ss      28          195.1         10.2   15         inside
+tc_schdfrbp_1   ss      65          1604.9        220.2  100        over
+tc_schsdfrbp_1  ss      96          3370.5        515.4  200        over
+all cells       tt      199         5345.0        864.4  315        over
+all cells       ss      189         5170.5        745.8  315        over
+==============  ======  ==========  ============  =====  =========  =======
 
-The 573 transients took 2,324 CPU seconds and 1,186 s (19.8 minutes) of wall
-time, inside both budgets. In the same kind of run of commit 4c17655, whose
-code and views are the same, the same 573 transients took 2,890 CPU seconds
-and 1,481 s (24.7 minutes), so the machine's speed varied by a quarter and the
-20 minutes are not met reliably. A cell takes 49 delay
-runs, one capacitance run, one leakage transient and its operating point, and
-a flip-flop one or two side-state runs and its constraint searches (43 and 48
-transients for tc_schdfrbp_1 at tt and ss, 81 and 83 for tc_schsdfrbp_1). The searches take
-about two thirds of the CPU time, because each of their transients holds a
-cycle for every candidate of every check. No run had to be repeated with
-longer waits, and the files that the run wrote equal the committed ones to the
-byte. At the same cost for each kind of cell, the ten cells of the design would
-take about 56 minutes, which ``signoff/pending`` lists with what would bring
-it inside.
+The 388 transients took 1,610 CPU seconds and 816 s of wall time. Only tc_schinv_1 is inside its cap, and the eight cells project to 4,370 CPU s, 36 minutes on 2 cores, against 1,690 for the caps, which ``signoff/pending`` lists.
 
-signoff's arcs check simulates again one grid point of each delay and slew
-table, the capacitance of each pin, three leakage states, the clock energy of
-each cell and, for each constraint, the cell 5 % above the first table entry
-and 30 % below it. In the same run it passed all 158 of its items at both
-corners, 52 of them constraints. The largest gaps were 6 ps in a slew of 1.2 ns
-(0.5 %) and 1.5 fJ in a clock energy of 43 fJ (3.5 %, tc_schsdfrbp_1 at ss),
-and the leakage states agreed to the printed digits. The check logic passed at
-tt and ss on the Liberty functions and the Verilog models. The unit tests
-compare the delay, slew, energy, capacitance and leakage of a switch inverter,
-whose values follow from its resistors and capacitors, with a calculation by
-hand, and one setup of tc_schdfrbp_1's schematic with a 20-step bisection in
-transients of their own (212.5 ps against 210.6 ps in
-``pytest -s tests/test_constraints_ngspice.py`` at commit 80bbee5).
+Where the time goes is the same at both corners. A constraint check takes 5 to
+6 cycles at each grid point, and a cycle 4 to 8 ns, because the ramps at
+2.5074 ns take 4.2 ns each. The scan cell's eight SCE checks cost more than
+its D and SCD searches together. Against the clean-clone run of 1dde075 (2,805
+CPU s for the same three cells), the delay runs fell from about 120 CPU s a
+corner for a flip-flop to about 60, mostly from the 5 x 5 grid and the sized
+waits, and the leakage transient of the scan cell from 25 CPU s to 3.
+
+``python -m thresh.characterize.agreement`` compared the libraries of this
+release with those of 1dde075 at the index points that both hold, with
+``git show 1dde075:lib/NAME.lib`` as the committed file.
+
+===============  ======================  ======================  ==================
+quantity         tt: largest difference  ss: largest difference  limit
+===============  ======================  ======================  ==================
+delay            0.73 ps (0.20 %)        0.76 ps (0.18 %)        0.5 ps or 1 %
+slew             0.37 ps (0.70 %)        0.46 ps (0.82 %)        0.5 ps or 1 %
+capacitance      0.12 %                  0.09 %                  1 %
+leakage          0.002 %                 0.003 %                 1 %
+constraint       17.9 ps                 19.2 ps                 20 ps
+internal energy  6.5 fJ (24 %)           14 fJ (130 %)           1 %
+===============  ======================  ======================  ==================
+
+Every delay, slew, capacitance, leakage and constraint that both files hold is
+within its limit. The constraints were compared at 0.0186 ns only, because the
+other index moved from 1.263 to 2.5074 ns. The energies are not: 218 of 350 at
+tt and 191 of 300 at ss differ by more than 1 %, by the change in the leakage
+that is taken off them. A second simulation of the same points with the waits
+of 1dde075 and the static power taken off gave 28.0 fJ for the rise power of
+Q of tc_schdfrbp_1 at tt, 18.6 ps and 300 fF, where this release has 27.98
+and 1dde075 had 28.85, and 24.3 fJ for the fall power of Q of tc_schsdfrbp_1 at
+ss, 2.5074 ns and 300 fF, where this release has 24.76 and 1dde075 had 10.78.
+The clear arcs of tc_schsdfrbp_1 at ss are now timed in the state of tt
+(CLK&!D&!SCD&!SCE instead of SCE high), so their four groups lie in one file
+each, as the side-state rule above gives.

@@ -29,6 +29,15 @@ sigma 0.65 % and at most 65.41 %. F4 came with tc_schdfrbp_1: a whole
 and its layout left out, gave no value for ``hyst_3sigma`` in any of the 100
 samples, because ``hyst_pct`` was printed twice in each.
 
+H2 and H3 came from a review of the CPU-second budget and the kit reference
+run, whose reviewer worked the cycle lengths of the searches at 2.5074 ns and
+the lock check from signoff's help pages. H2's case is the clean-clone run of
+1dde075 (441 CPU s for tc_schdfrbp_1 at tt). Its 7 x 7 delay runs, with the
+waits of this release, took 118 CPU s at tt in a trial on this machine at the
+working state before 5 x 5 tables, which decided the grid. H3 was confirmed by
+``signoff lock`` with the copy moved aside, which printed ``LOCK FAIL`` and
+named ``signoff/kit.limits.toml``.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 8 30 22
@@ -67,9 +76,7 @@ samples, because ``hyst_pct`` was printed twice in each.
        transient holds every check of a pin on both of its edges.
        ``tests/test_constraints.py`` runs a search to its cap, and
        ``tests/test_constraints_ngspice.py`` compares one setup with a
-       20-step bisection. The 20 minutes are not met reliably, and ten cells
-       would take about 56 minutes at the same cost, which
-       ``signoff/pending`` lists.
+       20-step bisection. The budget is now in CPU seconds (H2).
    * - R3
      - One ``.dc`` sweep over ten cores reported the same thresholds for every
        cell, because ngspice re-solves the operating point when the first
@@ -241,3 +248,29 @@ samples, because ``hyst_pct`` was printed twice in each.
        figure without a direction refused, one value in a sample and every
        value at a corner point) and the row ``hyst_3sigma`` in every
        ``signoff run``.
+   * - H2
+     - The CPU cap of 100 s a corner for tc_schdfrbp_1 lies at the floor of
+       the searches and settles of 1dde075 (102 to 126 CPU s with 7 x 7
+       delay tables and constraints to 2.5074 ns), which took 441 CPU s at tt.
+     - high
+     - Delay runs sized from the cell's own output slews and setups,
+       searches at ss seeded from tt, fewer candidates once a search has a
+       bracket, checks that stop below a rival of their table, leakage runs
+       at looser options, and 5 x 5 delay tables, because the 7 x 7 delay
+       runs alone took 118 CPU s of tc_schdfrbp_1 at tt in a trial.
+     - The benchmark of ``make lib`` (``build/lib/benchmark.rst``), whose
+       figures from the clean-clone CI run of CIRUN ``doc/characterisation.rst``
+       gives per cell, corner and kind of run. CAPS_RESULT The row
+       ``budget:characterisation`` of ``signoff/pending`` keeps the misses.
+       ``tests/test_solver.py`` holds the looser solver options to 0.5 ps or
+       1 % of the tight ones.
+   * - H3
+     - The lock gained ``signoff/kit.limits.toml``, and the lock check needs
+       a copy of every locked file, so ``signoff run signoff/thresh.toml``
+       would fail its lock check on the next landing.
+     - medium
+     - The file is copied from the lock (``rsync -rl --exclude pending``)
+       before any other change. The kit reference run that uses it is not
+       built yet and keeps a row in ``signoff/pending``.
+     - ``signoff lock`` (LOCK PASS, 0 of 2 locked files missing or changed)
+       and the lock check of every ``signoff run``.

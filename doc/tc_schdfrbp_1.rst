@@ -115,26 +115,28 @@ as the characterisation report describes. Its clear arcs are timed with CLK
 high and D low, the slowest of the four side states at both corners, as
 ``python -m thresh.characterize`` printed in the clean-clone CI run of
 2b59520. The constraints below are the first entries of the Liberty files
-that ``make lib`` wrote in the clean-clone CI run of 80bbee5, as committed,
-with both pins' transitions at 18.6 ps, as the characterisation report defines
-them (1 % push-out, 1 fF load).
+that the characteriser wrote for this release (the trial that
+``doc/characterisation.rst`` gives), as committed, with both pins'
+transitions at 18.6 ps, as the characterisation report defines them (1 %
+push-out, 1 fF load). Each lies within the searches' 20 ps bracket of the
+value of the release before.
 
 =====================  ===========  =======  =======
 constraint             edge         tt (ps)  ss (ps)
 =====================  ===========  =======  =======
-setup of D             D rising     257.5    433.5
-setup of D             D falling    254.9    418.6
-hold of D              D rising     -34.7    -55.4
-hold of D              D falling    -80.8    -131.7
-recovery of RESET_B    rising       196.7    337.1
-removal of RESET_B     rising       -116.0   -204.5
-CLK high pulse         \-           196.9    321.9
-CLK low pulse          \-           205.9    340.1
-RESET_B low pulse      \-           135.6    212.5
+setup of D             D rising     259.4    433.5
+setup of D             D falling    259.4    429.9
+hold of D              D rising     -31.8    -38.8
+hold of D              D falling    -80.2    -112.4
+recovery of RESET_B    rising       198.8    355.3
+removal of RESET_B     rising       -101.1   -199.5
+CLK high pulse         \-           201.9    323.8
+CLK low pulse          \-           204.9    339.7
+RESET_B low pulse      \-           141.3    217.2
 =====================  ===========  =======  =======
 
-With the slower 1.263 ns transition on D, its setup grows by 450 to 480 ps at
-tt and its hold falls by as much.
+With the slowest 2.5074 ns transition on D, its setup grows by 780 to 840 ps
+at tt and its hold falls by as much.
 
 The table below sets the typical Liberty beside the kit's Liberty of
 sg13g2_dfrbp_1 at the same corner, as printed by

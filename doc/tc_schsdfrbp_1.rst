@@ -147,39 +147,41 @@ The Liberty files give the cell's delay, slew and power tables at tt and ss,
 as the characterisation report describes, and in ``bash .ci/run`` on a clean
 clone of commit 2b59520 signoff passed logic at tt and ss (200 steps each) and
 every arcs item of the cell. Its clock arcs are timed in the data state in
-which Q is slowest: a 1 is loaded through D with SCE low at tt and through SCD
-with SCE high at ss, and a 0 through D with SCE low at both. Its clear arcs
-are timed with CLK high and D and SCD low, with SCE low at tt and high at ss.
+which Q is slowest, taking the first state in counting order among those
+within 0.5 ps of it: in the characteriser's run for this release a 1 is loaded
+through SCD with SCE high at both corners, and a 0 with SCE low, with SCD low
+at tt and high at ss. Its clear arcs are timed with CLK high and D, SCD and
+SCE low at both corners.
 
-The constraints below are the first entries of the Liberty files that
-``make lib`` wrote in the clean-clone CI run of 80bbee5, as committed,
-with both pins' transitions at 18.6 ps, as the characterisation report defines
-them. SCE's are the greater of its two cases, storing a 0 or a 1 with D unlike
-SCD.
+The constraints below are the first entries of the Liberty files that the
+characteriser wrote for this release (the trial that
+``doc/characterisation.rst`` gives), as committed, with both pins'
+transitions at 18.6 ps, as the characterisation report defines them. SCE's
+are the greater of its two cases, storing a 0 or a 1 with D unlike SCD.
 
 =====================  ===========  =======  =======
 constraint             edge         tt (ps)  ss (ps)
 =====================  ===========  =======  =======
-setup of D             D rising     350.8    585.4
-setup of D             D falling    352.0    567.2
-hold of D              D rising     -65.7    -112.5
-hold of D              D falling    -103.1   -166.5
-setup of SCD           SCD rising   289.9    491.2
-setup of SCD           SCD falling  268.1    441.4
-hold of SCD            SCD rising   0.0      10.4
-hold of SCD            SCD falling  -23.8    -31.7
-setup of SCE           SCE rising   368.9    595.0
-setup of SCE           SCE falling  335.4    561.1
-hold of SCE            SCE rising   15.8     34.5
-hold of SCE            SCE falling  -18.1    -23.8
-recovery of RESET_B    rising       280.6    476.7
-removal of RESET_B     rising       -163.0   -290.7
-CLK high pulse         \-           193.8    318.8
-CLK low pulse          \-           246.8    405.0
-RESET_B low pulse      \-           134.9    210.3
+setup of D             D rising     347.7    602.2
+setup of D             D falling    348.0    576.8
+hold of D              D rising     -63.6    -107.7
+hold of D              D falling    -90.8    -157.9
+setup of SCD           SCD rising   297.3    492.7
+setup of SCD           SCD falling  278.3    455.9
+hold of SCD            SCD rising   2.6      14.0
+hold of SCD            SCD falling  -5.9     -24.1
+setup of SCE           SCE rising   380.2    612.1
+setup of SCE           SCE falling  350.9    572.4
+hold of SCE            SCE rising   27.1     51.6
+hold of SCE            SCE falling  -10.6    -6.3
+recovery of RESET_B    rising       294.7    485.4
+removal of RESET_B     rising       -161.7   -281.0
+CLK high pulse         \-           201.8    323.7
+CLK low pulse          \-           257.9    415.4
+RESET_B low pulse      \-           134.9    225.4
 =====================  ===========  =======  =======
 
-Setup of D is about 95 ps longer here than in tc_schdfrbp_1, whose D path has
+Setup of D is about 90 ps longer here at tt than in tc_schdfrbp_1, whose D path has
 no scan gate.
 
 The Liberty carries a ``test_cell`` group and marks D, SCD and SCE with their

@@ -2,7 +2,7 @@
 
 import pytest
 
-from thresh.characterize import cells, characterise, deck, liberty, logic, measure, tasks, waveform
+from thresh.characterize import cells, characterise, deck, liberty, logic, measure, runner, tasks, waveform
 from thresh.characterize.sequence import Event, Sequence, full_ramp
 from thresh.study.specification import Corner
 from thresh.views import liberty_reader
@@ -141,7 +141,7 @@ def test_energy_by_hand():
     current = [-1e-6 / 1.2, -1e-6 / 1.2, -1e-6 / 1.2, -2e-3 - 1e-6 / 1.2, -1e-6 / 1.2, -1e-6 / 1.2, -1e-6 / 1.2]
     output = [0.0, 0.0, 0.0, 0.6, 1.2, 1.2, 1.2]
     read = waves({"time": times, "i(vvdd)": current, "v(y)": output})
-    found = measure.energy(read, ramp_event(end=3.0), 1.2, 0.01, ["Y"])
+    found = measure.energy(read, ramp_event(end=3.0), 1.2, 0.01, ["Y"], 1e-6)
     pulse = 1.2 * 2e-3 * 0.1 / 2 * 1e3
     load = 0.01 * 1.2 * 1.2
     print(f"energy {found:.6f} pJ against a pulse of {pulse:.6f} pJ less the load's {load:.6f} pJ")
@@ -305,10 +305,11 @@ def inverter_result():
     result = characterise.CellResult(inverter, TT, capacitance={"A": (0.010, 0.009)},
                                      leakage={"!A": 200.0, "A": 300.0})
     arc = characterise.Arc("Y", "A", "combinational", "negative_unate")
+    rows, columns = len(tasks.SLEWS), len(tasks.LOADS)
     for name in liberty.TABLE_ORDER:
-        arc.tables[name] = [[0.1 + row + column / 10 for column in range(7)] for row in range(7)]
+        arc.tables[name] = [[0.1 + row + column / 10 for column in range(columns)] for row in range(rows)]
     for name in liberty.POWER_ORDER:
-        arc.power[name] = [[0.02] * 7 for _ in range(7)]
+        arc.power[name] = [[0.02] * columns for _ in range(rows)]
     result.arcs.append(arc)
     return result
 
@@ -323,11 +324,12 @@ def test_liberty_reads_back(tmp_path):
     print(f"cell_fall row 2: {table.values[2]}")
     assert table.values[2][3] == pytest.approx(2.4)
     assert cell.value("cell_leakage_power") == "250"
+    assert f"{len(tasks.SLEWS)} x {len(tasks.LOADS)} of the kit's 7 x 7" in path.read_text()
 
 
 def test_liberty_refuses_a_hole_in_a_table():
     result = inverter_result()
-    result.arcs[0].tables["cell_rise"][4][5] = None
+    result.arcs[0].tables["cell_rise"][3][4] = None
     with pytest.raises(ValueError, match="unmeasured points"):
         liberty.write("tc_sg13g2_typ_1p20V_25C", TT, [result])
 
@@ -378,3 +380,167 @@ def test_output_just_past_and_short_of_each_threshold(share, rising):
     short = stopping_at(level - step if rising else level + step)
     with pytest.raises(measure.MeasureError, match=f"through .*{share:.0%}"):
         measure.transition(short, ramp_event(), "Y", rising, vdd)
+
+
+# Waits of the delay runs
+
+def transition(delay, slew, rising=True):
+    return measure.Transition(delay, slew, rising)
+
+
+def test_settle_after_a_fast_ramp_by_hand():
+    wait = tasks.settle_after([transition(0.30, 0.10), transition(0.25, 0.20)], ramp=0.04)
+    latest = max(0.30 - 0.02 + tasks.TAIL_SLEWS * 0.10, 0.25 - 0.02 + tasks.TAIL_SLEWS * 0.20)
+    print(f"wait {wait:.4f} ns for a latest output at {latest:.4f} ns after the ramp")
+    assert wait == pytest.approx(tasks.SETTLE_MARGIN * latest + tasks.SETTLE_FLOOR_NS)
+
+
+def test_settle_after_a_slow_ramp_counts_the_tail_from_its_end():
+    wait = tasks.settle_after([transition(0.8, 0.3)], ramp=4.0)
+    assert wait == pytest.approx(tasks.SETTLE_MARGIN * tasks.TAIL_SLEWS * 0.3 + tasks.SETTLE_FLOOR_NS)
+
+
+def row_history(*points):
+    return [(load, {"clock 1": {"Q": transition(delay, slew), "Q_N": transition(delay - 0.05, slew, False)}})
+            for load, delay, slew in points]
+
+
+def test_third_load_follows_the_line_of_the_two_before():
+    history = row_history((0.001, 0.25, 0.04), (0.0234, 0.31, 0.16))
+    wait = tasks.predicted_settles(history, 0.039, 0.0186)["clock 1"]
+    share = (0.039 - 0.0234) / (0.0234 - 0.001)
+    delay, slew = 0.31 + share * 0.06, 0.16 + share * 0.12
+    expected = tasks.SETTLE_MARGIN * (delay - 0.0155 + tasks.TAIL_SLEWS * slew) + tasks.SETTLE_FLOOR_NS
+    print(f"predicted wait {wait:.4f} ns, by hand {expected:.4f} ns")
+    assert wait == pytest.approx(expected)
+
+
+def test_second_load_grows_at_the_weakest_drive():
+    history = row_history((0.001, 0.25, 0.04))
+    wait = tasks.predicted_settles(history, 0.0234, 0.0186)["clock 1"]
+    growth = tasks.WEAKEST_DRIVE_NS_PER_PF * (0.0234 - 0.001)
+    expected = tasks.SETTLE_MARGIN * (0.25 + growth / 2 - 0.0155 + tasks.TAIL_SLEWS * (0.04 + growth)) \
+        + tasks.SETTLE_FLOOR_NS
+    assert wait == pytest.approx(expected)
+    assert tasks.predicted_settles([], 0.001, 0.0186) == {}
+
+
+@pytest.mark.parametrize("points, load, message", [
+    (((0.001, 0.25, 0.04), (0.0234, 0.31, 0.16)), 0.0234, "do not rise"),
+    (((0.0234, 0.31, 0.16), (0.001, 0.25, 0.04)), 0.039, "do not rise"),
+])
+def test_loads_out_of_order_fail(points, load, message):
+    with pytest.raises(ValueError, match=message):
+        tasks.predicted_settles(row_history(*points), load, 0.0186)
+
+
+def test_runs_that_moved_different_outputs_fail():
+    history = row_history((0.001, 0.25, 0.04), (0.0234, 0.31, 0.16))
+    del history[0][1]["clock 1"]["Q_N"]
+    with pytest.raises(ValueError, match="moved different outputs"):
+        tasks.predicted_settles(history, 0.039, 0.0186)
+
+
+@pytest.mark.parametrize("candidates, expected", [
+    ([("first", 0.30), ("second", 0.30 + tasks.SIDE_TIE_NS * 0.9)], "first"),
+    ([("first", 0.30), ("second", 0.30 + tasks.SIDE_TIE_NS * 1.1)], "second"),
+    ([("second", 0.30 + tasks.SIDE_TIE_NS * 1.1), ("first", 0.30)], "second"),
+])
+def test_slowest_takes_the_first_within_its_tie(candidates, expected):
+    assert tasks.slowest(candidates)[0] == expected
+
+
+# Waits sized from the cell's own figures
+
+def searched_result(values):
+    result = characterise.CellResult(scan_flop(), TT)
+    result.searched = {"data-D": values}
+    return result
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_delay_quick_settle_takes_the_slowest_setup_or_recovery_at_a_fast_edge(order):
+    values = {(0, 0): {"setup-D-rise-D0-1": 0.25, "hold-D-rise-D0-0": 0.9},
+              (0, 1): {"setup-D-rise-D0-1": 0.31, "recovery-RESET_B-rise-D1-1": 0.2},
+              (1, 1): {"setup-D-rise-D0-1": 0.7}}
+    result = searched_result(dict(list(values.items())[::order]))
+    assert characterise.quick_settle(result) == pytest.approx(0.31 + characterise.QUICK_MARGIN_NS)
+
+
+def test_delay_quick_settle_without_a_setup_fails():
+    with pytest.raises(characterise.CharacteriseError, match="no setup or recovery"):
+        characterise.quick_settle(searched_result({(0, 0): {"hold-D-rise-D0-0": 0.1}}))
+
+
+def probe_result(corner, delays):
+    flop = scan_flop()
+    result = characterise.CellResult(flop, corner)
+    result.probes["clear_probe"] = clear_probe(flop, delays)
+    return result
+
+
+def test_seed_ratio_by_hand():
+    slow = Corner("ss", "ss", 125.0, 1.08)
+    typical = probe_result(TT, [(0.30, 0.40)] * 16)
+    other = probe_result(slow, [(0.45, 0.64)] * 16)
+    typical.searched["data-D"] = {(0, 0): {"setup": 0.25}}
+    task = characterise.ConstraintTask(typical.cell, slow, constraints_group(typical.cell))
+    seed = characterise.seed_of(task, typical, other)
+    print(f"ratio {seed.ratios[(0, 0)]:.4f}")
+    assert seed.ratios[(0, 0)] == pytest.approx((0.45 / 0.30 + 0.64 / 0.40) / 2)
+    assert characterise.clear_delay(typical) == pytest.approx(0.35)
+    assert characterise.clear_delay(characterise.CellResult(typical.cell, TT)) is None
+
+
+def test_seed_from_probes_of_other_events_fails():
+    slow = Corner("ss", "ss", 125.0, 1.08)
+    typical = probe_result(TT, [(0.30, 0.40)] * 16)
+    other = probe_result(slow, [(0.45, 0.64)] * 16)
+    del other.probes["clear_probe"][0][1]["Q_N"]
+    typical.searched["data-D"] = {(0, 0): {"setup": 0.25}}
+    task = characterise.ConstraintTask(typical.cell, slow, constraints_group(typical.cell))
+    with pytest.raises(characterise.CharacteriseError, match="different events"):
+        characterise.seed_of(task, typical, other)
+
+
+def constraints_group(cell):
+    from thresh.characterize import constraints
+    return next(group for group in constraints.groups(cell) if group.name == "data-D")
+
+
+# Pool and progress
+
+def test_pool_runs_each_task_after_what_it_needs():
+    order = []
+    first, second, third = ["first"], ["second"], ["third"]
+    results = runner.run_all([third, second, first], lambda task: order.append(task[0]) or task[0], 2,
+                             needs=lambda task: {"third": [second], "second": [first]}.get(task[0], []),
+                             finished=lambda task, result: order.append(f"{result} done"))
+    print(order)
+    assert results == ["third", "second", "first"]
+    assert order.index("first done") < order.index("second") < order.index("second done") < order.index("third")
+
+
+def test_pool_refuses_a_circle_and_a_stranger():
+    first, second = ["first"], ["second"]
+    with pytest.raises(ValueError, match="circle"):
+        runner.run_all([first, second], lambda task: task, 1, needs=lambda task: [second] if task is first else [first])
+    with pytest.raises(ValueError, match="not in the list"):
+        runner.run_all([first], lambda task: task, 1, needs=lambda task: [second])
+
+
+def test_progress_counts_tasks_runs_and_seconds():
+    lines = []
+    progress = runner.Progress(lines.append, {("tc_schinv_1", "tt"): 2})
+    progress.finish(("tc_schinv_1", "tt"), runner.Usage(3, 1.25, 10.0))
+    progress.finish(("tc_schinv_1", "tt"), runner.Usage(1, 0.5, 2.0))
+    print("\n".join(lines))
+    assert lines[-1] == "characterize: progress tc_schinv_1 at tt: 2 of 2 tasks, 4 runs, 1.8 CPU s so far"
+
+
+def test_mean_leakage_in_watts_and_its_absence():
+    result = characterise.CellResult(scan_flop(), TT)
+    result.leakage = {"!CLK": 500.0, "CLK": 700.0}
+    assert characterise.mean_leakage(result) == pytest.approx(600e-12)
+    with pytest.raises(characterise.CharacteriseError, match="no leakage"):
+        characterise.mean_leakage(characterise.CellResult(scan_flop(), TT))

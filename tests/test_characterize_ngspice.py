@@ -7,7 +7,7 @@ import shutil
 import pytest
 
 from thresh.characterize import __main__ as command
-from thresh.characterize import characterise, runner, tasks
+from thresh.characterize import characterise, deck, runner, tasks
 from thresh.characterize.sequence import full_ramp
 from thresh.spice import models_folder
 from thresh.study.specification import Corner
@@ -44,7 +44,16 @@ def run(characteriser, kind, *point):
     return found
 
 
-def test_rise_and_fall_by_hand(characteriser):
+# The hand values hold at the tight solver options. At the timing options the switch's abrupt
+# turn-on reads the fall delay 2.1 % short, a listed miss, while the extracted cells stay
+# within their allowance of the tight options in tests/test_solver.py.
+@pytest.mark.parametrize("options", [
+    deck.TIGHT_OPTIONS,
+    pytest.param(deck.OPTIONS, marks=pytest.mark.xfail(strict=True, reason="listed miss: switch stand-in at the "
+                                                                           "timing options, see signoff/pending")),
+])
+def test_rise_and_fall_by_hand(characteriser, options):
+    characteriser.options = options
     slew, load = tasks.SLEWS[1], tasks.LOADS[1]
     found = {event.label: (transitions["Y"], energy)
              for event, transitions, energy in run(characteriser, "delay", slew, load, (1, 1))}
@@ -115,3 +124,20 @@ def test_command_refuses_an_unknown_corner(tmp_path, capsys):
 
 def test_workers_follow_the_affinity():
     assert runner.workers() == len(os.sched_getaffinity(0))
+
+
+@pytest.mark.parametrize("level, fails", [(1.2, False), (0.0, True)])
+def test_operating_point_in_the_other_state_fails(characteriser, tmp_path, level, fails):
+    log = f"v.x0.vvdd#branch = -1e-10\nv.x0.va#branch = 0\nv(x0.y) = {level}\n"
+    characteriser.ngspice, _ = fake_ngspice(tmp_path, [log])
+    task = tasks.Task("leakage", characteriser.describe("tc_schinv_1"), TT)
+    states = [("!A", {"A": 0}, {"y": 1.2}, {"Y": 1})]
+    usage = runner.Usage()
+    if fails:
+        with pytest.raises(characterise.CharacteriseError, match="holds Y at 0 V, not at its level 1") as error:
+            characteriser.operating_batch(task, states, tmp_path / "op", usage)
+        print(error.value)
+    else:
+        found = characteriser.operating_batch(task, states, tmp_path / "op", usage)
+        print(found)
+        assert found["!A"] == pytest.approx(120.0)

@@ -36,7 +36,7 @@ def test_search_finds_a_boundary_from_a_far_start():
     search, found = boundary_search(0.2573, start=0.1, step=0.1)
     print(f"found {found['check']:.5f} ns after {search.simulations} simulations")
     assert search.simulations <= searches.MAX_SIMULATIONS
-    assert 0.2573 <= found["check"] <= 0.2573 + searches.TOLERANCE_NS
+    assert 0.2573 <= found["check"] <= 0.2573 + searches.WIDEST_NS
 
 
 def test_search_returns_the_passing_end():
@@ -117,6 +117,92 @@ def test_search_takes_a_near_inversion_as_noise():
     assert min(alone.candidates()) > -0.0104
 
 
+def test_predicted_start_tries_a_pair_about_it():
+    search = searches.Search("check", 0.3, 0.01, predicted=True)
+    assert search.candidates() == [pytest.approx(0.29), pytest.approx(0.31)]
+    ladder = searches.Search("check", 0.3, 0.01)
+    assert ladder.candidates() == [pytest.approx(0.29), 0.3, pytest.approx(0.31)]
+
+
+def test_bracket_just_over_its_widest_is_not_done():
+    search = searches.Search("check", 0.0, 0.1)
+    search.record([(0.0, -0.5), (searches.WIDEST_NS + 2 * searches.ROUNDING_NS, 0.5)])
+    assert not search.done
+    rounded = searches.Search("check", 0.0, 0.1)
+    rounded.record([(0.1, -0.5), (0.1 + searches.WIDEST_NS, 0.5)])
+    print(f"bracket of {(0.1 + searches.WIDEST_NS) - 0.1!r} ns is done: {rounded.done}")
+    assert rounded.done
+
+
+@pytest.mark.parametrize("width, count", [(2 * searches.WIDEST_NS, 1), (2 * searches.WIDEST_NS * 1.01, 2)])
+def test_bracket_takes_its_root_alone_only_where_that_closes_it(width, count):
+    search = searches.Search("check", 0.0, 0.1)
+    search.record([(0.0, -1.0), (width, 1.0)])
+    found = search.candidates()
+    print(f"bracket of {width * 1e3:.1f} ps: candidates {found}")
+    assert len(found) == count
+    if count == 1:
+        assert width - searches.WIDEST_NS - 1e-12 <= found[0] <= searches.WIDEST_NS + 1e-12
+
+
+def test_bracket_without_a_line_is_cut_evenly():
+    search = searches.Search("check", 0.0, 0.1)
+    search.record([(0.0, -searches.CLIP), (0.46, searches.CLIP)])
+    found = search.candidates()
+    print(f"cuts of a clipped bracket: {found}")
+    steps = [b - a for a, b in zip([0.0] + found, found + [0.46])]
+    assert len(found) >= 2 and max(steps) == pytest.approx(min(steps))
+    assert (0.46 / (len(found) + 1)) ** 1 <= 0.46 / 2
+
+
+@pytest.mark.parametrize("failing", [True, False])
+def test_unbracketed_search_follows_its_line_past_the_nearest_point(failing):
+    sign = -1 if failing else 1
+    search = searches.Search("check", 0.3, 0.01, predicted=True)
+    search.record([(0.29, sign * 1.0), (0.31, sign * 0.5)] if failing else [(0.29, 0.5), (0.31, 1.0)])
+    found = search.candidates()
+    print(f"{'failing' if failing else 'passing'} pair: next {found}")
+    if failing:
+        assert min(found) > 0.31 and min(found) < 0.33 < max(found)
+    else:
+        assert max(found) < 0.29 and min(found) < 0.27 < max(found)
+
+
+def test_flat_margins_on_one_side_fan_out_instead_of_drawing_a_line():
+    search = searches.Search("check", -0.17, 0.014, predicted=True)
+    search.record([(-0.184, 1.78 - searches.FLAT * 0.9), (-0.156, 1.78)])
+    flat = search.candidates()
+    steep = searches.Search("check", -0.17, 0.014, predicted=True)
+    steep.record([(-0.184, 1.78 - searches.FLAT * 1.1), (-0.156, 1.78)])
+    print(f"flat pair: {flat}; steeper pair: {steep.candidates()}")
+    assert len(flat) == 3 and len(steep.candidates()) == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_check_below_its_rival_stops_early(order):
+    boundaries = {"lesser": 0.20, "greater": 0.35}
+    found = [searches.Search(name, 0.25, 0.06) for name in boundaries][::order]
+
+    def simulate(candidates):
+        return {name: [max(-searches.CLIP, min(searches.CLIP, 200.0 * (value - boundaries[name]))) for value in values]
+                for name, values in candidates.items()}
+
+    values = searches.run_searches(found, simulate, rivals={"lesser": ["greater"], "greater": ["lesser"]})
+    counts = {search.name: search.simulations for search in found}
+    print(f"values {values}, transients {counts}")
+    assert boundaries["greater"] <= values["greater"] <= boundaries["greater"] + searches.WIDEST_NS
+    assert boundaries["lesser"] <= values["lesser"] < values["greater"]
+    assert counts["lesser"] < counts["greater"]
+
+
+def test_rivals_share_a_table():
+    groups = {group.name: group for group in constraints.groups(flop("tc_schsdfrbp_1"))}
+    found = constraints.rivals(groups["data-SCE"])
+    print(found)
+    assert all(len(names) == 1 for names in found.values())
+    assert constraints.rivals(groups["data-D"]) == {check.name: [] for check in groups["data-D"].checks}
+
+
 def test_last_transient_cuts_a_wide_bracket_evenly():
     search = searches.Search("check", 0.0, 0.1)
     search.record([(-0.0441, -0.47), (0.0451, 4.93)])
@@ -144,7 +230,7 @@ def test_pulse_search_never_tries_a_width_below_its_floor():
     tried = [value for value, _ in search.points]
     print(f"tried {tried}")
     assert min(tried) >= constraints.NARROWEST_NS
-    assert 0.02 <= found["check"] <= 0.02 + searches.TOLERANCE_NS
+    assert 0.02 <= found["check"] <= 0.02 + searches.WIDEST_NS
 
 
 def test_pulse_that_passes_at_its_floor_fails():
@@ -165,7 +251,65 @@ def test_last_point_starts_from_the_corner_of_the_other_three():
     value, step, predicted = constraints.start(check, (1, 0), values)
     print(f"start {value:.3f} ns, step {step:.3f} ns")
     assert value == pytest.approx(0.70 + 0.25 - 0.09)
-    assert predicted and step < constraints.STEP_NS
+    assert predicted and step == pytest.approx(constraints.PLANE_SPREAD * (0.61 + 0.16))
+
+
+def test_plane_spread_never_falls_below_the_predicted_step():
+    check = constraints.groups(flop())[0].checks[0]
+    values = {(0, 0): {check.name: 0.25}, (0, 1): {check.name: 0.25}, (1, 1): {check.name: 0.25}}
+    assert constraints.start(check, (1, 0), values)[1] == constraints.PREDICTED_STEP_NS
+
+
+def test_first_point_starts_from_shares_of_the_clear_delay():
+    for check in constraints.groups(flop())[0].checks:
+        value, step, predicted = constraints.start(check, (0, 0), {}, delay=0.4)
+        print(f"{check.name}: {value:.3f} ns, step {step:.3f} ns")
+        assert value == pytest.approx(constraints.FIRST_SHARES[check.kind] * 0.4)
+        assert step == pytest.approx(constraints.STEP_SHARE * 0.4) and not predicted
+
+
+@pytest.mark.parametrize("typical, ratio", [(0.25, 1.6), (-0.05, 1.6), (0.25, 0.8)])
+def test_seeded_corner_scales_the_typical_value(typical, ratio):
+    check = constraints.groups(flop())[0].checks[0]
+    seed = constraints.Seed({(0, 0): {check.name: typical}}, {(0, 0): ratio})
+    value, step, predicted = constraints.start(check, (0, 0), {}, seed, delay=0.4)
+    print(f"typical {typical} ns at ratio {ratio}: start {value:.4f} ns, step {step:.4f} ns")
+    assert value == pytest.approx(typical * ratio)
+    assert step == pytest.approx(max(constraints.PREDICTED_STEP_NS,
+                                     constraints.SEED_SPREAD * abs(typical * (ratio - 1))))
+    assert predicted
+
+
+def test_seed_spread_just_past_the_predicted_step():
+    check = constraints.groups(flop())[0].checks[0]
+    moved = constraints.PREDICTED_STEP_NS / constraints.SEED_SPREAD
+    for share, expected in ((0.99, constraints.PREDICTED_STEP_NS), (1.01, 1.01 * constraints.PREDICTED_STEP_NS)):
+        seed = constraints.Seed({(0, 0): {check.name: 1.0}}, {(0, 0): 1.0 + share * moved})
+        step = constraints.start(check, (0, 0), {}, seed)[1]
+        print(f"moved {share} of the spread's floor: step {step:.5f} ns")
+        assert step == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("delay, expected", [
+    (None, constraints.QUICK_SETTLE_NS),
+    (constraints.QUICK_FLOOR_NS - 0.001, constraints.QUICK_FLOOR_NS),
+    (constraints.QUICK_FLOOR_NS + 0.001, constraints.QUICK_FLOOR_NS + 0.001),
+    (constraints.QUICK_SETTLE_NS - 0.001, constraints.QUICK_SETTLE_NS - 0.001),
+    (constraints.QUICK_SETTLE_NS + 0.001, constraints.QUICK_SETTLE_NS),
+])
+def test_quick_settle_follows_the_clear_delay_within_its_bounds(delay, expected):
+    assert constraints.quick_settle(delay) == pytest.approx(expected)
+
+
+def test_cycles_wait_the_quick_settle_after_each_quick_step():
+    cell = flop()
+    check = next(check for check in constraints.groups(cell)[0].checks if check.kind == "setup" and not check.rising)
+    short = constraints.plan_transient(cell, [check], {check.name: [0.25]}, (0.0186, 0.0186), [], quick=0.35)
+    long = constraints.plan_transient(cell, [check], {check.name: [0.25]}, (0.0186, 0.0186), [], quick=0.6)
+    print(f"transient of {short.sequence.stop:.3f} ns at 0.35 ns a step, {long.sequence.stop:.3f} ns at 0.6")
+
+    # Release the clear, then load a one with the data, the clock's rise and its fall with D high
+    assert long.sequence.stop - short.sequence.stop == pytest.approx(4 * 0.25)
 
 
 # Plans
@@ -284,6 +428,15 @@ def test_margin_of_a_missing_column_fails():
 def test_margin_without_a_reference_delay_fails():
     with pytest.raises(measure.MeasureError, match="gives no delay"):
         constraints.trial_margin(*cycle(), {}, 1.2)
+
+
+def test_output_that_flips_takes_the_clipped_margin():
+    times = [0.0, 0.5, 1.2, 1.3, 3.0]
+    held = waveform.Waveforms({"time": times, "v(q)": [1.2, 1.2, 1.2, 0.0, 0.0], "v(q_n)": [0.0] * 5}, "test waves")
+    trial = constraints.Trial("removal", 1.0, 0.5, 3.0, {"Q": 1, "Q_N": 0}, {"Q": 1, "Q_N": 0})
+    margin = constraints.trial_margin(held, trial, {}, 1.2)
+    print(f"margin of a flipped output: {margin}")
+    assert margin == -searches.CLIP
 
 
 def test_check_that_starts_off_its_rail_fails():

@@ -100,16 +100,16 @@ module tc_schdfrbp_1 (Q, Q_N, CLK, D, RESET_B);
 	assign Q_N = ~state;
 
 	specify
-		(posedge CLK => (Q : D)) = (0.345204, 0.305601);
-		(negedge RESET_B => (Q : 1'b0)) = (0.349595, 0.349595);
-		(posedge CLK => (Q_N : D)) = (0.310227, 0.35307);
-		(negedge RESET_B => (Q_N : 1'b1)) = (0.350257, 0.350257);
-		$setuphold(posedge CLK, posedge D, 0.274978342669, -0.0601231198703, notifier);
-		$setuphold(posedge CLK, negedge D, 0.28385947909, -0.0951939869379, notifier);
-		$recrem(posedge RESET_B, posedge CLK, 0.208489579075, -0.126111682011, notifier);
-		$width(posedge CLK, 0.229721938284, 0, notifier);
-		$width(negedge CLK, 0.221075313404, 0, notifier);
-		$width(negedge RESET_B, 0.176838849566, 0, notifier);
+		(posedge CLK => (Q : D)) = (0.345251, 0.305671);
+		(negedge RESET_B => (Q : 1'b0)) = (0.349434, 0.349434);
+		(posedge CLK => (Q_N : D)) = (0.310259, 0.352968);
+		(negedge RESET_B => (Q_N : 1'b1)) = (0.350065, 0.350065);
+		$setuphold(posedge CLK, posedge D, 0.27648854195, -0.05313803229, notifier);
+		$setuphold(posedge CLK, negedge D, 0.286700979832, -0.0937935498561, notifier);
+		$recrem(posedge RESET_B, posedge CLK, 0.210310362013, -0.10983218676, notifier);
+		$width(posedge CLK, 0.227163986017, 0, notifier);
+		$width(negedge CLK, 0.216222499036, 0, notifier);
+		$width(negedge RESET_B, 0.169812873192, 0, notifier);
 	endspecify
 
 endmodule

@@ -17,7 +17,7 @@ module tc_schinv_1 (Y, A);
 	assign Y = ~A;
 
 	specify
-		(A => Y) = (0.210614, 0.180401);
+		(A => Y) = (0.21078, 0.180396);
 	endspecify
 
 endmodule

@@ -110,20 +110,20 @@ module tc_schsdfrbp_1 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
 	assign Q_N = ~state;
 
 	specify
-		(posedge CLK => (Q : (SCE & SCD) | (~SCE & D))) = (0.342377, 0.301783);
-		(negedge RESET_B => (Q : 1'b0)) = (0.349427, 0.349427);
-		(posedge CLK => (Q_N : (SCE & SCD) | (~SCE & D))) = (0.306389, 0.350186);
-		(negedge RESET_B => (Q_N : 1'b1)) = (0.350059, 0.350059);
-		$setuphold(posedge CLK, posedge D, 0.367140435612, -0.0926330418792, notifier);
-		$setuphold(posedge CLK, negedge D, 0.377805595866, -0.119155625388, notifier);
-		$setuphold(posedge CLK, posedge SCD, 0.300189154211, -0.0075517638764, notifier);
-		$setuphold(posedge CLK, negedge SCD, 0.287971020219, -0.0176988808539, notifier);
-		$setuphold(posedge CLK, posedge SCE, 0.374914124917, 0.0172618040654, notifier);
-		$setuphold(posedge CLK, negedge SCE, 0.34925839067, -0.0110722437591, notifier);
-		$recrem(posedge RESET_B, posedge CLK, 0.292515229853, -0.175975216458, notifier);
-		$width(posedge CLK, 0.225787917068, 0, notifier);
-		$width(negedge CLK, 0.259164918997, 0, notifier);
-		$width(negedge RESET_B, 0.176180562199, 0, notifier);
+		(posedge CLK => (Q : (SCE & SCD) | (~SCE & D))) = (0.34242, 0.301806);
+		(negedge RESET_B => (Q : 1'b0)) = (0.349281, 0.349281);
+		(posedge CLK => (Q_N : (SCE & SCD) | (~SCE & D))) = (0.306373, 0.350102);
+		(negedge RESET_B => (Q_N : 1'b1)) = (0.349857, 0.349857);
+		$setuphold(posedge CLK, posedge D, 0.365155556867, -0.0859866944305, notifier);
+		$setuphold(posedge CLK, negedge D, 0.37442464402, -0.105886882353, notifier);
+		$setuphold(posedge CLK, posedge SCD, 0.307190083657, 0.0001736160834, notifier);
+		$setuphold(posedge CLK, negedge SCD, 0.298109470073, 0.000415935275208, notifier);
+		$setuphold(posedge CLK, posedge SCE, 0.391222780437, 0.0311788033, notifier);
+		$setuphold(posedge CLK, negedge SCE, 0.367190473357, -0.00324538080173, notifier);
+		$recrem(posedge RESET_B, posedge CLK, 0.305930436728, -0.171563347658, notifier);
+		$width(posedge CLK, 0.226336706365, 0, notifier);
+		$width(negedge CLK, 0.267586101254, 0, notifier);
+		$width(negedge RESET_B, 0.16372092189, 0, notifier);
 	endspecify
 
 endmodule

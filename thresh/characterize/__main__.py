@@ -11,6 +11,10 @@ from thresh.characterize import cells, characterise, liberty, runner
 from thresh.spice import KIT, models_folder
 
 
+def cost(usage):
+    return f"{usage.runs} runs, {usage.cpu_seconds:.1f} CPU s, {usage.simulated_ns:.1f} ns simulated"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise the cells and write one Liberty library a corner.")
     parser.add_argument("--netlists", default="build/extracted", help="folder of the netlists from signoff extract")
@@ -65,15 +69,16 @@ def main(argv=None):
         (out / f"{name}.lib").write_text(text)
         say(f"characterize: wrote {out / name}.lib")
 
-    # Report runs and CPU time for each cell and corner
+    # Report runs, CPU time and simulated time for each cell, corner and kind of run
     total = runner.Usage()
     for (name, corner), result in results.items():
         total.add(result.usage)
-        say(f"characterize: {name} at {corner}: {result.usage.runs} runs, {result.usage.cpu_seconds:.1f} CPU s")
+        say(f"characterize: {name} at {corner}: {cost(result.usage)}")
+        for kind, usage in sorted(result.kinds.items()):
+            say(f"characterize: {name} at {corner}, {kind}: {cost(usage)}")
         for line in characterise.describe_sides(result):
             say(f"characterize:   {line}")
-    say(f"characterize: {total.runs} runs, {total.cpu_seconds:.1f} CPU s, {runner.elapsed(start):.0f} s wall time "
-        f"on {characteriser.workers} workers")
+    say(f"characterize: {cost(total)}, {runner.elapsed(start):.0f} s wall time on {characteriser.workers} workers")
     if args.log:
         Path(args.log).write_text("\n".join(printed) + "\n")
     return 0

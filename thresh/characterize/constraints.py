@@ -10,8 +10,8 @@ from thresh.characterize.deck import net
 from thresh.characterize.sequence import Sequence, full_ramp
 from thresh.characterize.tasks import expected_outputs, inactive
 
-# Constrained and related pin slews of every constraint table, ns
-SLEWS = (0.0186, 1.263)
+# Constrained and related pin slews of every constraint table, ns, the ends of the delay tables' range
+SLEWS = (0.0186, 2.5074)
 
 # Output load while constraints are searched, pF
 LOAD = 0.001
@@ -24,14 +24,26 @@ GLITCH = 0.1
 CRITERION = (f"the cell stores the right value with every output at half swing within {PUSH_OUT:.0%} of its "
              f"undisturbed delay and no output moving back or off its rail by more than {GLITCH:.0%} of VDD")
 
-# First guesses at the first grid point, and the step away from any start
+# First guesses at the first grid point, and the step away from any start, or where the cell's
+# clear delay is known, as shares of it
 FIRST_GUESS_NS = {"setup": 0.1, "hold": 0.0, "recovery": 0.1, "removal": 0.0, "high": 0.1, "low": 0.1, "clear": 0.1}
 STEP_NS = 0.1
+FIRST_SHARES = {"setup": 0.65, "hold": -0.15, "recovery": 0.5, "removal": -0.3, "high": 0.5, "low": 0.5, "clear": 0.35}
+STEP_SHARE = 0.15
 
 # Shares of a change in the constrained and related pin's ramp time by which a setup moves
 # from its neighbour's value (a hold the other way), and by which the step grows
 SLEW_SHARES = (0.2, -0.06)
-SLEW_STEP = 0.1
+SLEW_STEP = 0.02
+
+# A start predicted from searched points takes a pair this far to either side, or for a start
+# scaled from the typical corner, SEED_SPREAD of the distance that the scaling moved it
+PREDICTED_STEP_NS = 0.01
+SEED_SPREAD = 0.25
+
+# The last point of a 2 x 2 table takes a pair PLANE_SPREAD of the other three's changes to
+# either side of their plane, because the slew dependence bends over the index range
+PLANE_SPREAD = 0.05
 
 # Pulses are never narrower than this
 NARROWEST_NS = 0.005
@@ -40,6 +52,10 @@ PULSES = ("high", "low", "clear")
 # Quiet time before the first edge of a cycle, and the wait after each quick ramp
 GUARD_NS = 0.1
 QUICK_SETTLE_NS = 0.6
+
+# A quick step waits the cell's own clear delay, which its setups and recoveries at the
+# fastest edges lie below, within these bounds
+QUICK_FLOOR_NS = 0.3
 
 # Wait after the last edge of a cycle, in which the outputs are watched, or once the
 # undisturbed delays are known, WATCH_FACTOR times the longest of them after the timing edge
@@ -148,26 +164,48 @@ def groups(cell):
     return found
 
 
+def rivals(group):
+    """For each check, the other checks of its group whose values share its Liberty table."""
+    return {check.name: [other.name for other in group.checks if other.key == check.key and other is not check]
+            for check in group.checks}
+
+
 # Starts
 
-def start(check, point, values):
+@dataclass
+class Seed:
+    """Values of a group at the typical corner and, for each grid point, the ratio of this corner's delays to its."""
+    values: dict
+    ratios: dict
+
+
+def start(check, point, values, seed=None, delay=None):
     """First candidate and step of a check at a grid point, and whether the start is a prediction.
 
-    The first point starts from a guess. A point next to one searched point starts from its
-    value moved by the change in ramp time: a slower constrained pin crosses its threshold
-    later after its half swing, so setups, recoveries and widths grow and holds and removals
-    shrink, and a slower clock does the opposite, by less. The last point of a 2 x 2 table
-    starts from the corner that the other three imply, and takes a small step.
+    The last point of a 2 x 2 table starts from the corner that the other three imply. A
+    corner seeded from the typical one starts every other point from the typical value scaled
+    by the ratio of the two corners' delays. Otherwise the first point starts from a guess,
+    in shares of the cell's clear delay where that is known, and a point next to one searched point starts from its value moved by the change in ramp
+    time: a slower constrained pin crosses its threshold later after its half swing, so
+    setups, recoveries and widths grow and holds and removals shrink, and a slower clock does
+    the opposite, by less.
     """
-    if not values:
-        return FIRST_GUESS_NS[check.kind], STEP_NS, False
     if len(point) == 2:
         across = (point[0], 1 - point[1])
         down = (1 - point[0], point[1])
         corner = (1 - point[0], 1 - point[1])
         if across in values and down in values and corner in values:
-            value = values[across][check.name] + values[down][check.name] - values[corner][check.name]
-            return value, STEP_NS / 2, True
+            across, down, corner = (values[key][check.name] for key in (across, down, corner))
+            spread = PLANE_SPREAD * (abs(across - corner) + abs(down - corner))
+            return across + down - corner, max(PREDICTED_STEP_NS, spread), True
+    if seed is not None:
+        typical = seed.values[point][check.name]
+        value = typical * seed.ratios[point]
+        return value, max(PREDICTED_STEP_NS, SEED_SPREAD * abs(value - typical)), True
+    if not values and delay:
+        return FIRST_SHARES[check.kind] * delay, STEP_SHARE * delay, False
+    if not values:
+        return FIRST_GUESS_NS[check.kind], STEP_NS, False
     nearest = min(values, key=lambda other: sum(abs(a - b) for a, b in zip(point, other)))
     changes = [full_ramp(SLEWS[a]) - full_ramp(SLEWS[b]) for a, b in zip(point, nearest)]
     sign = -1 if check.kind in ("hold", "removal") else 1
@@ -200,23 +238,22 @@ class Plan:
 
 def prepare(cell, sequence, state, levels, clock):
     """Bring the flip-flop to a state, with the clear or a clean clock edge, and set the levels and the clock."""
-    quick = QUICK_SETTLE_NS
 
     # Clear to 0, or load through a clock edge
     if sequence.state != state and state == 0 and cell.clear:
-        sequence.set(state=0, settle_ns=quick, **{cell.clear: cell.clear_level, cell.clock: clock, **levels})
-        sequence.set(settle_ns=quick, **{cell.clear: inactive(cell)})
+        sequence.set(state=0, **{cell.clear: cell.clear_level, cell.clock: clock, **levels})
+        sequence.set(**{cell.clear: inactive(cell)})
         return
     if sequence.state != state:
         release = {cell.clear: inactive(cell)} if cell.clear else {}
-        sequence.set(settle_ns=quick, **{cell.clock: 0, **release, **cell.data_states(state)[0]})
-        sequence.set(state=state, settle_ns=quick, **{cell.clock: 1})
-    sequence.set(settle_ns=quick, **{cell.clock: clock, **levels})
+        sequence.set(**{cell.clock: 0, **release, **cell.data_states(state)[0]})
+        sequence.set(state=state, **{cell.clock: 1})
+    sequence.set(**{cell.clock: clock, **levels})
 
 
 def clear_first(cell, sequence, levels):
     """Clear the flip-flop and leave the clock low with the levels set."""
-    sequence.set(state=0, settle_ns=QUICK_SETTLE_NS, **{cell.clear: cell.clear_level, cell.clock: 0, **levels})
+    sequence.set(state=0, **{cell.clear: cell.clear_level, cell.clock: 0, **levels})
 
 
 def reference_key(check, slews):
@@ -253,7 +290,7 @@ def reference_trial(cell, sequence, key, settle):
     sequence.time = end
     sequence.state = stored
     if kind == "clear":
-        sequence.set(settle_ns=QUICK_SETTLE_NS, **{cell.clear: inactive(cell)})
+        sequence.set(**{cell.clear: inactive(cell)})
     label = f"reference {kind} {sequence_label(levels)} from {state}"
     before, after = expected_outputs(cell, {}, state), expected_outputs(cell, {}, stored)
     return Trial(label, edge, start, end, before, after, provides=key)
@@ -313,13 +350,20 @@ def check_trial(cell, sequence, check, value, slews, settle, delays=None):
     return Trial(check.name, timing_edge, start, end, before, after, reference_key(check, slews))
 
 
-def plan_transient(cell, checks, candidates, slews, references, scale=1.0, delays=None):
+def quick_settle(delay):
+    """Wait after each quick step of a cycle, from the cell's clear delay where that is known."""
+    if delay is None:
+        return QUICK_SETTLE_NS
+    return min(QUICK_SETTLE_NS, max(QUICK_FLOOR_NS, delay))
+
+
+def plan_transient(cell, checks, candidates, slews, references, scale=1.0, delays=None, quick=QUICK_SETTLE_NS):
     """A transient with the needed references first and then one cycle for each candidate."""
     settle = SETTLE_NS * scale
     initial = {pin: 0 for pin in cell.inputs}
     initial[cell.clear] = cell.clear_level
-    sequence = Sequence(initial, state=0, settle_scale=scale)
-    sequence.set(settle_ns=QUICK_SETTLE_NS, **{cell.clear: inactive(cell)})
+    sequence = Sequence(initial, state=0, settle_scale=scale, quick_ns=quick)
+    sequence.set(**{cell.clear: inactive(cell)})
     plan = Plan(sequence)
     for key in references:
         plan.trials.append(reference_trial(cell, sequence, key, settle))
@@ -378,6 +422,10 @@ def trial_margin(waves, trial, delays, vdd):
             rail = before * vdd
             excursion = max(abs(value - rail) for _, value in points)
             margin = ratio_margin(GLITCH * vdd, excursion)
+
+            # An output that ends off its rail has flipped, which no search line may pass through
+            if abs(points[-1][1] - rail) > measure.SETTLED * vdd:
+                margin = -CLIP
         else:
             if pin not in delays:
                 raise measure.MeasureError(f"{trial.name}: the reference gives no delay of {pin}")

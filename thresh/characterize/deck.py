@@ -6,8 +6,15 @@ WAVES = "waves.txt"
 
 # Gear integration avoids the trapezoidal rule's ringing on sharp edges. The truncation
 # error is held to fF-scale charge, because at ngspice's default trtol and chgtol and a
-# 10 ps step a 13.6 ps output edge of tc_schinv_1 read 16.7 ps.
-OPTIONS = ".option method=gear trtol=0.15 chgtol=1e-16"
+# 10 ps step a 13.6 ps output edge of tc_schinv_1 read 16.7 ps. TIGHT_OPTIONS is the setting
+# that python -m thresh.characterize.solver compares OPTIONS with.
+OPTIONS = ".option method=gear trtol=0.5 chgtol=1e-16"
+TIGHT_OPTIONS = ".option method=gear trtol=0.15 chgtol=1e-16"
+
+# A transient that only brings static states about, whose node voltages seed an operating
+# point, takes ngspice's own trtol. With its own chgtol as well, the operating point of one
+# state of tc_schsdfrbp_1 fell into the other latch state.
+STATE_OPTIONS = ".option method=gear chgtol=1e-15"
 
 
 def net(pin):
@@ -49,21 +56,21 @@ def inner_nets(netlist, name):
     return found
 
 
-def header(corner, models, netlist, title):
+def header(corner, models, netlist, title, options=OPTIONS):
     return [
         f"* {title}",
         f".lib {Path(models) / 'cornerMOSlv.lib'} mos_{corner.process}",
         f".temp {corner.temp:g}",
         f".include {Path(netlist).resolve()}",
-        OPTIONS,
+        options,
     ]
 
 
-def write(cell, netlist, models, corner, sequence, load_pf, max_step_ns, title, inner=()):
+def write(cell, netlist, models, corner, sequence, load_pf, max_step_ns, title, inner=(), options=OPTIONS):
     """Deck text for one transient of one cell."""
     vdd = corner.vdd
     nets = [net(port) for port in cell.ports]
-    lines = header(corner, models, netlist, title) + [
+    lines = header(corner, models, netlist, title, options) + [
         f"xdut {' '.join(nets)} {cell.name}",
         f"vvdd vdd 0 {vdd:g}",
         "vvss vss 0 0",
@@ -101,6 +108,11 @@ def branches(cell, index):
     return [f"{prefix}vvdd#branch"] + [f"{prefix}{source_name(pin)}#branch" for pin in cell.inputs]
 
 
+def output_nodes(cell, index):
+    """Output voltages that an operating-point deck prints for one state."""
+    return [f"v(x{index}.{net(pin)})" for pin in cell.outputs]
+
+
 def write_operating_point(cell, netlist, models, corner, states, title):
     """Deck that solves every static state at once, each in its own copy of the cell.
 
@@ -117,6 +129,6 @@ def write_operating_point(cell, netlist, models, corner, states, title):
         lines += [f"{source_name(pin)} {net(pin)} 0 {levels[pin] * vdd:g}" for pin in cell.inputs]
         lines += [".ends", f"x{index} {state_name(index)}"]
         lines += [f".nodeset v(x{index}.{node})={voltage:.6g}" for node, voltage in nodes.items()]
-        prints += [f"print {name}" for name in branches(cell, index)]
+        prints += [f"print {name}" for name in branches(cell, index) + output_nodes(cell, index)]
     lines += [".control", "set numdgt=10", "op", *prints, "quit", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -11,6 +11,7 @@ HEADER = """/* {library}: thresh-capture cells at {process}, {vdd:g} V, {temp:g}
    writes, with the kit's models (cornerMOSlv.lib, section mos_{process}).
    Delays are taken at 50 % of VDD and slews from 20 to 80 %, with straight input
    ramps whose 20 to 80 % time is the index value and a time step of at most 10 ps.
+{grid}
    Internal power is the energy drawn from VDD over the event, less leakage and
    the charge put on the output loads. A clear or preset arc is timed in the side
    state named by its when, the slowest one at slew {probe_slew} ns and load {probe_load} pF.
@@ -49,7 +50,7 @@ LIBRARY = """library ({library}) {{
     voltage : {vdd:g};
   }}
   default_operating_conditions : {library};
-  lu_table_template (delay_7x7) {{
+  lu_table_template ({delay_template}) {{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("{slews}");
@@ -65,7 +66,7 @@ LIBRARY = """library ({library}) {{
     variable_1 : constrained_pin_transition;
     index_1 ("{constraint_slews}");
   }}
-  power_lut_template (energy_7x7) {{
+  power_lut_template ({energy_template}) {{
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("{slews}");
@@ -102,12 +103,24 @@ def check_table(cell, arc, name, values):
         raise ValueError(f"{cell}: {arc.related} to {arc.output} {name} has unmeasured points")
 
 
+def template(kind):
+    return f"{kind}_{len(tasks.SLEWS)}x{len(tasks.LOADS)}"
+
+
+def grid_note():
+    """The header's paragraph on the table grid and its interpolation error."""
+    text = (f"The tables hold {len(tasks.SLEWS)} x {len(tasks.LOADS)} of the kit's 7 x 7 index points over the "
+            f"same range. Interpolated between them, the delays and slews of the 7 x 7 library of this method "
+            f"were off by {tasks.GRID_ERROR}.")
+    return textwrap.fill(text, width=84, initial_indent="   ", subsequent_indent="   ")
+
+
 def constraint_note():
     """The header's paragraph on constraints, wrapped as the rest of the header."""
     text = (f"Setup, hold, recovery, removal and pulse widths are the least values at which "
             f"{constraints.CRITERION}, at a load of {number(constraints.LOAD)} pF. Each search takes at most "
-            f"{search.MAX_SIMULATIONS} transients and ends with a bracket {number(search.TOLERANCE_NS * 1e3)} ps "
-            f"wide, or at most {number(search.WIDEST_NS * 1e3)} ps wide, whose passing end is given.")
+            f"{search.MAX_SIMULATIONS} transients and ends with a bracket at most {number(search.WIDEST_NS * 1e3)} "
+            f"ps wide, whose passing end is given.")
     return textwrap.fill(text, width=84, initial_indent="   ", subsequent_indent="   ")
 
 
@@ -182,7 +195,7 @@ def cell_group(result):
             for name in TABLE_ORDER:
                 if name in arc.tables:
                     check_table(cell.name, arc, name, arc.tables[name])
-                    lines += table(name, "delay_7x7", arc.tables[name], 8)
+                    lines += table(name, template("delay"), arc.tables[name], 8)
             lines.append("      }")
         for arc in arcs:
             lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
@@ -191,7 +204,7 @@ def cell_group(result):
             for name in POWER_ORDER:
                 if name in arc.power:
                     check_table(cell.name, arc, name, arc.power[name])
-                    lines += table(name, "energy_7x7", arc.power[name], 8)
+                    lines += table(name, template("energy"), arc.power[name], 8)
             lines.append("      }")
         lines.append("    }")
 
@@ -211,12 +224,13 @@ def cell_group(result):
 
 def write(library, corner, results):
     """Text of one whole library."""
-    probe_slew, probe_load = tasks.SLEWS[tasks.PROBE[0]], tasks.LOADS[tasks.PROBE[1]]
+    probe_slew, probe_load = tasks.PROBE
     text = HEADER.format(library=library, process=corner.process, vdd=corner.vdd, temp=corner.temp,
                          generator=GENERATOR, probe_slew=probe_slew, probe_load=probe_load,
-                         constraints=constraint_note())
+                         grid=grid_note(), constraints=constraint_note())
     text += LIBRARY.format(library=library, vdd=corner.vdd, temp=corner.temp, max_slew=number(tasks.SLEWS[-1]),
                            slews=index(tasks.SLEWS), loads=index(tasks.LOADS),
+                           delay_template=template("delay"), energy_template=template("energy"),
                            constraint_slews=index(constraints.SLEWS))
     for result in results:
         text += "\n".join(cell_group(result)) + "\n"

@@ -11,9 +11,6 @@ DELAY_LEVEL = 0.5
 # An output must be this close to its rail when the window ends
 SETTLED = 0.02
 
-# Quiet time before an event over which leakage is taken
-QUIET_NS = 0.1
-
 
 class MeasureError(RuntimeError):
     pass
@@ -70,12 +67,16 @@ def supply_power(waves, vdd):
     return [-vdd * current for current in waves["i(vvdd)"]]
 
 
-def energy(waves, event, vdd, load_pf, outputs):
-    """Internal energy in pJ: supply energy over the window less leakage and the charge put on the loads."""
+def energy(waves, event, vdd, load_pf, outputs, leakage_w):
+    """Internal energy in pJ: supply energy over the window less leakage and the charge put on the loads.
+
+    Leakage is the cell's static power from its operating points. The supply power just before
+    an event is no measure of it, because the step before the event is still settling there:
+    2 uW against 0.6 nW of leakage 0.5 ns after a quick step of tc_schdfrbp_1 at ss.
+    """
     power = supply_power(waves, vdd)
     total = waveform.integral(waves.time, power, event.start, event.end) * 1e3
-    quiet = waveform.integral(waves.time, power, event.start - QUIET_NS, event.start) / QUIET_NS
-    leakage = quiet * (event.end - event.start) * 1e3
+    leakage = leakage_w * (event.end - event.start) * 1e3
     charged = 0.0
     for pin in outputs:
         swing = waves.at(f"v({net(pin)})", event.end) - waves.at(f"v({net(pin)})", event.start)

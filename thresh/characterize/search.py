@@ -2,14 +2,11 @@
 
 import math
 
-# A search stops after MAX_SIMULATIONS transients or once its bracket is TOLERANCE_NS wide,
-# and a bracket still wider than WIDEST_NS after the last one gives no value
+# A search stops once its bracket is WIDEST_NS wide, to a rounding of ROUNDING_NS, and one
+# still wider after MAX_SIMULATIONS transients gives no value
 MAX_SIMULATIONS = 6
-TOLERANCE_NS = 0.005
 WIDEST_NS = 0.02
-
-# In a bracket this narrow with both margins unclipped, the secant's root alone is tried
-NARROW_NS = 0.01
+ROUNDING_NS = 1e-9
 
 # Most candidates that the last transient may cut a bracket with
 LAST_CUTS = 5
@@ -21,26 +18,38 @@ LAST_CUTS = 5
 CLIP = 5.0
 SMALLEST = 1e-3
 
-# A passing margin this small ends a search whose bracket is no wider than WIDEST_NS
-CLOSE = 0.1
+# A line through two points on one side may jump at most this many times their distance
+# from the start, so that a flat pair cannot throw the next candidates far off
+REACH = 8.0
+
+
+# A bracket with no line through it is cut evenly, so that it can close within this many transients
+CUT_TRANSIENTS = 3
+
+# Two margins on one side that differ by less than this draw no line, because a check that
+# either holds or flips, such as a removal, passes with a near constant glitch
+FLAT = 0.2
 
 
 class SearchError(RuntimeError):
     pass
 
 
+def narrow(low, high, width):
+    return high - low <= width + ROUNDING_NS
+
+
 class Search:
     """Search for the least passing value of one check, from a start and a first step.
 
     A margin of zero or more passes, and larger values are assumed to pass more easily.
-    Each transient tries several candidates: a ladder around the start (a pair about a start
-    predicted from searched neighbours), a fan further out until the boundary is bracketed,
-    and then the root of the line through the two nearest unclipped margins with a point on
-    either side of it, or halfway to an end that the last transient left standing, and in a
-    narrow bracket the root alone. Where the line crosses zero outside the bracket, three
-    points cut it near the end that the line points past, and with no line at all, three
-    points cut it at its quarters. The last transient cuts the bracket evenly instead
-    wherever the other candidates could leave it wider than WIDEST_NS.
+    The first transient tries a ladder of three about the start, or a pair about a start
+    predicted from searched points. Until the boundary is bracketed, the next candidates are
+    a pair about the root of the line through the two unclipped points nearest it, or else a
+    fan further out each time. In a bracket the root of the line through its ends, or the
+    two unclipped points nearest them, is tried alone where that must leave a bracket no
+    wider than WIDEST_NS, and with a point WIDEST_NS/2 to either side of it otherwise. The
+    last transient cuts the bracket evenly wherever the other candidates could leave it wider.
     """
 
     def __init__(self, name, start, step, floor=None, predicted=False):
@@ -53,18 +62,14 @@ class Search:
         self.step = step
         self.points = []
         self.simulations = 0
-        self.stale = None
 
     def record(self, results):
         """Take the margins of one transient's candidates as (value, margin) pairs."""
-        results = list(results)
         for value, margin in results:
             if margin != margin:
                 raise SearchError(f"{self.name}: margin at {value:.4f} ns is not a number")
             self.points.append((value, max(-CLIP, min(CLIP, margin))))
         self.simulations += 1
-        sides = {margin >= 0 for _, margin in results}
-        self.stale = None if len(sides) != 1 else ("fail" if sides == {True} else "pass")
         self.bracket()
 
     def bracket(self):
@@ -88,11 +93,7 @@ class Search:
     @property
     def done(self):
         bracket = self.bracket()
-        if not bracket:
-            return False
-        (low, _), (high, high_margin) = bracket
-        width = high - low
-        return width <= TOLERANCE_NS or (width <= WIDEST_NS and high_margin <= CLOSE)
+        return bool(bracket) and narrow(bracket[0][0], bracket[1][0], WIDEST_NS)
 
     def candidates(self, last=False):
         found = self._candidates()
@@ -120,41 +121,51 @@ class Search:
             return [self.start - self.step, self.start, self.start + self.step]
         bracket = self.bracket()
         if not bracket:
+            return self.outward()
 
-            # Fan out past the nearest point, further each time
-            failing = [point for point in self.points if point[1] < 0]
-            direction = 1 if failing else -1
-            nearest = max(failing) if failing else min(self.points)
-            reach = self.step * 2 ** self.simulations
-            shares = (0.0625, 0.25, 1.0) if abs(nearest[1]) < CLIP else (0.25, 0.5, 1.0)
-            return [nearest[0] + direction * reach * share for share in shares]
-
-        (low, low_margin), (high, high_margin) = bracket
+        # Take the root alone where either side of it is narrow enough, else a pair about it
+        (low, _), (high, _) = bracket
         width = high - low
-        root = self.root()
-        if root is not None and low < root < high:
-            if width <= NARROW_NS:
-                return [min(max(root, low + width / 4), high - width / 4)]
-            root = min(max(root, low + width / 20), high - width / 20)
+        root = self.root(low, high)
+        if narrow(low, high, 2 * WIDEST_NS):
+            root = (low + high) / 2 if root is None else root
+            return [min(max(root, high - WIDEST_NS), low + WIDEST_NS)]
+        if root is None or not low < root < high:
+            return self.cuts(low, high)
+        edge = width / 20
+        return [max(root - WIDEST_NS / 2, low + edge), min(root + WIDEST_NS / 2, high - edge)]
 
-            # Halve the way to an end that the last transient left standing
-            if self.stale == "fail":
-                return [(low + root) / 2, root]
-            if self.stale == "pass":
-                return [root, (root + high) / 2]
-            spread = width / 10
-            return [max(root - spread, low + width / 20), min(root + spread, high - width / 20)]
+    def cuts(self, low, high):
+        """Even cuts of a bracket with no line through it, as few as can still close it in a few transients."""
+        left = max(1, min(CUT_TRANSIENTS, MAX_SIMULATIONS - self.simulations))
+        count = max(1, math.ceil(((high - low) / WIDEST_NS) ** (1 / left)) - 1)
+        return [low + (high - low) * index / (count + 1) for index in range(1, count + 1)]
 
-        # Near the end that a line points past, or else at the quarters
-        if root is None:
-            return [low + width / 4, low + width / 2, low + 3 * width / 4]
-        if root >= high:
-            return [high - width / 8, high - width / 3, high - 2 * width / 3]
-        return [low + width / 8, low + width / 3, low + 2 * width / 3]
+    def outward(self):
+        """Candidates past every point tried, where all of them lie on one side of the boundary."""
+        failing = [point for point in self.points if point[1] < 0]
+        direction = 1 if failing else -1
+        side = sorted(failing or self.points, reverse=bool(failing))
+        nearest = side[0]
+        known = [point for point in side if abs(point[1]) < CLIP]
 
-    def root(self):
+        # Follow the line through the two unclipped points nearest the boundary, where it has a slope
+        if len(known) >= 2 and abs(known[0][1] - known[1][1]) >= FLAT:
+            (first, first_margin), (second, second_margin) = known[:2]
+            root = first - first_margin * (first - second) / (first_margin - second_margin)
+            limit = REACH * max(abs(first - second), self.step)
+            if direction * (root - nearest[0]) > 0:
+                distance = min(abs(root - nearest[0]), limit)
+                spread = max(WIDEST_NS / 2, distance / 4)
+                return [nearest[0] + direction * (distance - spread), nearest[0] + direction * (distance + 2 * spread)]
+
+        # Fan out past the nearest point, further each time
+        reach = self.step * 2 ** self.simulations
+        shares = (0.0625, 0.25, 1.0) if abs(nearest[1]) < CLIP else (0.25, 0.5, 1.0)
+        return [nearest[0] + direction * reach * share for share in shares]
+
+    def root(self, low, high):
         """Where the line through the bracket's ends, or else the two unclipped points nearest it, crosses zero."""
-        (low, _), (high, _) = self.bracket()
         known = [point for point in self.points if abs(point[1]) < CLIP]
         known.sort(key=lambda point: min(abs(point[0] - low), abs(point[0] - high)))
         ends = [point for point in self.bracket() if abs(point[1]) < CLIP]
@@ -173,19 +184,40 @@ class Search:
             tried = ", ".join(f"{value:.4f} ns ({'pass' if margin >= 0 else 'fail'})" for value, margin in self.points)
             raise SearchError(f"{self.name}: no bracket after {self.simulations} simulations: {tried}")
         (low, _), (high, _) = bracket
-        if high - low > WIDEST_NS:
+        if not narrow(low, high, WIDEST_NS):
             raise SearchError(f"{self.name}: the bracket {low:.4f} to {high:.4f} ns is still wider than "
                               f"{WIDEST_NS * 1e3:g} ps after {self.simulations} simulations")
         return high
 
 
-def run_searches(searches, simulate, limit=MAX_SIMULATIONS):
+def below(search, rival):
+    """True once a search passes at or below a value at which its rival fails, so its own value can only be less."""
+    passing = [value for value, margin in search.points if margin >= 0]
+    failing = [value for value, margin in rival.points if margin < 0]
+    return bool(passing and failing) and min(passing) <= max(failing)
+
+
+def run_searches(searches, simulate, limit=MAX_SIMULATIONS, rivals=None):
     """Advance searches together, one transient for each step, and return their values.
 
     simulate takes {name: [candidates]} and returns {name: [margins]} in the same order.
+    rivals names, for each search, the searches whose greatest value its table takes. A search
+    that lies below a rival stops and gives its least passing value, which the table never takes.
     """
+    rivals = rivals or {}
+    by_name = {search.name: search for search in searches}
+    settled = {}
+
+    def settle():
+        for search in searches:
+            chasing = [by_name[name] for name in rivals.get(search.name, ()) if name not in settled]
+            if search.name not in settled and any(below(search, rival) for rival in chasing):
+                settled[search.name] = min(value for value, margin in search.points if margin >= 0)
+
     for count in range(limit):
-        active = {search.name: search.candidates(last=count == limit - 1) for search in searches if not search.done}
+        settle()
+        active = {search.name: search.candidates(last=count == limit - 1) for search in searches
+                  if not search.done and search.name not in settled}
         if not active:
             break
         margins = simulate(active)
@@ -196,4 +228,5 @@ def run_searches(searches, simulate, limit=MAX_SIMULATIONS):
             if found is None or len(found) != len(active[search.name]):
                 raise SearchError(f"{search.name}: the transient gave no margin for each candidate")
             search.record(zip(active[search.name], found))
-    return {search.name: search.result() for search in searches}
+    settle()
+    return {search.name: settled[search.name] if search.name in settled else search.result() for search in searches}

@@ -38,7 +38,8 @@ class Event:
 class Sequence:
     """Piecewise-linear input levels in ns, built one step at a time."""
 
-    def __init__(self, initial, state=None, settle_scale=1.0):
+    def __init__(self, initial, state=None, settle_scale=1.0, quick_ns=QUICK_SETTLE_NS):
+        self.quick_ns = quick_ns
         self.levels = {pin: int(level) for pin, level in initial.items()}
         self.points = {pin: [(0.0, level)] for pin, level in self.levels.items()}
         self.time = START_NS
@@ -57,13 +58,14 @@ class Sequence:
         self.points[pin].append((self.time + ramp, level))
         self.levels[pin] = level
 
-    def set(self, state=None, settle_ns=QUICK_SETTLE_NS, **changes):
+    def set(self, state=None, settle_ns=None, **changes):
         """Move the pins that differ with quick ramps, then wait; a step that changes nothing takes no time."""
         moved = {pin: int(level) for pin, level in changes.items() if self.levels[pin] != int(level)}
         for pin, level in moved.items():
             self._ramp(pin, level, QUICK_RAMP_NS)
         if moved:
-            self.time += QUICK_RAMP_NS + settle_ns * self.settle_scale
+            wait = self.quick_ns if settle_ns is None else settle_ns
+            self.time += QUICK_RAMP_NS + wait * self.settle_scale
         if state is not None:
             self.state = state
         return bool(moved)

@@ -3,15 +3,21 @@
 import itertools
 from dataclasses import dataclass, field
 
-from thresh.characterize import logic, measure
-from thresh.characterize.sequence import Sequence
+from thresh.characterize import deck, logic, measure
+from thresh.characterize.sequence import QUICK_SETTLE_NS, Sequence, full_ramp
 
-# The kit's table indices, ns and pF
-SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
-LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+# Table indices, ns and pF: 5 x 5 of the kit's 7 x 7 over the same range, the pick of
+# python -m thresh.characterize.grid on the 7 x 7 libraries of commit 1dde075
+SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.3)
 
-# Grid point at which side states are compared
-PROBE = (2, 2)
+# Largest error of that pick between its points, as the grid command printed it
+GRID_ERROR = "18.3 ps (4.1 %) at worst against the 7 x 7 tables, and 21.7 ps at most"
+
+# Input slew and load at which side states are compared, and the wait after each quick step
+# there, which holds the constraint searches' cycles at the slow corner too
+PROBE = (0.174, 0.039)
+PROBE_QUICK_NS = 0.6
 
 TIMING_STEP_NS = 0.01
 STATIC_STEP_NS = 0.5
@@ -32,6 +38,66 @@ def settle_ns(load_pf):
     return 1.6 + 30.0 * load_pf
 
 
+# A delay run waits after each measured ramp until its latest output has passed half swing,
+# or the ramp has ended if that is later, and then TAIL_SLEWS of the output's 20 to 80 % slew,
+# which an RC tail needs from half swing to within 2 % of its rail, with a margin. An output
+# ends on the ramp's tail where a slow input keeps two devices partly on, so the tail is never
+# counted from before the ramp's end.
+TAIL_SLEWS = 2.3
+SETTLE_MARGIN = 1.25
+SETTLE_FLOOR_NS = 0.1
+
+
+def settle_after(transitions, ramp):
+    """Wait after a ramp of ramp ns for outputs with these delays and slews."""
+    latest = max(max(transition.delay - ramp / 2, 0.0) + TAIL_SLEWS * transition.slew for transition in transitions)
+    return SETTLE_MARGIN * latest + SETTLE_FLOOR_NS
+
+
+def extrapolated(first, second, load):
+    """A transition at load, on the line through two measured at lighter loads."""
+    (load_a, a), (load_b, b) = first, second
+    share = (load - load_b) / (load_b - load_a)
+    return measure.Transition(b.delay + share * (b.delay - a.delay), b.slew + share * (b.slew - a.slew), b.rising)
+
+
+# A row's second load has one run to size from, so its slews grow by the weakest drive of the
+# library and its delays by half as much, as an RC output's do
+WEAKEST_DRIVE_NS_PER_PF = 8.0
+
+
+def steepest(transition, load_a, load):
+    """A transition one run at load_a implies at a heavier load, at the weakest drive."""
+    growth = WEAKEST_DRIVE_NS_PER_PF * (load - load_a)
+    return measure.Transition(transition.delay + growth / 2, transition.slew + growth, transition.rising)
+
+
+def predicted_settles(history, load, slew):
+    """Waits for each measured event of a delay run, from the one or two runs before it at lighter loads.
+
+    history holds (load, {label: {pin: transition}}) of the earlier runs in load order.
+    """
+    if not history:
+        return {}
+    loads = [entry[0] for entry in history[-2:]] + [load]
+    if any(later <= earlier for earlier, later in zip(loads, loads[1:])):
+        raise ValueError(f"loads {', '.join(map(str, loads))} pF do not rise")
+    ramp = full_ramp(slew)
+    found = {}
+    load_b, second = history[-1]
+    for label, transitions in second.items():
+        if len(history) == 1:
+            predicted = [steepest(transition, load_b, load) for transition in transitions.values()]
+        else:
+            load_a, first = history[-2]
+            if label not in first or set(first[label]) != set(transitions):
+                raise ValueError(f"{label}: the two runs before load {load} pF moved different outputs")
+            predicted = [extrapolated((load_a, first[label][pin]), (load_b, transition), load)
+                         for pin, transition in transitions.items()]
+        found[label] = settle_after(predicted, ramp)
+    return found
+
+
 @dataclass
 class Task:
     kind: str
@@ -41,6 +107,9 @@ class Task:
     load: float = None
     position: tuple = None
     choices: dict = field(default_factory=dict)
+    settles: dict = field(default_factory=dict)
+    quick: float = QUICK_SETTLE_NS
+    leakage_w: float = 0.0
 
     @property
     def name(self):
@@ -54,10 +123,19 @@ class Task:
         return STATIC_STEP_NS if self.kind == "leakage" else TIMING_STEP_NS
 
     @property
+    def options(self):
+        """Solver options of the run, where they differ from the timing runs'."""
+        return deck.STATE_OPTIONS if self.kind == "leakage" else None
+
+    @property
     def deck_load(self):
         if self.kind in ("capacitance", "leakage"):
             return CAPACITANCE_LOAD
         return self.load
+
+    def settle(self, label):
+        """Wait after the measured ramp of an event, predicted where the row could, else the fixed one."""
+        return self.settles.get(label, settle_ns(self.load))
 
     def sequence(self, scale=1.0):
         return BUILDERS[self.kind](self, scale)
@@ -70,12 +148,12 @@ def inactive(cell):
     return 1 - cell.clear_level
 
 
-def start(cell, capture, scale):
+def start(cell, capture, scale, quick=QUICK_SETTLE_NS):
     """A flip-flop held in clear with the clock low, released before the first event."""
     initial = {pin: 0 for pin in cell.inputs}
     initial.update(capture)
     initial[cell.clear] = cell.clear_level
-    sequence = Sequence(initial, state=0, settle_scale=scale)
+    sequence = Sequence(initial, state=0, settle_scale=scale, quick_ns=quick)
     sequence.set(**{cell.clear: inactive(cell)})
     return sequence
 
@@ -94,13 +172,13 @@ def clock_edge(cell, sequence, label, slew, settle, capture):
     return sequence.measure(label, cell.clock, 1, slew, settle, state=cell.captured(sequence.levels))
 
 
-def clear_edge(cell, sequence, label, slew, settle, side, capture_one):
-    """Load a one, set the side state and measure the clear."""
-    load_one(cell, sequence, capture_one, settle)
+def clear_edge(cell, sequence, label, slew, settle, side, capture_one, loading=None, release=None):
+    """Load a one, set the side state and measure the clear, then release it with the release levels."""
+    load_one(cell, sequence, capture_one, settle if loading is None else loading)
     sequence.set(**{pin: level for pin, level in side.items() if pin != cell.clock})
     sequence.set(**{cell.clock: side[cell.clock]})
     event = sequence.measure(label, cell.clear, cell.clear_level, slew, settle, state=0)
-    sequence.set(**{cell.clear: inactive(cell)})
+    sequence.set(**{cell.clear: inactive(cell), **(release or {})})
     return event
 
 
@@ -112,27 +190,31 @@ def combinational_sequence(task, scale):
         raise ValueError(f"{cell.name}: the characteriser times combinational cells of one input only")
     pin = cell.inputs[0]
     sequence = Sequence({pin: 0}, settle_scale=scale)
-    sequence.measure(f"{pin} rise", pin, 1, task.slew, settle_ns(task.load))
-    sequence.measure(f"{pin} fall", pin, 0, task.slew, settle_ns(task.load))
+    for label, level in ((f"{pin} rise", 1), (f"{pin} fall", 0)):
+        sequence.measure(label, pin, level, task.slew, task.settle(label))
     return sequence
 
 
 def flop_sequence(task, scale):
-    cell, settle = task.cell, settle_ns(task.load)
+    cell, loading = task.cell, task.settle("clock 1")
     capture = task.choices["capture"]
-    sequence = start(cell, capture[1], scale)
-    clock_edge(cell, sequence, "clock 1", task.slew, settle, capture[1])
+    sequence = start(cell, capture[1], scale, task.quick)
+    clock_edge(cell, sequence, "clock 1", task.slew, loading, capture[1])
+
+    # Release each clear with the clock low and the data set for the next one, in one step
     for side in unique(task.choices["clear"].values()):
-        clear_edge(cell, sequence, f"clear {side_label(cell, side)}", task.slew, settle, side, capture[1])
-    load_one(cell, sequence, capture[1], settle)
-    clock_edge(cell, sequence, "clock 0", task.slew, settle, capture[0])
+        label = f"clear {side_label(cell, side)}"
+        clear_edge(cell, sequence, label, task.slew, task.settle(label), side, capture[1], loading,
+                   {cell.clock: 0, **capture[1]})
+    load_one(cell, sequence, capture[1], loading)
+    clock_edge(cell, sequence, "clock 0", task.slew, task.settle("clock 0"), capture[0])
     return sequence
 
 
 def clear_probe_sequence(task, scale):
     cell, settle = task.cell, settle_ns(task.load)
     capture_one = cell.data_states(1)[0]
-    sequence = start(cell, capture_one, scale)
+    sequence = start(cell, capture_one, scale, PROBE_QUICK_NS)
     for side in clear_sides(cell):
         clear_edge(cell, sequence, f"clear {side_label(cell, side)}", task.slew, settle, side, capture_one)
     return sequence
@@ -141,7 +223,7 @@ def clear_probe_sequence(task, scale):
 def clock_probe_sequence(task, scale):
     cell, settle = task.cell, settle_ns(task.load)
     ones, zeros = cell.data_states(1), cell.data_states(0)
-    sequence = start(cell, ones[0], scale)
+    sequence = start(cell, ones[0], scale, PROBE_QUICK_NS)
     for one, zero in itertools.zip_longest(ones, zeros):
         one, zero = one or ones[0], zero or zeros[0]
         clock_edge(cell, sequence, f"clock 1 {side_label(cell, one)}", task.slew, settle, one)
@@ -232,15 +314,17 @@ def leakage_condition(cell, levels, state):
     return f"{text}&{first}" if state else f"{text}&!{first}"
 
 
-def slowest(candidates):
-    """The candidate with the greatest delay; the first of equals."""
+# Side states whose delays lie this close are taken as equal, because sub-picosecond
+# differences between data levels behind a closed latch are the solver's noise
+SIDE_TIE_NS = 0.0005
+
+
+def slowest(candidates, tie=SIDE_TIE_NS):
+    """The first candidate whose delay lies within tie of the greatest."""
     if not candidates:
         raise ValueError("no candidates to compare")
-    best = candidates[0]
-    for candidate in candidates[1:]:
-        if candidate[1] > best[1]:
-            best = candidate
-    return best
+    greatest = max(delay for _, delay in candidates)
+    return next(candidate for candidate in candidates if candidate[1] >= greatest - tie)
 
 
 # Measurements
@@ -260,7 +344,7 @@ def event_outputs(task, waves, event):
     if not moved:
         raise measure.MeasureError(f"{event.label}: no output moves")
     transitions = {pin: measure.transition(waves, event, pin, rising, vdd) for pin, rising in moved.items()}
-    return transitions, measure.energy(waves, event, vdd, task.load, list(cell.outputs))
+    return transitions, measure.energy(waves, event, vdd, task.load, list(cell.outputs), task.leakage_w)
 
 
 def measure_events(task, waves, sequence):
@@ -277,14 +361,15 @@ def measure_capacitance(task, waves, sequence):
 
 
 def measure_leakage(task, waves, sequence):
-    """Input levels and every node's voltage at the end of each static state's slot."""
+    """Input levels, node voltages and expected outputs at the end of each static state's slot."""
     cell, vdd = task.cell, task.corner.vdd
     found = []
     for levels, state, end in sequence.slots:
         condition = leakage_condition(cell, levels, state)
-        measure.check_levels(waves, f"state {condition}", expected_outputs(cell, levels, state), vdd, end)
+        expected = expected_outputs(cell, levels, state)
+        measure.check_levels(waves, f"state {condition}", expected, vdd, end)
         nodes = {name[2:-1]: waves.at(name, end) for name in waves.columns if name.startswith("v(")}
-        found.append((condition, levels, nodes))
+        found.append((condition, levels, nodes, expected))
     return found
 
 

@@ -235,9 +235,11 @@ Liberty file and writes whole libraries into `build/lib/`.
 `--cells` and `--corners` to run less, and `--workers` to leave cores for
 other runs. Each run keeps its deck, log and waveforms in
 `build/characterize/CORNER/CELL/RUN/`, and a failed run names that folder and
-the first error lines of its log. The command prints the runs and CPU seconds
-of each cell and corner, and for each flip-flop the side states that its arcs
-were timed in.
+the first error lines of its log. The command prints a progress line as each
+task ends (tasks done of the total, runs and CPU seconds so far for that cell
+and corner), then the runs, CPU seconds and simulated ns of each cell, corner
+and kind of run, and for each flip-flop the side states that its arcs were
+timed in.
 
 The characteriser reads a cell's pins from `PIN_DIRECTIONS` and its logic from
 `FUNCTIONS`: the outputs' functions, and for a flip-flop the `ff` entry's
@@ -247,22 +249,53 @@ new flip-flop with those entries needs no other change. A preset, an enable
 that is not in `next_state` and a combinational cell of more than one input are
 not planned yet and stop the run with a message.
 
-Every input edge of a flip-flop run waits for the outputs to settle, and a
-window in which an output is still more than 2 % of VDD from its rail repeats
-the run with every wait doubled. A run that needed that shows as more runs than
-points in the printed count, and if a new cell does it often, lengthen
-`tasks.settle_ns` rather than leave the repeats.
+The tasks run in one pool, each once the tasks it needs have ended. The
+probes, capacitance and leakage runs come first. The constraint searches of
+the first corner (tt) need the cell's clear probe, whose delay sizes their
+first guesses and their quick steps. Those of the other corner start from the
+tt values scaled by the ratio of the two corners' clear delays. Each delay row
+(one input slew, every load in turn) needs its cell's probes and, for a
+flip-flop, its data and clear searches, because a delay run waits the cell's
+slowest setup or recovery at a fast edge, plus 0.3 ns, after each quick step.
+
+A delay run waits after each measured ramp for the outputs that the two runs
+before it at lighter loads imply: the later of the latest half swing and the
+ramp's end, plus 2.3 output slews, times 1.25, plus 0.1 ns. The first load of
+a row waits `tasks.settle_ns`, and the second grows the first run's slews at
+8 ns/pF. A window in which an output is still more than 2 % of VDD from its
+rail repeats the run with every wait doubled. A run that needed that shows as
+more runs than points in the printed count, and if a new cell does it often,
+look at `tasks.TAIL_SLEWS` and `tasks.WEAKEST_DRIVE_NS_PER_PF` rather than
+leave the repeats.
+
+The solver options are `deck.OPTIONS`. `python -m thresh.characterize.solver`
+runs delay points of tc_schinv_1 and tc_schdfrbp_1 at both corners with them
+and with `deck.TIGHT_OPTIONS` and fails where a delay or slew moves by more than
+0.5 ps or 1 %. `tests/test_solver.py` runs it on the corners and the middle of
+the grid, and `--points grid` on every point. Run the whole grid before you
+change either option line. The leakage transient takes `deck.STATE_OPTIONS`,
+because only its node voltages are used, and every operating point must hold
+the outputs at the levels of its state, or the run stops.
 
 Constraints are searched in `thresh/characterize/constraints.py`, one task for
 each data pin, one for the clear's recovery and removal and one for the pulse
 widths of each flip-flop and corner. A task walks its table's grid points in
 turn, and every check of the task moves one step in each transient, so a grid
-point takes at most 6 transients. A search that ends without a bracket, or with
-one still wider than 20 ps, stops the run with the check's name and every
-candidate it tried. If a new cell does that, look at the candidates first: a
-search that never brackets usually starts far off, which `FIRST_GUESS_NS` or
-`SLEW_SHARE` can mend, and a check that is not monotonic points to a cycle
-that leaves the flip-flop in another state than the one planned.
+point takes at most 6 transients. A check stops once another check of the same
+Liberty table fails above its least passing value, because the table takes the
+greater. A search that ends without a bracket, or with one still wider than
+20 ps, stops the run with the check's name and every candidate it tried, and
+`search.txt` in the task's folder lists every candidate and margin. If a new
+cell does that, look at the candidates first: a search that never brackets
+usually starts far off, which `FIRST_SHARES` or `SLEW_SHARES` can mend, and a
+check that is not monotonic points to a cycle that leaves the flip-flop in
+another state than the one planned.
+
+The delay and energy tables hold 5 x 5 of the kit's 7 x 7 points, the pick of
+`python -m thresh.characterize.grid` on the 7 x 7 libraries of commit 1dde075,
+which keeps 0.0966 ns and 0.0234 pF for the Verilog models. The pick and its
+largest error between points stand in `tasks.SLEWS`, `tasks.LOADS` and
+`tasks.GRID_ERROR`, which the Liberty header prints.
 
 A scan flip-flop's `nextstate_type` lines and `test_cell` group come from
 `thresh/characterize/scan.py`, which finds the scan enable and scan input from
@@ -272,10 +305,19 @@ case there.
 
 `make lib` keeps what the characteriser printed in
 `build/lib/characterize.log`, and `python -m thresh.characterize.benchmark`
-turns it into `build/lib/benchmark.rst`: transients and CPU seconds of each cell
-and corner, each corner's transients against the budget of design review R2
-and the wall time against its 20 minutes on 2 cores. Quote that table in
-`doc/characterisation.rst` from a run of `taskset -c 0,1 make lib`.
+turns it into `build/lib/benchmark.rst`: transients, simulated ns and CPU
+seconds of each cell, corner and kind of run, each cell against its CPU cap a
+corner (15 s for a cell of one input, 100 for a flip-flop like tc_schdfrbp_1
+and 200 for one with a second data or control pin), each corner's transients
+against the 2,500 of design review R2, and the projection for the eight cells
+of the first release and all ten. Quote it in `doc/characterisation.rst` from
+a clean-clone run of `taskset -c 0,1 .ci/run`.
+
+`python -m thresh.characterize.agreement COMMITTED.lib BUILT.lib` compares two
+libraries at the index points they share: delays and slews within 0.5 ps or
+1 %, capacitances, energies and leakage within 1 %, and constraints within
+the searches' 20 ps bracket. Run it on each corner before you commit a change
+of method, and give its tables in `doc/characterisation.rst`.
 
 ## Verilog models
 

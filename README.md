@@ -32,8 +32,10 @@ files in `lef/` and `lib/`, and then the Verilog models, which `make verilog`
 writes from the committed typical Liberty, over `verilog/`. Commit them with the change that moved them,
 because sign-off compares the two.
 `make block` runs only the block's flow and `make block-sim` only its
-testbench. `make lib` also writes `build/lib/benchmark.rst`, the transients
-and CPU seconds of each cell and corner against the characterisation's budget.
+testbench. `make lib` prints its progress as it runs and also writes
+`build/lib/benchmark.rst`, the transients, simulated ns and CPU seconds of
+each cell, corner and kind of run against the characterisation's budget in
+CPU seconds, with the projection for eight and ten cells.
 
 ## Sign-off
 
