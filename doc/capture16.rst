@@ -194,10 +194,10 @@ Metal1 (blue) and Metal2 (grey). ``block/flow.sh`` draws it with
 .. image:: capture16_routed.png
    :width: 600
 
-The picture and the table below come from ``make block`` with 4 cores on the
-Liberty that first carried the flip-flops' constraints, which moved 14 of the
-17 ``tc_`` cells, and the clean-clone CI run of 80bbee5 on 2 cores built the
-same table. The flow placed
+The picture and the table below come from the clean-clone CI run of cc28af3
+on 2 cores, whose Liberty with 5 x 5 delay tables and constraints to
+2.5074 ns moved 13 of the 17 ``tc_`` cells against the table of 80bbee5. The
+flow placed
 every ``tc_`` cell on a row pair, in N or FS. The table is ``build/block/placement.rst``,
 written by ``python -m thresh.block.placement``, and signoff's check
 ``rebuilt`` compares the committed table with the one that each run of

@@ -259,9 +259,13 @@ named ``signoff/kit.limits.toml``.
        at looser options, and 5 x 5 delay tables, because the 7 x 7 delay
        runs alone took 118 CPU s of tc_schdfrbp_1 at tt in a trial.
      - The benchmark of ``make lib`` (``build/lib/benchmark.rst``), whose
-       figures from the clean-clone CI run of CIRUN ``doc/characterisation.rst``
-       gives per cell, corner and kind of run. CAPS_RESULT The row
-       ``budget:characterisation`` of ``signoff/pending`` keeps the misses.
+       figures from the clean-clone CI run of cc28af3 on 2 cores
+       ``doc/characterisation.rst`` gives per cell, corner and kind of run:
+       1,424 CPU s for the three cells against 2,805 at 1dde075, with
+       tc_schinv_1 inside its cap (8.7 and 9.4 CPU s) and the flip-flops over
+       theirs (196.7 and 196.2 CPU s for tc_schdfrbp_1, 526.4 and 487.1 for
+       tc_schsdfrbp_1, at tt and ss). The row ``budget:characterisation`` of
+       ``signoff/pending`` keeps the misses.
        ``tests/test_solver.py`` holds the looser solver options to 0.5 ps or
        1 % of the tight ones.
    * - H3
