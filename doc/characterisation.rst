@@ -378,7 +378,8 @@ waits. In a run of 1dde075 on this machine the leakage runs of the scan cell
 took 34 CPU s at tt, and in this run 12.
 
 ``python -m thresh.characterize.agreement`` compared the libraries of this
-release with those of 1dde075 at the index points that both hold, with
+release (those of commit cc28af3, which its clean-clone run wrote again to the
+byte) with those of 1dde075 at the index points that both hold, with
 ``git show 1dde075:lib/NAME.lib`` as the committed file.
 
 ===============  ======================  ======================  ==================

@@ -7,9 +7,10 @@
    Interpolated between them, the delays and slews of the 7 x 7 library of this
    method were off by 18.3 ps (4.1 %) at worst against the 7 x 7 tables, and 21.7 ps
    at most.
-   Internal power is the energy drawn from VDD over the event, less leakage and
-   the charge put on the output loads. A clear or preset arc is timed in the side
-   state named by its when, the slowest one at slew 0.174 ns and load 0.039 pF.
+   Internal power is the energy drawn from VDD over the event, less the static
+   power of the operating points and the charge put on the output loads. A clear
+   or preset arc is timed in the side state named by its when, the first within
+   0.5 ps of the slowest at slew 0.174 ns and load 0.039 pF.
    Setup, hold, recovery, removal and pulse widths are the least values at which the
    cell stores the right value with every output at half swing within 1% of its
    undisturbed delay and no output moving back or off its rail by more than 10% of

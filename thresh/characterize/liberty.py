@@ -12,9 +12,10 @@ HEADER = """/* {library}: thresh-capture cells at {process}, {vdd:g} V, {temp:g}
    Delays are taken at 50 % of VDD and slews from 20 to 80 %, with straight input
    ramps whose 20 to 80 % time is the index value and a time step of at most 10 ps.
 {grid}
-   Internal power is the energy drawn from VDD over the event, less leakage and
-   the charge put on the output loads. A clear or preset arc is timed in the side
-   state named by its when, the slowest one at slew {probe_slew} ns and load {probe_load} pF.
+   Internal power is the energy drawn from VDD over the event, less the static
+   power of the operating points and the charge put on the output loads. A clear
+   or preset arc is timed in the side state named by its when, the first within
+   {tie_ps:g} ps of the slowest at slew {probe_slew} ns and load {probe_load} pF.
 {constraints} */
 """
 
@@ -227,7 +228,7 @@ def write(library, corner, results):
     probe_slew, probe_load = tasks.PROBE
     text = HEADER.format(library=library, process=corner.process, vdd=corner.vdd, temp=corner.temp,
                          generator=GENERATOR, probe_slew=probe_slew, probe_load=probe_load,
-                         grid=grid_note(), constraints=constraint_note())
+                         tie_ps=tasks.SIDE_TIE_NS * 1e3, grid=grid_note(), constraints=constraint_note())
     text += LIBRARY.format(library=library, vdd=corner.vdd, temp=corner.temp, max_slew=number(tasks.SLEWS[-1]),
                            slews=index(tasks.SLEWS), loads=index(tasks.LOADS),
                            delay_template=template("delay"), energy_template=template("energy"),
