@@ -176,9 +176,10 @@ setup_rising       D, SCD,     CLK           the pin moves before CLK rises, and
 hold_rising        D, SCD,     CLK           the pin moves after CLK rises, and
                    SCE                       CLK loads the old level
 recovery_rising    RESET_B     CLK           RESET_B rises before CLK, which
+                                             loads a 1, in each data state that
                                              loads a 1
 removal_rising     RESET_B     CLK           RESET_B rises after CLK, and Q stays
-                                             0
+                                             0, in each data state that loads a 1
 min_pulse_width    CLK         CLK           a high pulse (rise_constraint) or a
                                              low pulse (fall_constraint) loads
                                              each value
@@ -189,6 +190,10 @@ min_pulse_width    RESET_B     RESET_B       a low pulse clears a 1, with CLK
 A data pin's setup and hold are timed in levels of the other data pins in
 which its edge changes what the clock loads. For SCE that is D unlike SCD, and
 the table takes the greater value of the two levels that the cell may store.
+Recovery and removal are timed in every state of the data pins that loads a
+1, and each table takes the greatest. For tc_schsdfrbp_1 these are four
+states, D high with SCE low and SCD and SCE high, each with the unselected
+data pin low and high.
 A pulse narrower than its ramps keeps both ramps' slopes and peaks short of the
 far rail.
 

@@ -278,3 +278,9 @@ named ``signoff/kit.limits.toml``.
        built yet and keeps a row in ``signoff/pending``.
      - ``signoff lock`` (LOCK PASS, 0 of 2 locked files missing or changed)
        and the lock check of every ``signoff run``.
+   * - S1
+     - tc_schsdfrbp_1's removal, searched with the 1 through SCD only, let Q
+       load a 1 through D at ss.
+     - high
+     - Recovery and removal searched in every data state that loads a 1.
+     - ``tests/test_removal_ngspice.py``

@@ -154,10 +154,11 @@ at tt and high at ss. Its clear arcs are timed with CLK high and D, SCD and
 SCE low at both corners.
 
 The constraints below are the first entries of the Liberty files that the
-characteriser wrote for this release (the trial that
-``doc/characterisation.rst`` gives), as committed, with both pins'
+characteriser wrote for this release (the run that the characterisation
+report gives under Runs and agreement), as committed, with both pins'
 transitions at 18.6 ps, as the characterisation report defines them. SCE's
-are the greater of its two cases, storing a 0 or a 1 with D unlike SCD.
+are the greater of its two cases, storing a 0 or a 1 with D unlike SCD, and
+RESET_B's the greatest of the four data states that load a 1.
 
 =====================  ===========  =======  =======
 constraint             edge         tt (ps)  ss (ps)
@@ -174,8 +175,8 @@ setup of SCE           SCE rising   380.2    612.1
 setup of SCE           SCE falling  350.9    572.4
 hold of SCE            SCE rising   27.1     51.6
 hold of SCE            SCE falling  -10.6    -6.3
-recovery of RESET_B    rising       294.7    485.4
-removal of RESET_B     rising       -161.7   -281.0
+recovery of RESET_B    rising       284.3    493.1
+removal of RESET_B     rising       -151.4   -263.1
 CLK high pulse         \-           201.8    323.7
 CLK low pulse          \-           257.9    415.4
 RESET_B low pulse      \-           134.9    225.4

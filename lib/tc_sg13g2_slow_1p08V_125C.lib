@@ -15,7 +15,8 @@
    cell stores the right value with every output at half swing within 1% of its
    undisturbed delay and no output moving back or off its rail by more than 10% of
    VDD, at a load of 0.001 pF. Each search takes at most 6 transients and ends with
-   a bracket at most 20 ps wide, whose passing end is given. */
+   a bracket at most 20 ps wide, whose passing end is given. Recovery and removal
+   are the greatest over every state of the data pins that loads a 1. */
 library (tc_sg13g2_slow_1p08V_125C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -851,8 +852,8 @@ library (tc_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.0186, 2.5074");
           values ( \
-            "0.485436, 0.133845", \
-            "1.27348, 0.87907" \
+            "0.493059, 0.129424", \
+            "1.27241, 0.878988" \
           );
         }
       }
@@ -863,8 +864,8 @@ library (tc_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.0186, 2.5074");
           values ( \
-            "-0.280959, 0.00796667", \
-            "-0.980405, -0.69631" \
+            "-0.2631, 0.0237574", \
+            "-0.936592, -0.653846" \
           );
         }
       }

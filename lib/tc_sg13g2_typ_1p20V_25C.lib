@@ -15,7 +15,8 @@
    cell stores the right value with every output at half swing within 1% of its
    undisturbed delay and no output moving back or off its rail by more than 10% of
    VDD, at a load of 0.001 pF. Each search takes at most 6 transients and ends with
-   a bracket at most 20 ps wide, whose passing end is given. */
+   a bracket at most 20 ps wide, whose passing end is given. Recovery and removal
+   are the greatest over every state of the data pins that loads a 1. */
 library (tc_sg13g2_typ_1p20V_25C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -851,8 +852,8 @@ library (tc_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.0186, 2.5074");
           values ( \
-            "0.294747, 0.0425432", \
-            "0.90535, 0.603321" \
+            "0.284345, 0.0414697", \
+            "0.90606, 0.602645" \
           );
         }
       }
@@ -863,8 +864,8 @@ library (tc_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.0186, 2.5074");
           values ( \
-            "-0.161652, 0.053988", \
-            "-0.69294, -0.496452" \
+            "-0.151377, 0.0642633", \
+            "-0.663165, -0.466177" \
           );
         }
       }

@@ -336,6 +336,35 @@ def test_select_pin_stores_either_level():
     assert len(groups["data-D"].checks) == 4
 
 
+def test_scan_clear_checks_take_every_state_that_loads_a_one():
+    cell = flop("tc_schsdfrbp_1")
+    clear = next(group for group in constraints.groups(cell) if group.name == "clear")
+    found = {kind: [check.level_map for check in clear.checks if check.kind == kind] for kind in ("recovery", "removal")}
+    print(found)
+    for states in found.values():
+        assert len(states) == 4 and all(cell.captured(levels) == 1 for levels in states)
+        assert {"D": 1, "SCD": 0, "SCE": 0} in states and {"D": 0, "SCD": 1, "SCE": 1} in states
+    assert all(len(names) == 3 for names in constraints.rivals(clear).values())
+
+
+@pytest.mark.parametrize("through_d, scan", [(-0.65, -0.70), (-0.70, -0.65)])
+def test_removal_table_takes_the_greater_state(through_d, scan):
+    clear = next(group for group in constraints.groups(flop("tc_schsdfrbp_1")) if group.name == "clear")
+    values = {}
+    for point in clear.points:
+        found = {check.name: -0.9 for check in clear.checks}
+        for check in clear.checks:
+            if check.kind == "removal" and check.level_map == {"D": 1, "SCD": 0, "SCE": 0}:
+                found[check.name] = through_d
+            elif check.kind == "removal" and check.level_map == {"D": 0, "SCD": 1, "SCE": 1}:
+                found[check.name] = scan
+        values[point] = found
+    tables = characterise.constraint_tables(clear, values)
+    key = ("RESET_B", "CLK", "removal_rising", "rise_constraint")
+    print(f"{key}: {tables[key]}")
+    assert tables[key] == [[-0.65, -0.65], [-0.65, -0.65]]
+
+
 def test_combinational_cell_has_no_constraints():
     name = "tc_schinv_1"
     cell = cells.describe(name, ROOT / "cells" / name / f"{name}.spice", ROOT / "lef" / f"{name}.lef")

@@ -120,7 +120,7 @@ module tc_schsdfrbp_1 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
 		$setuphold(posedge CLK, negedge SCD, 0.298109470073, 0.000415935275208, notifier);
 		$setuphold(posedge CLK, posedge SCE, 0.391222780437, 0.0311788033, notifier);
 		$setuphold(posedge CLK, negedge SCE, 0.367190473357, -0.00324538080173, notifier);
-		$recrem(posedge RESET_B, posedge CLK, 0.305930436728, -0.171563347658, notifier);
+		$recrem(posedge RESET_B, posedge CLK, 0.29615852627, -0.160676709543, notifier);
 		$width(posedge CLK, 0.226336706365, 0, notifier);
 		$width(negedge CLK, 0.267586101254, 0, notifier);
 		$width(negedge RESET_B, 0.16372092189, 0, notifier);

@@ -144,13 +144,18 @@ def groups(cell):
                 kept = 1 - stored
                 checks.append(Check("hold", pin, cell.clock, rising, frozen(before), stored, kept))
         found.append(Group(f"data-{pin}", checks))
-    ones = cell.data_states(1)[0]
+
+    # Recovery and removal in every data state that loads a 1
     if cell.clear:
         release = cell.clear_level == 0
-        found.append(Group("clear", [
-            Check("recovery", cell.clear, cell.clock, release, frozen(ones), 0, 1),
-            Check("removal", cell.clear, cell.clock, release, frozen(ones), 0, 0),
-        ]))
+        checks = []
+        for levels in cell.data_states(1):
+            checks.append(Check("recovery", cell.clear, cell.clock, release, frozen(levels), 0, 1))
+            checks.append(Check("removal", cell.clear, cell.clock, release, frozen(levels), 0, 0))
+        found.append(Group("clear", checks))
+
+    # Clock pulses that load each value, and clear pulses with the clock low and high
+    ones = cell.data_states(1)[0]
     pulses = []
     for value in (1, 0):
         levels = frozen(cell.data_states(value)[0])

@@ -121,7 +121,8 @@ def constraint_note():
     text = (f"Setup, hold, recovery, removal and pulse widths are the least values at which "
             f"{constraints.CRITERION}, at a load of {number(constraints.LOAD)} pF. Each search takes at most "
             f"{search.MAX_SIMULATIONS} transients and ends with a bracket at most {number(search.WIDEST_NS * 1e3)} "
-            f"ps wide, whose passing end is given.")
+            f"ps wide, whose passing end is given. Recovery and removal are the greatest over every state of the data "
+            f"pins that loads a 1.")
     return textwrap.fill(text, width=84, initial_indent="   ", subsequent_indent="   ")
 
 

@@ -278,8 +278,8 @@ because only its node voltages are used, and every operating point must hold
 the outputs at the levels of its state, or the run stops.
 
 Constraints are searched in `thresh/characterize/constraints.py`, one task for
-each data pin, one for the clear's recovery and removal and one for the pulse
-widths of each flip-flop and corner. A task walks its table's grid points in
+each data pin, one for the clear's recovery and removal, in every data state
+that loads a 1, and one for the pulse widths of each flip-flop and corner. A task walks its table's grid points in
 turn, and every check of the task moves one step in each transient, so a grid
 point takes at most 6 transients. A check stops once another check of the same
 Liberty table fails above its least passing value, because the table takes the
