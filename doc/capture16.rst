@@ -194,12 +194,12 @@ Metal1 (blue) and Metal2 (grey). ``block/flow.sh`` draws it with
 .. image:: capture16_routed.png
    :width: 600
 
-The picture and the table below come from the clean-clone CI run of cc28af3
-on 2 cores, whose Liberty with 5 x 5 delay tables and constraints to
-2.5074 ns moved 13 of the 17 ``tc_`` cells against the table of 80bbee5. The
-flow placed
-every ``tc_`` cell on a row pair, in N or FS. The table is ``build/block/placement.rst``,
-written by ``python -m thresh.block.placement``, and signoff's check
+The picture and the table below come from the clean-clone CI run of 537e503
+on 2 cores, whose Liberty, with the scan cell's recovery and removal taken in
+every data state that loads a 1, moved 11 of the 17 ``tc_`` cells against the
+table of cc28af3. The flow placed every ``tc_`` cell on a row pair, in N or
+FS. The table is ``build/block/placement.rst``, written by
+``python -m thresh.block.placement``, and signoff's check
 ``rebuilt`` compares the committed table with the one that each run of
 ``make check`` builds. Row pair 0 is the lowest pair of the core.
 

@@ -290,64 +290,64 @@ tc_schdfrbp_1 and 200 for one with a second data or control pin), each
 corner's transients against the 2,500 of design review R2, and projects the
 eight cells of the first release and all ten from the measured cell of each
 class. The tables below are those of ``bash .ci/run`` on a clean clone of
-commit cc28af3, limited to 2 cores with ``taskset -c 0,1``.
+commit 537e503, limited to 2 cores with ``taskset -c 0,1``.
 
 ==============  ======  ==========  ============  =====  =========  =======
 cell            corner  transients  simulated ns  CPU s  cap CPU s  verdict
 ==============  ======  ==========  ============  =====  =========  =======
-tc_schinv_1     tt      28          162.0         8.7    15         inside
-tc_schdfrbp_1   tt      68          1566.7        196.7  100        over
-tc_schsdfrbp_1  tt      103         3616.3        526.4  200        over
-tc_schinv_1     ss      28          195.1         9.4    15         inside
-tc_schdfrbp_1   ss      65          1604.9        196.2  100        over
-tc_schsdfrbp_1  ss      96          3370.5        487.1  200        over
-all cells       tt      199         5345.0        731.8  315        over
-all cells       ss      189         5170.5        692.7  315        over
+tc_schinv_1     tt      28          162.0         8.4    15         inside
+tc_schdfrbp_1   tt      68          1566.7        217.9  100        over
+tc_schsdfrbp_1  tt      103         4355.9        650.6  200        over
+tc_schinv_1     ss      28          195.1         8.9    15         inside
+tc_schdfrbp_1   ss      65          1604.9        189.3  100        over
+tc_schsdfrbp_1  ss      96          4050.3        535.2  200        over
+all cells       tt      199         6084.6        876.9  315        over
+all cells       ss      189         5850.3        733.4  315        over
 ==============  ======  ==========  ============  =====  =========  =======
 
 ==============  ======  ===================  ==========  ============  =====  =============
 cell            corner  kind                 transients  simulated ns  CPU s  CPU ms per ns
 ==============  ======  ===================  ==========  ============  =====  =============
 tc_schinv_1     tt      capacitance          1           2.5           0.3    120.0
-tc_schinv_1     tt      delay                25          152.2         8.0    52.6
+tc_schinv_1     tt      delay                25          152.2         7.8    51.2
 tc_schinv_1     tt      leakage              2           7.2           0.4    55.6
 tc_schdfrbp_1   tt      capacitance          1           8.2           1.2    146.3
-tc_schdfrbp_1   tt      clear-probe          1           30.9          3.9    126.2
-tc_schdfrbp_1   tt      constraint-clear     16          266.0         33.6   126.3
-tc_schdfrbp_1   tt      constraint-data-D    14          493.4         64.3   130.3
-tc_schdfrbp_1   tt      constraint-pulse     9           344.1         42.1   122.3
-tc_schdfrbp_1   tt      delay                25          352.6         48.6   137.8
+tc_schdfrbp_1   tt      clear-probe          1           30.9          3.8    123.0
+tc_schdfrbp_1   tt      constraint-clear     16          266.0         35.4   133.1
+tc_schdfrbp_1   tt      constraint-data-D    14          493.4         74.6   151.2
+tc_schdfrbp_1   tt      constraint-pulse     9           344.1         50.5   146.8
+tc_schdfrbp_1   tt      delay                25          352.6         49.5   140.4
 tc_schdfrbp_1   tt      leakage              2           71.5          2.9    40.6
-tc_schsdfrbp_1  tt      capacitance          1           12.9          2.1    162.8
-tc_schsdfrbp_1  tt      clear-probe          1           128.7         18.3   142.2
-tc_schsdfrbp_1  tt      clock-probe          1           29.9          4.8    160.5
-tc_schsdfrbp_1  tt      constraint-clear     15          261.6         39.5   151.0
-tc_schsdfrbp_1  tt      constraint-data-D    14          489.2         78.3   160.1
-tc_schsdfrbp_1  tt      constraint-data-SCD  16          620.3         92.6   149.3
-tc_schsdfrbp_1  tt      constraint-data-SCE  16          1084.0        170.2  157.0
-tc_schsdfrbp_1  tt      constraint-pulse     9           330.5         52.0   157.3
-tc_schsdfrbp_1  tt      delay                25          361.6         57.0   157.6
-tc_schsdfrbp_1  tt      leakage              5           297.5         11.7   39.3
-tc_schinv_1     ss      capacitance          1           2.5           0.2    80.0
-tc_schinv_1     ss      delay                25          185.3         8.9    48.0
-tc_schinv_1     ss      leakage              2           7.2           0.3    41.7
-tc_schdfrbp_1   ss      capacitance          1           8.2           1.0    122.0
-tc_schdfrbp_1   ss      clear-probe          1           30.9          3.2    103.6
-tc_schdfrbp_1   ss      constraint-clear     15          244.1         29.3   120.0
-tc_schdfrbp_1   ss      constraint-data-D    14          542.2         63.5   117.1
-tc_schdfrbp_1   ss      constraint-pulse     7           263.9         35.3   133.8
-tc_schdfrbp_1   ss      delay                25          444.1         61.3   138.0
-tc_schdfrbp_1   ss      leakage              2           71.5          2.5    35.0
-tc_schsdfrbp_1  ss      capacitance          1           12.9          1.5    116.3
-tc_schsdfrbp_1  ss      clear-probe          1           128.7         15.9   123.5
-tc_schsdfrbp_1  ss      clock-probe          1           29.9          3.7    123.7
-tc_schsdfrbp_1  ss      constraint-clear     15          241.3         38.7   160.4
-tc_schsdfrbp_1  ss      constraint-data-D    14          560.9         95.3   169.9
-tc_schsdfrbp_1  ss      constraint-data-SCD  14          528.2         84.1   159.2
-tc_schsdfrbp_1  ss      constraint-data-SCE  13          840.1         128.2  152.6
-tc_schsdfrbp_1  ss      constraint-pulse     7           269.4         41.0   152.2
-tc_schsdfrbp_1  ss      delay                25          461.6         67.6   146.4
-tc_schsdfrbp_1  ss      leakage              5           297.5         11.0   37.0
+tc_schsdfrbp_1  tt      capacitance          1           12.9          1.8    139.5
+tc_schsdfrbp_1  tt      clear-probe          1           128.7         18.0   139.9
+tc_schsdfrbp_1  tt      clock-probe          1           29.9          4.4    147.2
+tc_schsdfrbp_1  tt      constraint-clear     15          1001.3        141.1  140.9
+tc_schsdfrbp_1  tt      constraint-data-D    14          489.2         86.6   177.0
+tc_schsdfrbp_1  tt      constraint-data-SCD  16          620.3         96.8   156.1
+tc_schsdfrbp_1  tt      constraint-data-SCE  16          1084.0        178.8  164.9
+tc_schsdfrbp_1  tt      constraint-pulse     9           330.5         54.9   166.1
+tc_schsdfrbp_1  tt      delay                25          361.6         55.4   153.2
+tc_schsdfrbp_1  tt      leakage              5           297.5         12.8   43.0
+tc_schinv_1     ss      capacitance          1           2.5           0.3    120.0
+tc_schinv_1     ss      delay                25          185.3         8.3    44.8
+tc_schinv_1     ss      leakage              2           7.2           0.4    55.6
+tc_schdfrbp_1   ss      capacitance          1           8.2           1.1    134.1
+tc_schdfrbp_1   ss      clear-probe          1           30.9          3.7    119.7
+tc_schdfrbp_1   ss      constraint-clear     15          244.1         29.8   122.1
+tc_schdfrbp_1   ss      constraint-data-D    14          542.2         67.4   124.3
+tc_schdfrbp_1   ss      constraint-pulse     7           263.9         33.8   128.1
+tc_schdfrbp_1   ss      delay                25          444.1         50.7   114.2
+tc_schdfrbp_1   ss      leakage              2           71.5          2.9    40.6
+tc_schsdfrbp_1  ss      capacitance          1           12.9          1.8    139.5
+tc_schsdfrbp_1  ss      clear-probe          1           128.7         16.9   131.3
+tc_schsdfrbp_1  ss      clock-probe          1           29.9          4.1    137.1
+tc_schsdfrbp_1  ss      constraint-clear     15          921.1         118.9  129.1
+tc_schsdfrbp_1  ss      constraint-data-D    14          560.9         84.6   150.8
+tc_schsdfrbp_1  ss      constraint-data-SCD  14          528.2         75.5   142.9
+tc_schsdfrbp_1  ss      constraint-data-SCE  13          840.1         122.2  145.5
+tc_schsdfrbp_1  ss      constraint-pulse     7           269.4         39.3   145.9
+tc_schsdfrbp_1  ss      delay                25          461.6         59.4   128.7
+tc_schsdfrbp_1  ss      leakage              5           297.5         12.5   42.0
 ==============  ======  ===================  ==========  ============  =====  =============
 
 The projection gives each cell of a class the figure of the measured cell
@@ -356,36 +356,42 @@ of that class at each corner.
 =============  ====================  =====  ========  ========  =================  ==============  ==========  =======
 cells          class                 count  tt CPU s  ss CPU s  all corners CPU s  min on 2 cores  caps CPU s  verdict
 =============  ====================  =====  ========  ========  =================  ==============  ==========  =======
-first release  one-input             3      26.1      28.2      54.3               0.5             90          inside
-first release  flip-flop             2      393.4     392.4     785.8              6.5             400         over
-first release  second-pin flip-flop  3      1579.2    1461.3    3040.5             25.3            1200        over
-first release  all classes           8      1998.7    1881.9    3880.6             32.3            1690        over
-design         one-input             3      26.1      28.2      54.3               0.5             90          inside
-design         flip-flop             3      590.1     588.6     1178.7             9.8             600         over
-design         second-pin flip-flop  4      2105.6    1948.4    4054.0             33.8            1600        over
-design         all classes           10     2721.8    2565.2    5287.0             44.1            2290        over
+first release  one-input             3      25.2      26.7      51.9               0.4             90          inside
+first release  flip-flop             2      435.8     378.6     814.4              6.8             400         over
+first release  second-pin flip-flop  3      1951.8    1605.6    3557.4             29.6            1200        over
+first release  all classes           8      2412.8    2010.9    4423.7             36.9            1690        over
+design         one-input             3      25.2      26.7      51.9               0.4             90          inside
+design         flip-flop             3      653.7     567.9     1221.6             10.2            600         over
+design         second-pin flip-flop  4      2602.4    2140.8    4743.2             39.5            1600        over
+design         all classes           10     3281.3    2735.4    6016.7             50.1            2290        over
 =============  ====================  =====  ========  ========  =================  ==============  ==========  =======
 
-The 388 transients took 1,424 CPU seconds and 721 s (12.0 minutes) of wall
+The 388 transients took 1,610 CPU seconds and 815 s (13.6 minutes) of wall
 time, against 2,805 CPU seconds and 1,432 s for 573 transients in the same
 kind of run of 1dde075, and the files that the run wrote equal the committed
 ones to the byte. Only tc_schinv_1 is inside its cap, and the eight cells
-project to 3,881 CPU s, 32 minutes on 2 cores, against 1,690 for the caps
-and 1,800 for the stage, which ``signoff/pending`` lists.
+project to 4,424 CPU s, 37 minutes on 2 cores, against 1,690 for the caps
+and 1,800 for the stage, which ``signoff/pending`` lists. tc_schdfrbp_1 ran
+the same transients and simulated time as in the run of cc28af3 (196.7 and
+196.2 CPU s), so its CPU seconds vary by up to 11 % between runs on this
+machine.
 
 Where the time goes is the same at both corners. A constraint check takes 5 to
 6 cycles at each grid point, and a cycle 4 to 8 ns, because the ramps at
-2.5074 ns take 4.2 ns each, and the constraint searches take about three
-quarters of each flip-flop's CPU seconds. The scan cell's eight SCE checks cost
-more than its D or SCD searches. The delay runs of a flip-flop took 49 to 68
-CPU s a corner, against about 120 at 1dde075, from the 5 x 5 grid and the sized
-waits. In a run of 1dde075 on this machine the leakage runs of the scan cell
-took 34 CPU s at tt, and in this run 12.
+2.5074 ns take 4.2 ns each, and the constraint searches take 69 to 74 % of
+tc_schdfrbp_1's CPU seconds and 82 to 86 % of tc_schsdfrbp_1's. The scan cell's eight SCE checks and
+its eight recovery and removal checks cost more than its D or SCD searches.
+The delay runs of a flip-flop took 50 to 59 CPU s a corner, against about 120
+at 1dde075, from the 5 x 5 grid and the sized waits. In a run of 1dde075 on
+this machine the leakage runs of the scan cell took 34 CPU s at tt, and in
+this run 13.
 
-``python -m thresh.characterize.agreement`` compared the libraries of this
-release (those of commit cc28af3, which its clean-clone run wrote again to the
-byte) with those of 1dde075 at the index points that both hold, with
-``git show 1dde075:lib/NAME.lib`` as the committed file.
+``python -m thresh.characterize.agreement`` compared the libraries of commit
+cc28af3, which its clean-clone run wrote again to the byte, with those of
+1dde075 at the index points that both hold, with
+``git show 1dde075:lib/NAME.lib`` as the committed file. The libraries of
+this release differ from those of cc28af3 only in the recovery and removal of
+tc_schsdfrbp_1.
 
 ===============  ======================  ======================  ==================
 quantity         tt: largest difference  ss: largest difference  limit
