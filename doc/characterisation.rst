@@ -192,8 +192,8 @@ which its edge changes what the clock loads. For SCE that is D unlike SCD, and
 the table takes the greater value of the two levels that the cell may store.
 Recovery and removal are timed in every state of the data pins that loads a
 1, and each table takes the greatest. For tc_schsdfrbp_1 these are four
-states, D high with SCE low and SCD and SCE high, each with the unselected
-data pin low and high.
+states: D high with SCE low, and SCD high with SCE high, each with the
+unselected data pin low and high.
 A pulse narrower than its ramps keeps both ramps' slopes and peaks short of the
 far rail.
 

@@ -31,12 +31,8 @@ def removal(path, slew):
     library = liberty_reader.read(path)
     pin = liberty_reader.pin(liberty_reader.cell(library, CELL), "RESET_B")
     timing = next(timing for timing in liberty_reader.timings(pin) if timing.value("timing_type") == "removal_rising")
-    table = timing.children("rise_constraint")[0]
-    template = liberty_reader.template_of(library, table)
-    row = liberty_reader.index(table, "index_1", template).index(slew)
-    column = liberty_reader.index(table, "index_2", template).index(slew)
-    values = table.attribute("values")
-    return liberty_reader.numbers(values.values[row], values, path)[column]
+    table = liberty_reader.table(library, timing, "rise_constraint")
+    return table.values[table.index_1.index(slew)][table.index_2.index(slew)]
 
 
 def release(tmp_path, corner, slew, offset):

@@ -279,17 +279,18 @@ the outputs at the levels of its state, or the run stops.
 
 Constraints are searched in `thresh/characterize/constraints.py`, one task for
 each data pin, one for the clear's recovery and removal, in every data state
-that loads a 1, and one for the pulse widths of each flip-flop and corner. A task walks its table's grid points in
-turn, and every check of the task moves one step in each transient, so a grid
-point takes at most 6 transients. A check stops once another check of the same
-Liberty table fails above its least passing value, because the table takes the
-greater. A search that ends without a bracket, or with one still wider than
-20 ps, stops the run with the check's name and every candidate it tried, and
-`search.txt` in the task's folder lists every candidate and margin. If a new
-cell does that, look at the candidates first: a search that never brackets
-usually starts far off, which `FIRST_SHARES` or `SLEW_SHARES` can mend, and a
-check that is not monotonic points to a cycle that leaves the flip-flop in
-another state than the one planned.
+that loads a 1, and one for the pulse widths of each flip-flop and corner. A
+task walks its table's grid points in turn, and every check of the task moves
+one step in each transient, so a grid point takes at most 6 transients. A check
+stops once another check of the same Liberty table fails above its least
+passing value, because the table takes the greater. A search that ends without
+a bracket, or with one still wider than 20 ps, stops the run with the check's
+name and every candidate it tried, and `search.txt` in the task's folder lists
+every candidate and margin. If a new cell does that, look at the candidates
+first: a search that never brackets usually starts far off, which
+`FIRST_SHARES` or `SLEW_SHARES` can mend, and a check that is not monotonic
+points to a cycle that leaves the flip-flop in another state than the one
+planned.
 
 The delay and energy tables hold 5 x 5 of the kit's 7 x 7 points, the pick of
 `python -m thresh.characterize.grid` on the 7 x 7 libraries of commit 1dde075,
