@@ -69,9 +69,15 @@ Input path
 A noisy pin must reach the Schmitt gate with no cell in between. An ordinary
 buffer has a single threshold, so a slow ramp carrying noise would leave it as
 a burst of full-swing pulses, and the Schmitt core behind it would pass every
-pulse on. OpenROAD-flow-scripts buffers the ports by default
-(``DONT_BUFFER_PORTS`` is 0 in the installed flow), so the block's
-configuration must follow these rules:
+pulse on.
+
+From off chip, bring each pin in through the ``padres`` path of
+sg13g2_IOPadAnalog, from a sensor that swings between 0 and VDD.
+sg13g2_IOPadIn does not suit these pins, because its inverters have a single
+threshold and turn a slow, noisy edge into a burst before the Schmitt input.
+
+OpenROAD-flow-scripts buffers the ports by default (``DONT_BUFFER_PORTS`` is 0
+in the installed flow), so the block's configuration must follow these rules:
 
 * ``DONT_BUFFER_PORTS = 1`` in ``block/config.mk``.
 * The nets of ``pin[15:0]`` and ``rst_n`` are dont_touch, so that repair steps
