@@ -176,10 +176,9 @@ setup_rising       D, SCD,     CLK           the pin moves before CLK rises, and
 hold_rising        D, SCD,     CLK           the pin moves after CLK rises, and
                    SCE                       CLK loads the old level
 recovery_rising    RESET_B     CLK           RESET_B rises before CLK, which
-                                             loads a 1, in each data state that
                                              loads a 1
 removal_rising     RESET_B     CLK           RESET_B rises after CLK, and Q stays
-                                             0, in each data state that loads a 1
+                                             0
 min_pulse_width    CLK         CLK           a high pulse (rise_constraint) or a
                                              low pulse (fall_constraint) loads
                                              each value
@@ -373,14 +372,15 @@ ones to the byte. Only tc_schinv_1 is inside its cap, and the eight cells
 project to 4,424 CPU s, 37 minutes on 2 cores, against 1,690 for the caps
 and 1,800 for the stage, which ``signoff/pending`` lists. tc_schdfrbp_1 ran
 the same transients and simulated time as in the run of cc28af3 (196.7 and
-196.2 CPU s), so its CPU seconds vary by up to 11 % between runs on this
-machine.
+196.2 CPU s), so its CPU seconds differ by up to 11 % between these two
+clean-clone runs on 2 cores.
 
 Where the time goes is the same at both corners. A constraint check takes 5 to
 6 cycles at each grid point, and a cycle 4 to 8 ns, because the ramps at
 2.5074 ns take 4.2 ns each, and the constraint searches take 69 to 74 % of
-tc_schdfrbp_1's CPU seconds and 82 to 86 % of tc_schsdfrbp_1's. The scan cell's eight SCE checks and
-its eight recovery and removal checks cost more than its D or SCD searches.
+tc_schdfrbp_1's CPU seconds and 82 to 86 % of tc_schsdfrbp_1's. The scan
+cell's eight SCE checks and its eight recovery and removal checks cost more
+than its D or SCD searches.
 The delay runs of a flip-flop took 50 to 59 CPU s a corner, against about 120
 at 1dde075, from the 5 x 5 grid and the sized waits. In a run of 1dde075 on
 this machine the leakage runs of the scan cell took 34 CPU s at tt, and in

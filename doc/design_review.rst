@@ -280,7 +280,8 @@ named ``signoff/kit.limits.toml``.
        and the lock check of every ``signoff run``.
    * - S1
      - tc_schsdfrbp_1's removal, searched with the 1 through SCD only, let Q
-       load a 1 through D at ss.
+       load a 1 through D at ss and at tt.
      - high
      - Recovery and removal searched in every data state that loads a 1.
-     - ``tests/test_removal_ngspice.py``
+     - ``tests/test_removal_ngspice.py`` on the extracted cell at ss and tt,
+       and the four states in ``tests/test_constraints.py``.
